@@ -1,0 +1,49 @@
+Design review faults
+====================
+
+The faults R1 to R7 were found before design work began and are described in full in "Design review of the architecture". We keep each here with its fix and with the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 28 20
+
+   * - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1. The weak write access fault cannot fail WSNM
+     - high
+     - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
+     - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
+     - Not built yet. The snm bench and the faults check of ``signoff run`` (weak_write_access).
+   * - R2. A written '1' is restored only in subthreshold
+     - high
+     - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
+     - PX is gated by VSS, which keeps XL at 0.23 V in a held '1' and raises HSNM at sf from 308 to 482 mV. The pattern bench reads each row in the cycle after it is written.
+     - Not built yet. The node_x study with a write-then-read transient, and the pattern row of ``signoff run``.
+   * - R3. The write butterfly has no flip point
+     - high
+     - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
+     - WSNM is defined once in the design notes as the smallest separation across the gap along the 45-degree lines that meet both curves, and the routine fails where no such line exists. The 10 mV agreement gates hsnm and rsnm, and a wsnm without a flip is a listed miss with its figures.
+     - Not built yet. The SNM routine's tests on the worked example and the snm_open agreement test.
+   * - R4. A droop figure of VDD minus RBL goes negative
+     - medium
+     - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.
+     - Droop is RBL when RWL reaches VDD minus RBL 10 ns after RWL crossed VDD/2. It is compared with a hand calculation from the cells' leakage.
+     - Not built yet. The droop bench with its hand-calculation test, and the rbl_droop row of ``signoff run``.
+   * - R5. An ``.ic`` on a node that does not resolve is ignored
+     - medium
+     - ngspice 45 only warns about ``.ic v(xdut.x3.q)=1.2`` on a missing node and runs on. A misnamed probe leaves the 15 neighbours in any state, and a droop bench then reads low and passes.
+     - The read and droop benches set the column's states with write phases of their own, and fail when a state that they measure is wrong.
+     - Not built yet. A bench test case with a misnamed state node, which must fail.
+   * - R6. CI copied the lock
+     - medium
+     - ``.ci/run`` copied the lock just before ``signoff run``. The copy overwrote the committed limits, so the lock check compared a file with itself.
+     - The lock is copied once by command and committed. CI only runs ``signoff run``, whose lock check does the comparing.
+     - ``.ci/run`` on a clean clone, which copies nothing from the lock and runs ``signoff run``. Its lock check compares the committed copies with the lock.
+   * - R7. The CI budget did not close
+     - high
+     - The plan needed about 1,980 ngspice processes, each spending 2.6 to 4 s on loading the models. That came to about 10,300 core-seconds, or 86 minutes on 2 cores against 60.
+     - The budget is counted in processes. The 0.9 V and 0.6 V figures come from the 1.2 V run, the faults aim at the nominal rows at five processes each, and the pattern run has 16 cycles. The estimate is now about 6,400 core-seconds, or 55 minutes on 2 cores.
+     - ``runs/budget.md``, which holds the measured build and check times of ppn10t (run b1). The bench times and CI's own time on 2 cores are not built yet (ci:two_core_time in ``signoff/pending``).

@@ -1,0 +1,330 @@
+# PPN10T bitcell, drawn with sky130A logic rules
+#
+# Gates run horizontally and diffusion vertically. The storage core is mirrored
+# about a vertical axis: n strips outside, p strips in a shared n-well in the
+# middle, the two input polys contacted in the gaps between them. The read
+# stack stands to the right of the core, a substrate tap to its left.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root habsize sizes.tcl]
+set size [::habsize::sizes::read [file join $root sizes ppn10t.param]]
+dict with size {}
+
+# kit rules, um
+set cut          0.17 ;# licon and mcon
+set via          0.26 ;# via1 as Magic draws it, enclosure included
+set diff_space   0.27
+set diff_encl    0.04
+set diff_encl_end 0.06
+set gate_cut     0.055
+set poly_width   0.15
+set endcap       0.13
+set sd_ext       0.25
+set poly_space   0.21
+set poly_diff    0.075
+set pc_diff      0.19
+set pc_pdiff     0.235
+set pc_encl      0.05
+set pc_encl_end  0.08
+set li_space     0.17
+set li_end       0.08
+set m1_width     0.14
+set m1_space     0.14
+set m1_encl      0.03
+set m1_encl_end  0.06
+set nwell_encl   0.18
+set ndiff_nwell  0.34
+set implant_grow 0.125
+set npc_grow     0.1
+set tap_encl     0.12
+
+# layout choices, um
+set centre    [expr {2 * $pc_pdiff + $cut}]
+set read_gap  [expr {$endcap + $poly_space + $pc_encl + $cut + $pc_diff}]
+set tap_width [expr {$cut + 2 * $diff_encl}]
+set tap_height [expr {$cut + 2 * $tap_encl}]
+set row_cut   0.08 ;# contact to gate where li crosses the gate row
+
+proc grid {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# square contact centred on a point
+proc square {layer x y {size 0.17}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc mirror {x} {
+    expr {2 * $::axis - $x}
+}
+
+# rows, bottom up
+set y_pbot    $nwell_encl
+set y_vdd     [expr {$y_pbot + $diff_encl + $cut / 2}]
+set y_pu      [expr {$y_vdd + $cut / 2 + $row_cut + $lpu / 2}]
+set y_mid     [expr {$y_pu + $lpu / 2 + $row_cut + $cut / 2}]
+set h_core    [expr {max($lpd, $lpx, $lrd)}]
+set track_pad [expr {$cut / 2 + $m1_encl}]
+set y_core    [expr {max($y_mid + $cut / 2 + $gate_cut + $h_core / 2, $y_mid + $via / 2 + $m1_space + $track_pad)}]
+set y_q       [expr {$y_core + $h_core / 2 + $row_cut + $cut / 2}]
+set y_ptop    [expr {$y_q + $cut / 2 + $diff_encl}]
+set h_word    [expr {max($lpg, $lra)}]
+set y_rwl     [expr {$y_core + $lrd / 2 + $poly_space + $pc_encl + $cut / 2}]
+set y_word    [expr {max($y_ptop + $poly_diff + $h_word / 2, $y_q + $cut / 2 + $gate_cut + $h_word / 2, $y_rwl + 2 * $track_pad + $m1_space)}]
+set y_bl      [expr {max($y_word + $h_word / 2 + $gate_cut + $cut / 2, $y_word + $m1_width / 2 + $m1_space + $via / 2)}]
+set y_ntop    [expr {$y_bl + $cut / 2 + $diff_encl}]
+set y_nbot    [expr {$y_mid - $cut / 2 - $diff_encl}]
+set y_top     [expr {$y_ntop + $implant_grow}]
+
+# width steps, kept clear of the gates on either side
+proc step {wide_below low high} {
+    upvar poly_diff poly_diff sd_ext sd_ext
+    if {$wide_below} {
+        set y [expr {$high - $poly_diff}]
+        set ok [expr {$y >= $low + $sd_ext}]
+    } else {
+        set y [expr {$low + $poly_diff}]
+        set ok [expr {$y <= $high - $sd_ext}]
+    }
+    if {!$ok} {
+        error "no room for a width step between gates at $low and $high um"
+    }
+    return $y
+}
+set y_nstep [step [expr {$wpd >= $wpg}] [expr {$y_core + $lpd / 2}] [expr {$y_word - $lpg / 2}]]
+set y_pstep [step [expr {$wpu >= $wpx}] [expr {$y_pu + $lpu / 2}] [expr {$y_core - $lpx / 2}]]
+set y_rstep [step [expr {$wrd >= $wra}] [expr {$y_core + $lrd / 2}] [expr {$y_word - $lra / 2}]]
+
+# input contact just past the n strip, and Q dropping down the gap clear of XL
+set gate_off [expr {$poly_diff + $poly_width / 2}]
+set drop_off [expr {$wpu / 2 - $cut - $li_end - $li_space}]
+set gap [expr {max($gate_off + $poly_width / 2 + $poly_space + $endcap,
+                   $gate_off + $cut / 2 + $pc_pdiff,
+                   $gate_off + $cut + $li_space - $drop_off)}]
+
+# columns of the left half
+set x_tap   $implant_grow
+set x_nout  [expr {$x_tap + $tap_width + $diff_space}]
+set x_nin   [expr {$x_nout + max($wpd, $wpg)}]
+set x_pout  [expr {$x_nin + $gap}]
+set x_pin   [expr {$x_pout + max($wpu, $wpx)}]
+set axis    [expr {$x_pin + $centre / 2}]
+if {abs($axis / 0.005 - round($axis / 0.005)) > 1e-6} {
+    error "mirror axis $axis um is off the 5 nm grid"
+}
+if {$axis - $cut / 2 - $tap_encl - ($x_pout + $wpu) < $diff_space} {
+    error "no room for the n-well tap"
+}
+
+# contact columns
+set x_ncut  [expr {$x_nin - $diff_encl_end - $cut / 2}]      ;# Q and VSS on the n strip, inner side
+set x_nvss  [expr {$x_nout + $diff_encl_end + $cut / 2}]     ;# VSS on the n strip, outer side
+set x_pcut  [expr {$x_pout + $diff_encl_end + $cut / 2}]     ;# Q on the p strip
+set x_pvdd  [expr {$x_pout + $wpu / 2}]
+set x_bl    [expr {$x_nin - $wpg / 2}]
+set x_gate  [expr {$x_nin + $gate_off}]
+set x_drop  [expr {$x_pout + $drop_off}]
+
+drc off
+load ppn10t
+box 0 0 0 0
+
+# x in the half being drawn
+proc X {x} {
+    if {$::side > 0} {
+        return $x
+    }
+    mirror $x
+}
+
+# the two halves of the core
+foreach side {1 -1} {
+
+    # n strip: PD below, PG above, aligned on the inner edge
+    rect ndiff [X [expr {$x_nin - $wpd}]] $y_nbot [X $x_nin] $y_nstep
+    rect ndiff [X [expr {$x_nin - $wpg}]] $y_nstep [X $x_nin] $y_ntop
+    rect poly [X [expr {$x_nin - max($wpd, $wpg) - $endcap}]] [expr {$y_core - $lpd / 2}] \
+        [X [expr {$x_gate + $poly_width / 2}]] [expr {$y_core + $lpd / 2}]
+    rect nfetlvt [X [expr {$x_nin - $wpd}]] [expr {$y_core - $lpd / 2}] [X $x_nin] [expr {$y_core + $lpd / 2}]
+    rect nfetlvt [X [expr {$x_nin - $wpg}]] [expr {$y_word - $lpg / 2}] [X $x_nin] [expr {$y_word + $lpg / 2}]
+
+    # p strip: PU below, PX above, aligned on the outer edge
+    rect pdiff [X $x_pout] $y_pbot [X [expr {$x_pout + $wpu}]] $y_pstep
+    rect pdiff [X $x_pout] $y_pstep [X [expr {$x_pout + $wpx}]] $y_ptop
+    rect pfetlvt [X $x_pout] [expr {$y_pu - $lpu / 2}] [X [expr {$x_pout + $wpu}]] [expr {$y_pu + $lpu / 2}]
+    rect pfetlvt [X $x_pout] [expr {$y_core - $lpx / 2}] [X [expr {$x_pout + $wpx}]] [expr {$y_core + $lpx / 2}]
+
+    # input poly: PD gate, jog down the gap, PU gate, contact below the n strip
+    set y_gcut [expr {$y_nbot - $pc_diff - $cut / 2}]
+    rect poly [X [expr {$x_gate - $poly_width / 2}]] [expr {$y_gcut - $cut / 2 - $pc_encl}] \
+        [X [expr {$x_gate + $poly_width / 2}]] [expr {$y_core + $lpd / 2}]
+    rect poly [X [expr {$x_gate - $cut / 2 - $pc_encl}]] [expr {$y_gcut - $cut / 2 - $pc_encl_end}] \
+        [X [expr {$x_gate + $cut / 2 + $pc_encl}]] [expr {$y_gcut + $cut / 2 + $pc_encl_end}]
+    rect poly [X [expr {$x_gate - $poly_width / 2}]] [expr {$y_pu - $lpu / 2}] \
+        [X [expr {$x_pout + $wpu + $endcap}]] [expr {$y_pu + $lpu / 2}]
+    rect pfetlvt [X $x_pout] [expr {$y_pu - $lpu / 2}] [X [expr {$x_pout + $wpu}]] [expr {$y_pu + $lpu / 2}]
+    square pc [X $x_gate] $y_gcut
+
+    # contacts: VDD, VSS, Q on both strips, bitline
+    square pdc [X $x_pvdd] $y_vdd
+    square ndc [X $x_nvss] $y_mid
+    square ndc [X $x_ncut] $y_q
+    square pdc [X $x_pcut] $y_q
+    square ndc [X $x_bl] $y_bl
+
+    # Q strap and its drop down the gap
+    rect li [X [expr {$x_ncut - $cut / 2 - $li_end}]] [expr {$y_q - $cut / 2}] [X [expr {$x_pcut + $cut / 2 + $li_end}]] [expr {$y_q + $cut / 2}]
+
+    # VSS: n strip contact up to the VSS track
+    rect li [X [expr {$x_nvss - $cut / 2}]] [expr {$y_mid - $cut / 2 - $li_end}] [X [expr {$x_nvss + $cut / 2}]] [expr {$y_core + $cut / 2}]
+    square mcon [X $x_nvss] $y_core
+
+    # bitline: contact, mcon, via1, met2 column
+    rect li [X [expr {$x_bl - $cut / 2 - $li_end}]] [expr {$y_bl - $cut / 2}] [X [expr {$x_bl + $cut / 2 + $li_end}]] [expr {$y_bl + $cut / 2}]
+    square mcon [X $x_bl] $y_bl
+    square via1 [X $x_bl] $y_bl $via
+    rect m1 [X [expr {$x_bl - $via / 2 - $m1_encl}]] [expr {$y_bl - $via / 2}] [X [expr {$x_bl + $via / 2 + $m1_encl}]] [expr {$y_bl + $via / 2}]
+    rect m2 [X [expr {$x_bl - $via / 2}]] 0 [X [expr {$x_bl + $via / 2}]] $y_top
+
+    # VDD contact and its mcon
+    rect li [X [expr {$x_pvdd - $cut / 2 - $li_end}]] [expr {$y_vdd - $cut / 2}] [X [expr {$x_pvdd + $cut / 2 + $li_end}]] [expr {$y_vdd + $cut / 2}]
+    square mcon [X $x_pvdd] $y_vdd
+    rect m1 [X [expr {$x_pvdd - $cut / 2 - $m1_encl_end}]] 0 [X [expr {$x_pvdd + $cut / 2 + $m1_encl_end}]] [expr {$y_vdd + $cut / 2 + $m1_encl}]
+}
+
+# PX gates on VSS, one poly across the centre
+rect poly [expr {$x_pout - $endcap}] [expr {$y_core - $lpx / 2}] [mirror [expr {$x_pout - $endcap}]] [expr {$y_core + $lpx / 2}]
+rect pfetlvt $x_pout [expr {$y_core - $lpx / 2}] [expr {$x_pout + $wpx}] [expr {$y_core + $lpx / 2}]
+rect pfetlvt [mirror $x_pout] [expr {$y_core - $lpx / 2}] [mirror [expr {$x_pout + $wpx}]] [expr {$y_core + $lpx / 2}]
+square pc $axis $y_core
+rect li [expr {$axis - $cut / 2 - $li_end}] [expr {$y_core - $cut / 2}] [expr {$axis + $cut / 2 + $li_end}] [expr {$y_core + $cut / 2}]
+square mcon $axis $y_core
+
+# word line poly across both access devices, contacted in the centre
+rect poly [expr {$x_nin - max($wpd, $wpg) - $endcap}] [expr {$y_word - $lpg / 2}] \
+    [mirror [expr {$x_nin - max($wpd, $wpg) - $endcap}]] [expr {$y_word + $lpg / 2}]
+rect nfetlvt [expr {$x_nin - $wpg}] [expr {$y_word - $lpg / 2}] $x_nin [expr {$y_word + $lpg / 2}]
+rect nfetlvt [mirror [expr {$x_nin - $wpg}]] [expr {$y_word - $lpg / 2}] [mirror $x_nin] [expr {$y_word + $lpg / 2}]
+square pc $axis $y_word
+rect li [expr {$axis - $cut / 2 - $li_end}] [expr {$y_word - $cut / 2}] [expr {$axis + $cut / 2 + $li_end}] [expr {$y_word + $cut / 2}]
+square mcon $axis $y_word
+
+# n-well and its tap
+rect nwell [expr {$x_pout - $nwell_encl}] 0 [mirror [expr {$x_pout - $nwell_encl}]] [expr {$y_ptop + $nwell_encl}]
+rect nsd [expr {$axis - $cut / 2 - $tap_encl}] [expr {$y_vdd - $cut / 2 - $diff_encl}] \
+    [expr {$axis + $cut / 2 + $tap_encl}] [expr {$y_vdd + $cut / 2 + $diff_encl}]
+square nsc $axis $y_vdd
+square mcon $axis $y_vdd
+rect li [expr {$x_pvdd - $cut / 2}] [expr {$y_vdd - $cut / 2}] [mirror [expr {$x_pvdd - $cut / 2}]] [expr {$y_vdd + $cut / 2}]
+rect m1 [expr {$axis - $cut / 2 - $m1_encl_end}] 0 [expr {$axis + $cut / 2 + $m1_encl_end}] [expr {$y_vdd + $cut / 2 + $m1_encl}]
+
+# substrate tap, left edge
+rect psd $x_tap [expr {$y_core - $tap_height / 2}] [expr {$x_tap + $tap_width}] [expr {$y_core + $tap_height / 2}]
+square psc [expr {$x_tap + $tap_width / 2}] $y_core
+rect li [expr {$x_tap + $tap_width / 2 - $cut / 2 - $li_end}] [expr {$y_core - $cut / 2}] [expr {$x_nvss + $cut / 2}] [expr {$y_core + $cut / 2}]
+square mcon [expr {$x_tap + $tap_width / 2}] $y_core
+
+# Q: drop down the left gap to a via stack, met2 across to the right input contact
+set y_gcut [expr {$y_nbot - $pc_diff - $cut / 2}]
+rect li [expr {$x_drop - $cut / 2}] [expr {$y_mid - $cut / 2}] [expr {$x_drop + $cut / 2}] [expr {$y_q + $cut / 2}]
+square mcon $x_drop $y_mid
+square via1 $x_drop $y_mid $via
+rect m1 [expr {$x_drop - $via / 2 - $m1_encl}] [expr {$y_mid - $via / 2}] [expr {$x_drop + $via / 2 + $m1_encl}] [expr {$y_mid + $via / 2}]
+set x_qin [mirror $x_gate]
+rect li [expr {$x_qin - $cut / 2}] [expr {$y_gcut - $cut / 2 - $li_end}] [expr {$x_qin + $cut / 2}] [expr {$y_gcut + $cut / 2 + $li_end}]
+square mcon $x_qin $y_gcut
+square via1 $x_qin $y_gcut $via
+rect m1 [expr {$x_qin - $via / 2 - $m1_encl}] [expr {$y_gcut - $via / 2}] [expr {$x_qin + $via / 2 + $m1_encl}] [expr {$y_gcut + $via / 2}]
+rect m2 [expr {$x_drop - $via / 2 - $m1_encl}] [expr {$y_mid - $via / 2}] [expr {$x_qin + $via / 2}] [expr {$y_mid + $via / 2}]
+rect m2 [expr {$x_qin - $via / 2}] [expr {$y_gcut - $via / 2 - $m1_encl}] [expr {$x_qin + $via / 2}] [expr {$y_mid + $via / 2}]
+
+# QB: drop down the right gap, along the PU gate row to the left input contact
+set x_qbdrop [mirror $x_drop]
+rect li [expr {$x_qbdrop - $cut / 2}] [expr {$y_pu - $cut / 2}] [expr {$x_qbdrop + $cut / 2}] [expr {$y_q + $cut / 2}]
+rect li [expr {$x_gate - $cut / 2 - $li_end}] [expr {$y_pu - $cut / 2}] [expr {$x_qbdrop + $cut / 2}] [expr {$y_pu + $cut / 2}]
+rect li [expr {$x_gate - $cut / 2 - $li_end}] [expr {$y_gcut - $cut / 2}] [expr {$x_gate + $cut / 2 + $li_end}] [expr {$y_pu + $cut / 2}]
+
+# XL: contact on the right p strip, met1 to the read driver gate
+set x_xl [mirror $x_pvdd]
+square pdc $x_xl $y_mid
+rect li [expr {$x_xl - $cut / 2 - $li_end}] [expr {$y_mid - $cut / 2}] [expr {$x_xl + $cut / 2 + $li_end}] [expr {$y_mid + $cut / 2}]
+square mcon $x_xl $y_mid
+
+# read stack: RD (XL) below, RA (RWL) above
+set x_nout_r [mirror $x_nout]
+set x_xlcut  [expr {$x_nout_r + $endcap + $poly_space + $pc_encl + $cut / 2}]
+set x_rs     [expr {$x_nout_r + $read_gap}]
+set w_rs     [expr {max($wra, $wrd)}]
+set x_rsc    [expr {$x_rs + $w_rs / 2}]
+rect ndiff $x_rs $y_nbot [expr {$x_rs + $wrd}] $y_rstep
+rect ndiff $x_rs $y_rstep [expr {$x_rs + $wra}] $y_ntop
+rect poly [expr {$x_xlcut - $cut / 2 - $pc_encl}] [expr {$y_core - $lrd / 2}] [expr {$x_rs + $wrd + $endcap}] [expr {$y_core + $lrd / 2}]
+rect poly [expr {$x_xlcut - $cut / 2 - $pc_encl}] [expr {$y_mid - $cut / 2 - $pc_encl_end}] [expr {$x_xlcut + $cut / 2 + $pc_encl}] [expr {$y_core + $lrd / 2}]
+rect nfet $x_rs [expr {$y_core - $lrd / 2}] [expr {$x_rs + $wrd}] [expr {$y_core + $lrd / 2}]
+square pc $x_xlcut $y_mid
+rect li [expr {$x_xlcut - $cut / 2 - $li_end}] [expr {$y_mid - $cut / 2}] [expr {$x_xlcut + $cut / 2 + $li_end}] [expr {$y_mid + $cut / 2}]
+square mcon $x_xlcut $y_mid
+rect m1 [expr {$x_xl - $cut / 2 - $m1_encl_end}] [expr {$y_mid - $m1_width / 2}] [expr {$x_xlcut + $cut / 2 + $m1_encl_end}] [expr {$y_mid + $m1_width / 2}]
+rect m1 [expr {$x_xl - $cut / 2 - $m1_encl_end}] [expr {$y_mid - $cut / 2 - $m1_encl}] [expr {$x_xl + $cut / 2 + $m1_encl_end}] [expr {$y_mid + $cut / 2 + $m1_encl}]
+rect m1 [expr {$x_xlcut - $cut / 2 - $m1_encl_end}] [expr {$y_mid - $cut / 2 - $m1_encl}] [expr {$x_xlcut + $cut / 2 + $m1_encl_end}] [expr {$y_mid + $cut / 2 + $m1_encl}]
+
+set x_rwl [expr {$x_rs + $w_rs + $pc_diff + $cut / 2}]
+rect poly [expr {$x_rs - $endcap}] [expr {$y_word - $lra / 2}] [expr {$x_rwl + $cut / 2 + $pc_encl_end}] [expr {$y_word + $lra / 2}]
+rect poly [expr {$x_rwl - $cut / 2 - $pc_encl_end}] [expr {$y_rwl - $cut / 2 - $pc_encl}] [expr {$x_rwl + $cut / 2 + $pc_encl_end}] [expr {$y_word + $lra / 2}]
+rect nfet $x_rs [expr {$y_word - $lra / 2}] [expr {$x_rs + $wra}] [expr {$y_word + $lra / 2}]
+square pc $x_rwl $y_rwl
+rect li [expr {$x_rwl - $cut / 2}] [expr {$y_rwl - $cut / 2 - $li_end}] [expr {$x_rwl + $cut / 2}] [expr {$y_rwl + $cut / 2 + $li_end}]
+square mcon $x_rwl $y_rwl
+
+square ndc $x_rsc $y_mid
+rect li [expr {$x_rsc - $cut / 2}] [expr {$y_mid - $cut / 2 - $li_end}] [expr {$x_rsc + $cut / 2}] [expr {$y_core + $cut / 2}]
+square mcon $x_rsc $y_core
+square ndc $x_rsc $y_bl
+rect li [expr {$x_rsc - $cut / 2 - $li_end}] [expr {$y_bl - $cut / 2}] [expr {$x_rsc + $cut / 2 + $li_end}] [expr {$y_bl + $cut / 2}]
+square mcon $x_rsc $y_bl
+square via1 $x_rsc $y_bl $via
+rect m1 [expr {$x_rsc - $via / 2 - $m1_encl}] [expr {$y_bl - $via / 2}] [expr {$x_rsc + $via / 2 + $m1_encl}] [expr {$y_bl + $via / 2}]
+rect m2 [expr {$x_rsc - $via / 2}] 0 [expr {$x_rsc + $via / 2}] $y_top
+
+set x_right [expr {$x_rwl + $cut / 2 + $npc_grow}]
+
+# met1 tracks across the cell
+rect m1 0 0 $x_right [expr {$y_vdd - $cut / 2}]
+rect m1 0 [expr {$y_core - $m1_width / 2}] $x_right [expr {$y_core + $m1_width / 2}]
+foreach x [list [expr {$x_tap + $tap_width / 2}] $x_nvss $axis [mirror $x_nvss] $x_rsc] {
+    rect m1 [expr {$x - $cut / 2 - $m1_encl_end}] [expr {$y_core - $track_pad}] [expr {$x + $cut / 2 + $m1_encl_end}] [expr {$y_core + $track_pad}]
+}
+rect m1 0 [expr {$y_rwl - $m1_width / 2}] $x_right [expr {$y_rwl + $m1_width / 2}]
+rect m1 [expr {$x_rwl - $cut / 2 - $m1_encl_end}] [expr {$y_rwl - $track_pad}] [expr {$x_rwl + $cut / 2 + $m1_encl_end}] [expr {$y_rwl + $track_pad}]
+rect m1 0 [expr {$y_word - $m1_width / 2}] $x_right [expr {$y_word + $m1_width / 2}]
+rect m1 [expr {$axis - $cut / 2 - $m1_encl_end}] [expr {$y_word - $track_pad}] [expr {$axis + $cut / 2 + $m1_encl_end}] [expr {$y_word + $track_pad}]
+
+# ports, then probes
+proc pin {name layer x y index} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make $index
+}
+pin WL   m1 [expr {$x_right / 2 + 0.6}] $y_word 1
+pin RWL  m1 [expr {$x_right / 2}] $y_rwl 2
+pin WBL  m2 $x_bl [expr {$y_top / 2}] 3
+pin WBLB m2 [mirror $x_bl] [expr {$y_top / 2}] 4
+pin RBL  m2 $x_rsc [expr {$y_top / 2}] 5
+pin VDD  m1 [expr {$x_right / 2}] [expr {($y_vdd - $cut / 2) / 2}] 6
+pin VSS  m1 [expr {$x_right / 2 + 0.6}] $y_core 7
+pin Q    m1 $x_drop $y_mid 8
+pin QB   li $x_qbdrop $y_core 9
+pin XL   m1 [expr {($x_xl + $x_xlcut) / 2}] $y_mid 10
+
+# write GDS
+file mkdir [file join $root build layout]
+gds write [file join $root build layout ppn10t.gds]
+quit -noprompt

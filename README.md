@@ -1,0 +1,67 @@
+# habcell-margin-sizer
+
+habcell-margin-sizer sizes SRAM bitcells on SKY130 at 1.2 V with low-threshold devices. Its tool, `habsize`, is a Tcl program that drives ngspice over the same testbench decks that the sign-off runs, and it judges margins as mean minus three sigma under mismatch. The sizing is proven on two cells that are drawn, extracted and signed off.
+
+## Cells
+
+| Cell | Role | Read |
+|---|---|---|
+| ppn10t | the central cell, the read-decoupled PPN10T cell of "An improved read-assist energy efficient single ended P-P-N based 10T SRAM cell for wireless sensor network" | single-ended on RBL through the RA and RD stack |
+| sram6t | a plain 6T cell, carried as the reference and measured for comparison | differential on BL and BLB |
+
+Each cell has one size file, `sizes/CELL.param`. The schematics, benches, layout scripts and `habsize` all read it, and nothing else holds a size.
+
+## Set-up
+
+We use tclsh 8.6 with tcllib, xschem, Magic, netgen, ngspice, KLayout and the sky130A PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool, which must be on `PATH`. The specification names no tool versions, and the ones served here are these.
+
+| Tool | Version |
+|---|---|
+| xschem | 3.4.7 |
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 |
+
+The locked specification is copied once into `signoff/` from the project's root with the command below, and the copies are committed. CI (`.ci/run`) never copies it, and `signoff run` compares the committed copies with the lock.
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+## Commands
+
+    make signoff    build every view and run signoff run signoff/ppn10t.toml
+    make test       run the project's Tcl tests
+
+`make signoff` netlists the schematics with xschem, draws the layout with Magic before it runs the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+
+`make test` ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in `tests/misses.txt` and count as listed misses.
+
+A layout script can also be run alone.
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ppn10t.tcl
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| habsize/ | the tool |
+| sizes/ | one size file for each cell |
+| xschem/ | cell schematics and symbols, testbench schematics |
+| layout/ | Magic Tcl scripts |
+| signoff/ | configurations, the copied limits, the pending list |
+| tests/ | Tcl tests and their inputs |
+| runs/ | results of habsize runs that the documents cite |
+| doc/ | design notes and the design review table |
+| build/ | everything generated, not committed |
+
+## State
+
+| File | Contents |
+|---|---|
+| sizes/ppn10t.param | starting sizes of the PPN10T cell |
+| habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L |
+| xschem/ppn10t.sch | PPN10T bitcell schematic |
+| layout/ppn10t.tcl | PPN10T bitcell layout in Magic Tcl |
+| signoff/ppn10t.toml | sign-off configuration of the PPN10T cell |
+
+The `habsize` commands, the benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`.
