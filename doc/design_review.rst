@@ -16,7 +16,7 @@ The faults R1 to R7 were found before design work began and are described in ful
      - high
      - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
      - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
-     - Not built yet. The snm bench and the faults check of ``signoff run`` (weak_write_access).
+     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS the fault still leaves WSNM at 443 to 476 mV at tt, ss, ff and sf, and none at fs, where ``spec:wsnm_nominal`` fails without the fault too (run s2 of ``runs/snm.md``). The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
    * - R2. A written '1' is restored only in subthreshold
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
@@ -26,7 +26,7 @@ The faults R1 to R7 were found before design work began and are described in ful
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
      - WSNM is defined once in the design notes as the smallest separation across the gap along the 45-degree lines that meet both curves, and the routine fails where no such line exists. The 10 mV agreement gates hsnm and rsnm, and a wsnm without a flip is a listed miss with its figures.
-     - Not built yet. The SNM routine's tests on the worked example and the snm_open agreement test.
+     - The tests ``snm-write-gap``, ``snm-write-no-gap`` and ``snm-write-narrowing`` of ``tests/snm.test`` on the worked example of ``doc/ppn10t.md``. On the extracted cell the routine finds no narrowest line at fs (run s1 of ``runs/snm.md``), so the wsnm rows stay open. The snm_open agreement test is not built yet.
    * - R4. A droop figure of VDD minus RBL goes negative
      - medium
      - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.

@@ -32,7 +32,7 @@ The locked specification is copied once into `signoff/` from the project's root 
     make signoff    build every view and run signoff run signoff/ppn10t.toml
     make test       run the project's Tcl tests
 
-`make signoff` netlists the schematics with xschem, draws the layout with Magic before it runs the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+`make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 `make test` ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in `tests/misses.txt` and count as listed misses.
 
@@ -62,6 +62,11 @@ A layout script can also be run alone.
 | habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L |
 | xschem/ppn10t.sch | PPN10T bitcell schematic |
 | layout/ppn10t.tcl | PPN10T bitcell layout in Magic Tcl |
+| habsize/snm.tcl | the rotated-square SNM routine, also the snm bench's post script |
+| xschem/snm_tb.sch | snm testbench: hold, read and write butterflies at 1.2, 0.9 and 0.6 V |
+| xschem/snm_check_tb.sch | second method for hold SNM, solved on the rotated axis in ngspice |
 | signoff/ppn10t.toml | sign-off configuration of the PPN10T cell |
+| doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions |
+| runs/snm.md | snm runs on the extracted cell |
 
-The `habsize` commands, the benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`.
+The `habsize` commands, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as do the wsnm rows, which the present sizes do not meet.
