@@ -300,20 +300,19 @@ proc ::habsize::snm::write_margin {pairs} {
 
 # margin of one mode from two curve files, in volts
 proc ::habsize::snm::margin {mode fileq fileqb} {
-    set curvea [rotate [read_curve $fileq] q]
-    set curveb [rotate [read_curve $fileqb] qb]
-    set pairs [separation $curvea $curveb]
-    switch $mode {
-        hold - read {
-            return [butterfly $pairs]
-        }
-        write {
-            return [write_margin $pairs]
-        }
-        default {
-            broken "unknown mode $mode, expected hold, read or write"
-        }
+    return [margin_of $mode [read_curve $fileq] [read_curve $fileqb]]
+}
+
+# margin of one mode from two read curves
+proc ::habsize::snm::margin_of {mode pointsq pointsqb} {
+    if {$mode ni {hold read write}} {
+        broken "unknown mode $mode, expected hold, read or write"
     }
+    set pairs [separation [rotate $pointsq q] [rotate $pointsqb qb]]
+    if {$mode eq "write"} {
+        return [write_margin $pairs]
+    }
+    return [butterfly $pairs]
 }
 
 # bench figures from the curves in one run folder, in mV
@@ -323,18 +322,16 @@ proc ::habsize::snm::bench {folder} {
     # every curve file first, so that a broken run prints nothing
     set inputs {}
     foreach {name mode supply} $figures {
-        set files {}
+        set curves {}
         foreach forced {q qb} {
-            set file [file join $folder snm_${mode}_${supply}_$forced.txt]
-            read_curve $file
-            lappend files $file
+            lappend curves [read_curve [file join $folder snm_${mode}_${supply}_$forced.txt]]
         }
-        lappend inputs $name $mode $files
+        lappend inputs $name $mode $curves
     }
 
     set lines {}
-    foreach {name mode files} $inputs {
-        if {[catch {margin $mode {*}$files} result options]} {
+    foreach {name mode curves} $inputs {
+        if {[catch {margin_of $mode {*}$curves} result options]} {
             if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
                 return -options $options $result
             }
