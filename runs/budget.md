@@ -16,17 +16,26 @@ Run `b1`: `make clean`, `make netlists`, `make layout`, `make test`, then `tasks
 | extraction | ppn10t | 1 | 0.6 |
 | **total** | | | **6.0** |
 
-No bench runs yet, so no ngspice process is counted.
+Run `b2`: `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1` on 2 of the machine's 8 cores, 2026-12-24, with the snm bench in sign-off. Seconds are `checks.*.seconds` of `report.json`, and core-seconds are those times twice over, since both cores were busy.
+
+| Part | Processes | Seconds | Core-seconds |
+|---|---|---|---|
+| spec: snm at 5 corners × 40 samples, and wsnm_nominal at 5 corners | 205 | 387.9 | 776 |
+| faults: larger_lobe (make test) and weak_write_access (make netlists layout, then its 5 nominal runs) | 7 | 21.1 | 42 |
+| DRC, LVS, extraction, lock | 4 | 4.3 | 9 |
+| **whole `.ci/run`**, apt-get and the project tests included | | **412.5** | |
+
+Timed alone after run b2, on its run folders at tt and ss, one snm deck took 1.2 to 1.4 s in ngspice, of which 0.3 s is the model load (the deck with its sweeps replaced by one op), and the post script took 0.4 s. The rest of the 3.8 core-seconds that each run cost in b2 is spent outside ngspice and the post script. The rows that share a run (hsnm, rsnm, wsnm, retention_0v6 and the 0.9 V figures) cost one process together.
 
 ## Budget (architecture)
 
 | Part | Processes | Core-seconds | Measured |
 |---|---|---|---|
-| PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | not built |
+| PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | 776 with wsnm_nominal (b2) |
 | PPN10T read, 5 corners × 40 samples, two supplies in each run | 200 | 1,200 | not built |
 | PPN10T droop (40) and leak (25) | 65 | 370 | not built |
 | PPN10T pattern, 5 corners, two supplies in each run | 5 | 1,000 | not built |
-| nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | not built |
-| faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | not built |
+| nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | wsnm_nominal in the snm line (b2); read not built |
+| faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | 42 for larger_lobe and weak_write_access (b2) |
 | 6T snm and read, 5 corners × 40 samples, and leak | 425 | 1,900 | not built |
 | builds, DRC, LVS and extraction of five cells, project tests | | 700 | 6.0 for ppn10t alone (b1) |

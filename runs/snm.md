@@ -38,7 +38,7 @@ The patch `tests/faults/weak_write_access.patch` applied to a copy of the projec
 | sf | 503.82 | 458.4 |
 | fs | none | none |
 
-The cut write access takes 45 to 110 mV off WSNM, nowhere near the 150 mV limit, as the design review's R1 foresaw. Since `spec:wsnm_nominal` fails at fs already, signoff cannot plant the fault, and it stays in `signoff/pending` with these figures.
+The cut write access takes 45 to 110 mV off WSNM, nowhere near the 150 mV limit, as the design review's R1 foresaw. The faults check of run b2 (`runs/budget.md`) ran the same patch and printed the same five figures. Since `spec:wsnm_nominal` fails at fs already, the fault cannot turn a passing item into a failing one, and it stays in `signoff/pending` with these figures.
 
 ## Run s3: second method for hsnm
 
