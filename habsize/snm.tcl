@@ -252,45 +252,36 @@ proc ::habsize::snm::write_margin {pairs} {
     }
 
     # lobe peak, then the narrowest turning point of the gap
-    set peak 0.0
-    set inside lobe
+    set peak {}
     set narrowest {}
+    set rising 1
+    set high 0.0
     foreach d $run {
-        switch $inside {
-            lobe {
-                if {$d < $peak - $turn_tolerance} {
-                    set inside falling
-                    set low $d
-                } else {
-                    set peak [expr {max($peak, $d)}]
+        if {$rising} {
+            if {$d < $high - $turn_tolerance} {
+                if {$peak eq {}} {
+                    set peak $high
                 }
+                set rising 0
+                set low $d
+            } else {
+                set high [expr {max($high, $d)}]
             }
-            falling {
-                if {$d > $low + $turn_tolerance} {
-                    if {$narrowest eq {} || $low < $narrowest} {
-                        set narrowest $low
-                    }
-                    set inside rising
-                    set high $d
-                } else {
-                    set low [expr {min($low, $d)}]
-                }
+        } elseif {$d > $low + $turn_tolerance} {
+            if {$narrowest eq {} || $low < $narrowest} {
+                set narrowest $low
             }
-            rising {
-                if {$d < $high - $turn_tolerance} {
-                    set inside falling
-                    set low $d
-                } else {
-                    set high [expr {max($high, $d)}]
-                }
-            }
+            set rising 1
+            set high $d
+        } else {
+            set low [expr {min($low, $d)}]
         }
     }
 
-    if {$inside eq "lobe"} {
+    if {$peak eq {}} {
         unmeasurable "the separation widens up to the end of the curves, so there is no gap for a 45-degree line to cross"
     }
-    if {$inside eq "falling" && ($narrowest eq {} || $low < $narrowest)} {
+    if {!$rising && ($narrowest eq {} || $low < $narrowest)} {
         unmeasurable "the gap narrows up to the end of the curves, so no 45-degree line across its narrowest part meets both curves"
     }
 

@@ -104,7 +104,7 @@ Run s1 of `runs/snm.md` measured the extracted cell with the starting sizes at f
 
 RSNM equals HSNM in every run, as the paper expects of a read-decoupled cell (section 2.1), because RWL reaches only RA.
 
-The write butterfly is the one of the design review's R3. The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again a few mV before the end of B, which gives a narrowest line and a WSNM of 480 to 575 mV. At fs the separation still narrows where B ends, so no 45-degree line across the gap meets both curves, and the wsnm rows stay open in `signoff/pending`. A write that closes the gap this way is strong, not weak, and the write-trip bench will give the write figure that does not depend on the shape of the gap. The weak write access fault (PG at 0.42/0.70) still leaves 443 to 476 mV at the other corners (run s2), as R1 foresaw.
+The write butterfly is the one of the design review's R3. The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again before the end of B, which gives a narrowest line and a WSNM of 480 to 575 mV. The turn is shallow, though. From the narrowest line to the end of B the square grows by only 3.5 to 42 mV with nominal devices and by 0.9 to 51 mV over the samples, so a small change of the curves can move the narrowest line past the end of B. At fs the separation still narrows where B ends, so no 45-degree line across the gap meets both curves, and the wsnm rows stay open in `signoff/pending`. A write that closes the gap this way is strong, not weak, and the write-trip bench will give the write figure that does not depend on the shape of the gap. The weak write access fault (PG at 0.42/0.70) still leaves 443 to 476 mV at the other corners (run s2), as R1 foresaw.
 
 ### Second check of hsnm
 
