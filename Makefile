@@ -11,7 +11,13 @@ netlists: build/netlist/ppn10t.spice
 
 layout: build/layout/ppn10t.gds
 
-benches: build/benches/snm.spice build/benches/snm_check.spice
+BENCHES = snm snm_check snm_open write_trip node_x write_read
+benches: $(BENCHES:%=build/benches/%.spice)
+
+# bench-only variants of the cell's schematic netlist
+VARIANTS = open px_input px_output
+$(VARIANTS:%=build/netlist/ppn10t_%.spice): build/netlist/ppn10t_%.spice: build/netlist/ppn10t.spice habsize/variant.tcl
+	tclsh habsize/variant.tcl derive $* $< $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.param $(SIZE_READER) xschem/netlist.tcl xschem/xschem.tcl
 	tclsh xschem/netlist.tcl $* $@
@@ -24,9 +30,13 @@ build/layout/%.gds: layout/%.tcl sizes/%.param $(SIZE_READER)
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
 build/benches/%.spice: xschem/%_tb.sch xschem/ppn10t.sym xschem/bench.tcl xschem/xschem.tcl
-	tclsh xschem/bench.tcl $* $@
+	tclsh xschem/bench.tcl $* $@ $(filter build/netlist/%,$^)
 
-test:
+build/benches/snm_open.spice: xschem/ppn10t_open.sym
+build/benches/node_x.spice build/benches/write_read.spice: xschem/ppn10t_px.sym \
+	build/netlist/ppn10t_px_input.spice build/netlist/ppn10t_px_output.spice
+
+test: netlists benches
 	tclsh tests/all.tcl
 
 signoff: netlists layout benches

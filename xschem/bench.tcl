@@ -7,12 +7,22 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh xschem/bench.tcl BENCH OUTFILE"
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh xschem/bench.tcl BENCH OUTFILE ?SUBCKT.spice ...?"
     exit 1
 }
-lassign $argv bench outfile
+set argv [lassign $argv bench outfile]
 set outfile [file normalize $outfile]
+
+# bench-only subcircuits, typed into the deck
+set inlined {}
+foreach file $argv {
+    if {[catch {open $file r} channel]} {
+        fail "$file: cannot read"
+    }
+    lappend inlined [string trimright [read $channel]]
+    close $channel
+}
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 set schematic xschem/${bench}_tb.sch
@@ -50,10 +60,11 @@ foreach line [split [string trimright $text] \n] {
     if {[regexp {^\* expanding\s+symbol:|^\*\* s(ym|ch)_path:} $line]} {
         continue
     }
-    lappend deck $line
     if {$first eq ".end"} {
+        lappend deck {*}$inlined
         set ended 1
     }
+    lappend deck $line
 }
 if {$inside ne {}} {
     fail "$schematic: no .ends of $inside in the netlist, see $raw"

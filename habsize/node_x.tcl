@@ -1,0 +1,85 @@
+# Hold SNM of the three PX gate readings of the node_x bench.
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] snm.tcl]
+
+namespace eval ::habsize::node_x {
+    variable readings {vss input output}
+}
+
+# A cut-short sweep would move the lobes, so the forced axis must run from 0
+# to VDD with no missing points, each end within half a step.
+proc ::habsize::node_x::check_span {file points vdd} {
+    set steps {}
+    foreach point [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        lappend steps [expr {[lindex $point 0] - [lindex $previous 0]}]
+    }
+    set step [tcl::mathfunc::min {*}$steps]
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {abs($first) > $step / 2} {
+        ::habsize::snm::broken "$file: forced voltage starts at $first, not at 0"
+    }
+    if {abs($last - $vdd) > $step / 2} {
+        ::habsize::snm::broken "$file: forced voltage ends at $last, not at VDD $vdd"
+    }
+    foreach gap $steps previous [lrange $points 0 end-1] {
+        if {$gap > 1.5 * $step} {
+            ::habsize::snm::broken "$file: forced voltage jumps from [lindex $previous 0] by [format %g $gap] V"
+        }
+    }
+}
+
+proc ::habsize::node_x::bench {folder vdd} {
+    variable readings
+
+    # every curve file first, so that a broken run prints nothing
+    set inputs {}
+    foreach reading $readings {
+        set curves {}
+        foreach forced {q qb} {
+            set file [file join $folder node_x_${reading}_$forced.txt]
+            set points [::habsize::snm::read_curve $file]
+            check_span $file $points $vdd
+            lappend curves $points
+        }
+        lappend inputs $reading $curves
+    }
+
+    set lines {}
+    foreach {reading curves} $inputs {
+        set name hsnm_$reading
+        if {[catch {::habsize::snm::margin_of hold {*}$curves} result options]} {
+            if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
+                return -options $options $result
+            }
+            lappend lines "$name = failed" "$name: $result"
+        } else {
+            lappend lines [format "%s = %.2f" $name [expr {1e3 * [dict get $result snm]}]]
+        }
+    }
+    return $lines
+}
+
+proc ::habsize::node_x::main {arguments} {
+    set usage "usage: tclsh habsize/node_x.tcl ?FOLDER VDD?"
+    if {[llength $arguments] == 2} {
+        lassign $arguments folder vdd
+    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)] && [info exists ::env(SIGNOFF_VDD)]} {
+        set folder $::env(SIGNOFF_DIR)
+        set vdd $::env(SIGNOFF_VDD)
+    } else {
+        error $usage
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "VDD $vdd is not a supply voltage"
+    }
+    puts [join [bench $folder $vdd] \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::habsize::node_x::main $argv} message]} {
+        puts stderr "node_x.tcl: $message"
+        exit 1
+    }
+}

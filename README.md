@@ -34,7 +34,7 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in `tests/misses.txt` and count as listed misses.
+`make test` builds the netlists and benches first, because `tests/snm_methods.test` and `tests/hand.test` run `signoff sim` on the schematic (about 60 ngspice runs). It ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in `tests/misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
@@ -66,7 +66,16 @@ A layout script can also be run alone.
 | xschem/snm_tb.sch | snm testbench: hold, read and write butterflies at 1.2, 0.9 and 0.6 V |
 | xschem/snm_check_tb.sch | second method for hold SNM, solved on the rotated axis in ngspice |
 | signoff/ppn10t.toml | sign-off configuration of the PPN10T cell |
-| doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions |
-| runs/snm.md | snm runs on the extracted cell |
+| habsize/snm_open.tcl | noise-source SNM, the snm_open bench's figures |
+| habsize/variant.tcl | bench-only variants of the cell netlist (loop opened, other PX gates) and their runs |
+| habsize/hand.tcl | square-law hand estimate of the write trip, the hand bench |
+| habsize/node_x.tcl | hold SNM of the PX gate readings, the node_x bench's post script |
+| habsize/compare.tcl | figures and curves of two runs side by side, for the tests |
+| xschem/snm_open_tb.sch | both SNM methods on the schematic with its loop opened |
+| xschem/write_trip_tb.sch | write trip: WBL swept down until Q flips |
+| xschem/node_x_tb.sch, xschem/write_read_tb.sch | PX gate study: node X, hold SNM, a write of '1' read 1 ns later |
+| doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions, the second method, the PX gate study and the write trip |
+| runs/snm.md | snm runs on the extracted cell, and the comparison of the two SNM methods |
+| runs/write_trip.md, runs/px_gate.md | write trip and PX gate study runs |
 
 The `habsize` commands, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as do the wsnm rows, which the present sizes do not meet.
