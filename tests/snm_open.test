@@ -9,13 +9,42 @@ set curves [file join $root tests cases snm]
 set script [file join $root habsize snm_open.tcl]
 source $script
 
-proc sweep {name} {
-    ::habsize::snm_open::read_sweep [file join $::cases $name.txt]
+# grid and sweep of the case generator
+source [file join $cases make_cases.tcl]
+set up [grid -1.2 1.2]
+set down [grid 1.2 -1.2]
+
+# edge cases, written to the temporary folder
+proc made {name noises first changes} {
+    set channel [open [file join [temporaryDirectory] $name.txt] w]
+    puts $channel [join [sweep $noises $first $changes] \n]
+    close $channel
+}
+# index of 0.7 V on the rising grid
+set at 1900
+made write_up_no_old $up - {-1.1 w}
+made write_up_stays $up 1 {0.100 w}
+made hold_up_never $up 1 {}
+made hold_up_found_again $up 1 {0.450 0 0.600 1}
+made hold_up_one_state $up 1 {-0.050 0}
+made hold_up_end_short [lreplace $up end end 1.1994] 1 {0.450 0}
+made hold_up_end_near [lreplace $up end end 1.1996] 1 {0.450 0}
+made hold_up_step_long [lreplace $up $at $at 0.7006] 1 {0.450 0}
+made hold_up_step_near [lreplace $up $at $at 0.7004] 1 {0.450 0}
+made hold_up_backwards [lreplace $up $at $at 0.6985] 1 {0.450 0}
+
+# a case file, or else one made above
+proc case {name} {
+    set file [file join $::cases $name.txt]
+    if {![file exists $file]} {
+        set file [file join [temporaryDirectory] $name.txt]
+    }
+    ::habsize::snm_open::read_sweep $file
 }
 
 # figure of one mode in mV, from two sweep cases
 proc noise {mode up down} {
-    set result [::habsize::snm_open::noise_margin $mode [sweep $up] [sweep $down] 1.2]
+    set result [::habsize::snm_open::noise_margin $mode [case $up] [case $down] 1.2]
     set rounded {}
     dict for {key value} $result {
         lappend rounded $key [format %.1f [expr {1e3 * $value}]]
@@ -109,8 +138,8 @@ test snm-open-step-long {a 1.6 mV step, a missing point} -body {
 } -result {{HABSIZE SNM CURVE} {no points between 0.699 and 0.7006 V of noise}}
 
 test snm-open-backwards {noise turning back} -body {
-    failure {sweep hold_up_backwards}
-} -result {{HABSIZE SNM CURVE} {hold_up_backwards.txt:2002: noise 0.6985 does not run one way}}
+    failure {case hold_up_backwards}
+} -result {{HABSIZE SNM CURVE} {hold_up_backwards.txt:1901: noise 0.6985 does not run one way}}
 
 test snm-open-garbled {a line of three numbers} -body {
     set file [file join [temporaryDirectory] garbled.txt]
@@ -121,7 +150,7 @@ test snm-open-garbled {a line of three numbers} -body {
 } -result {{HABSIZE SNM CURVE} {garbled.txt:2: not a line of four numbers: 1e-7 -1.299 1.2}}
 
 test snm-open-missing {a missing noise file} -body {
-    failure {sweep nosuch}
+    failure {case nosuch}
 } -result {{HABSIZE SNM CURVE} {nosuch.txt: no such noise file}}
 
 # bench
@@ -131,19 +160,19 @@ test snm-open-bench {six figures in mV} -body {
 
 test snm-open-bench-no-flip {a write with no flip prints failed} -body {
     set folder [run_folder [file join [temporaryDirectory] run]]
-    file copy -force [file join $cases write_up_no_old.txt] [file join $folder noise_write_up.txt]
+    file copy -force [file join [temporaryDirectory] write_up_no_old.txt] [file join $folder noise_write_up.txt]
     lrange [::habsize::snm_open::bench $folder 1.2] 5 end
 } -result {{wsnm_noise = failed} {wsnm_noise: no noise within 1.2 V brings the old state back}}
 
 test snm-open-bench-short {a cut-short noise file fails the whole run} -body {
     set folder [run_folder [file join [temporaryDirectory] run]]
-    file copy -force [file join $cases hold_up_end_short.txt] [file join $folder noise_read_up.txt]
+    file copy -force [file join [temporaryDirectory] hold_up_end_short.txt] [file join $folder noise_read_up.txt]
     failure {::habsize::snm_open::bench $folder 1.2}
 } -result {{HABSIZE SNM CURVE} {run/noise_read_up.txt: the noise runs from -1.2 to 1.1994 V, not from one rail to the other of 1.2 V}}
 
 test snm-open-bench-supply {a supply beyond the noise range} -body {
     failure {::habsize::snm_open::bench [run_folder [file join [temporaryDirectory] run]] 1.4}
-} -result {{HABSIZE SNM CURVE} {run/noise_hold_up.txt: the noise runs from -1.3 to 1.3 V, not from one rail to the other of 1.4 V}}
+} -result {{HABSIZE SNM CURVE} {run/noise_hold_up.txt: the noise runs from -1.2 to 1.2 V, not from one rail to the other of 1.4 V}}
 
 test snm-open-script-env {script mode reads SIGNOFF_DIR and SIGNOFF_VDD} -body {
     set ::env(SIGNOFF_DIR) [run_folder [file join [temporaryDirectory] run]]
@@ -164,4 +193,7 @@ test snm-open-script-supply {a supply that is not a voltage} -body {
 } -result {1 {snm_open.tcl: supply 1v2 is not a positive voltage}}
 
 file delete -force [file join [temporaryDirectory] run] [file join [temporaryDirectory] garbled.txt]
+foreach file [glob -nocomplain -directory [temporaryDirectory] hold_up_*.txt write_up_*.txt] {
+    file delete $file
+}
 cleanupTests
