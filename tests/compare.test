@@ -20,37 +20,37 @@ proc failure {script} {
 
 # printed figures
 test compare-printed {numbers, and a failed figure with its reason} -body {
-    ::habsize::compare::printed [case good.log]
+    ::habsize::compare::printed [case good.out]
 } -result {hsnm 490.32 hsnm_noise 490.50 wsnm 557.51 wsnm_noise {failed {no noise within 1.2 V brings the old state back}}}
 
 test compare-printed-garbled {a figure that is not a number} -body {
-    failure {::habsize::compare::printed [case garbled.log]}
-} -result {{HABSIZE COMPARE} {garbled.log:2: not a figure: hsnm_noise = 49O.50}}
+    failure {::habsize::compare::printed [case garbled.out]}
+} -result {{HABSIZE COMPARE} {garbled.out:2: not a figure: hsnm_noise = 49O.50}}
 
 test compare-printed-no-reason {a failed figure without its reason} -body {
-    failure {::habsize::compare::printed [case no_reason.log]}
-} -result {{HABSIZE COMPARE} {no_reason.log: wsnm_noise failed without a reason}}
+    failure {::habsize::compare::printed [case no_reason.out]}
+} -result {{HABSIZE COMPARE} {no_reason.out: wsnm_noise failed without a reason}}
 
 test compare-printed-stray {a line that is neither} -body {
-    failure {::habsize::compare::printed [case stray.log]}
-} -result {{HABSIZE COMPARE} {stray.log:2: not a figure or a reason: ** ngspice output}}
+    failure {::habsize::compare::printed [case stray.out]}
+} -result {{HABSIZE COMPARE} {stray.out:2: not a figure or a reason: ** ngspice output}}
 
 test compare-printed-stray-reason {a reason for a figure that did not fail} -body {
-    failure {::habsize::compare::printed [case good.log]
-        ::habsize::compare::printed [case stray_reason.log]}
-} -result {{HABSIZE COMPARE} {stray_reason.log: a reason for Circuit, which did not fail}}
+    failure {::habsize::compare::printed [case good.out]
+        ::habsize::compare::printed [case stray_reason.out]}
+} -result {{HABSIZE COMPARE} {stray_reason.out: a reason for Circuit, which did not fail}}
 
 test compare-printed-twice {a figure printed twice} -body {
-    failure {::habsize::compare::printed [case twice.log]}
-} -result {{HABSIZE COMPARE} {twice.log:2: hsnm printed twice}}
+    failure {::habsize::compare::printed [case twice.out]}
+} -result {{HABSIZE COMPARE} {twice.out:2: hsnm printed twice}}
 
 test compare-printed-missing {a missing file} -body {
-    failure {::habsize::compare::printed [case nosuch.log]}
-} -result {{HABSIZE COMPARE} {nosuch.log: no such file}}
+    failure {::habsize::compare::printed [case nosuch.out]}
+} -result {{HABSIZE COMPARE} {nosuch.out: no such file}}
 
 test compare-figure-absent {a figure that was not printed} -body {
-    failure {::habsize::compare::figure [::habsize::compare::printed [case good.log]] rsnm good.log}
-} -result {{HABSIZE COMPARE} {good.log: no rsnm}}
+    failure {::habsize::compare::figure [::habsize::compare::printed [case good.out]] rsnm good.out}
+} -result {{HABSIZE COMPARE} {good.out: no rsnm}}
 
 # agreement, just inside and just past 10 mV, in both orders
 test compare-agree-inside {9.99 mV apart, both orders} -body {
