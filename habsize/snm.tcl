@@ -37,12 +37,10 @@ proc ::habsize::snm::broken {message} {
     return -code error -level 2 -errorcode {HABSIZE SNM CURVE} $message
 }
 
-# sweep file: forced voltage, read voltage
-proc ::habsize::snm::read_curve {file} {
-    variable rise_tolerance
-
+# rows of COUNT voltages, as {line-number values}; blank and # lines skipped
+proc ::habsize::snm::numbers {file count what} {
     if {![file isfile $file]} {
-        broken "$file: no such curve file"
+        broken "$file: no such $what"
     }
     if {[catch {open $file r} channel]} {
         broken "$file: cannot read"
@@ -50,7 +48,7 @@ proc ::habsize::snm::read_curve {file} {
     set text [read $channel]
     close $channel
 
-    set points {}
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -58,15 +56,33 @@ proc ::habsize::snm::read_curve {file} {
         if {$words eq {} || [string index [lindex $words 0] 0] eq "#"} {
             continue
         }
-        if {[llength $words] != 2
-                || ![string is double -strict [lindex $words 0]]
-                || ![string is double -strict [lindex $words 1]]} {
-            broken "$file:$number: not a line of two numbers: [string range $line 0 60]"
+        set shown [string range $line 0 60]
+        if {[llength $words] != $count} {
+            broken "$file:$number: not a line of [dict get {2 two 4 four} $count] numbers: $shown"
         }
-        lassign $words x y
-        if {[catch {expr {abs($x) + abs($y)}} size] || $size != $size || $size > 1e3} {
-            broken "$file:$number: not a voltage: [string range $line 0 60]"
+        set values {}
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                broken "$file:$number: not a line of [dict get {2 two 4 four} $count] numbers: $shown"
+            }
+            if {[catch {expr {abs($word)}} size] || $size != $size || $size > 1e3} {
+                broken "$file:$number: not a voltage: $shown"
+            }
+            lappend values [expr {double($word)}]
         }
+        lappend rows [list $number $values]
+    }
+    return $rows
+}
+
+# sweep file: forced voltage, read voltage
+proc ::habsize::snm::read_curve {file} {
+    variable rise_tolerance
+
+    set points {}
+    foreach row [numbers $file 2 "curve file"] {
+        lassign $row number values
+        lassign $values x y
         if {$points ne {}} {
             lassign [lindex $points end] lastx lasty
             if {$x <= $lastx} {
@@ -76,7 +92,7 @@ proc ::habsize::snm::read_curve {file} {
                 broken "$file:$number: read voltage rises from $lasty to $y, the curve is not monotonic"
             }
         }
-        lappend points [list [expr {double($x)}] [expr {double($y)}]]
+        lappend points $values
     }
     if {[llength $points] < 2} {
         broken "$file: fewer than two points"

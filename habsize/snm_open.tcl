@@ -36,35 +36,11 @@ proc ::habsize::snm_open::broken {message} {
 
 # noise file: time, noise, Q, QB, the noise running one way
 proc ::habsize::snm_open::read_sweep {file} {
-    if {![file isfile $file]} {
-        broken "$file: no such noise file"
-    }
-    if {[catch {open $file r} channel]} {
-        broken "$file: cannot read"
-    }
-    set text [read $channel]
-    close $channel
-
     set points {}
-    set number 0
     set direction 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq {} || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
-        if {[llength $words] != 4} {
-            broken "$file:$number: not a line of four numbers: [string range $line 0 60]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [catch {expr {abs($word)}} size]
-                    || $size != $size || $size > 1e3} {
-                broken "$file:$number: not a voltage: [string range $line 0 60]"
-            }
-        }
-        set words [lrange $words 1 end]
-        set noise [expr {double([lindex $words 0])}]
+    foreach row [::habsize::snm::numbers $file 4 "noise file"] {
+        lassign $row number values
+        lassign $values time noise q qb
         if {$points ne {}} {
             set step [expr {$noise - [lindex $points end 0]}]
             set sense [expr {$step > 0 ? 1 : ($step < 0 ? -1 : 0)}]
@@ -73,7 +49,7 @@ proc ::habsize::snm_open::read_sweep {file} {
             }
             set direction $sense
         }
-        lappend points [list $noise [expr {double([lindex $words 1])}] [expr {double([lindex $words 2])}]]
+        lappend points [list $noise $q $qb]
     }
     if {[llength $points] < 2} {
         broken "$file: fewer than two points"
