@@ -38,6 +38,7 @@ build/benches/node_x.spice build/benches/write_read.spice: xschem/ppn10t_px.sym 
 
 test: netlists benches
 	tclsh tests/all.tcl
+	tclsh tests/all.tcl -testdir tests/sim
 
 signoff: netlists layout benches
 	signoff run signoff/ppn10t.toml

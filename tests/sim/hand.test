@@ -4,7 +4,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root habsize hand.tcl]
 source [file join $root habsize compare.tcl]
 cd $root

@@ -34,7 +34,7 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists and benches first, because `tests/snm_methods.test` and `tests/hand.test` run `signoff sim` on the schematic (about 60 ngspice runs). It ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in `tests/misses.txt` and count as listed misses.
+`make test` builds the netlists and benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run `signoff sim` on the schematic (about 60 ngspice runs). Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 

@@ -124,7 +124,7 @@ In the deck each loop half closes through a 1 mOhm switch and a behavioural sour
 
 A state is '1' while Q is above and QB below VDD/2, '0' the other way. The noise is a slow transient ramp (1 mV per 100 ns), not a dc sweep, because signoff runs ngspice in HSPICE mode (`ngbehavior=hsa`), which solves every dc point afresh, so a dc sweep of a bistable cell lands on either state and even on the metastable point. A ramp carries the state from one point to the next. At 1 mV per ns the flip lagged by 4 mV, and at 1 mV per 10 ns by 1 mV. Beyond VDD + 50 mV of noise a behavioural source forces Q to the state the ramp starts from, and it lets go before the measured range, so every ramp starts from a known state. The post script `habsize/snm_open.tcl` fails on a noise file that does not run from one rail to the other within half a step, has a step over 1.5 mV, or turns back, and it gives no figure where the state never flips, is lost and found again, or is not held at the start.
 
-On the schematic the forced-node curves of the snm bench and the open-loop curves of snm_open are the same curves. At nominal devices they differ by at most 2.5 uV at the five corners (run m1 of `runs/snm.md`), which is the drop across the 1 mOhm forcing resistor. `tests/snm_methods.test` bounds this at 0.1 mV and requires hsnm and rsnm by the two methods to agree within 10 mV at each corner with nominal devices and with samples 1 to 10. It runs `signoff sim` on every `make test`.
+On the schematic the forced-node curves of the snm bench and the open-loop curves of snm_open are the same curves. At nominal devices they differ by at most 2.5 uV at the five corners (run m1 of `runs/snm.md`), which is the drop across the 1 mOhm forcing resistor. `tests/sim/snm_methods.test` bounds this at 0.1 mV and requires hsnm and rsnm by the two methods to agree within 10 mV at each corner with nominal devices and with samples 1 to 10. It runs `signoff sim` on every `make test`.
 
 | Corner | hsnm square / noise, nominal (mV) | Largest gap, 11 runs (mV) | rsnm largest gap (mV) | wsnm square, 11 runs (mV) | wsnm_noise |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ On the schematic the forced-node curves of the snm bench and the open-loop curve
 | sf | 481.29 / 481.50 | 0.61 | 0.65 | 482.81 to 513.38 | no flip |
 | fs | 463.81 / 463.50 | 0.58 | 0.60 | none | no flip |
 
-The hsnm and rsnm figures agree within 0.7 mV everywhere, so the rotated square of the snm bench is checked by a method that shares no code with it. For wsnm the noise sources find no flip in any of the 55 runs. Even 1.2 V of noise at both inputs does not bring the old '1' back, because PGL pulls Q to WBL far harder than PUR and PXR can pull it up, the case of the design review's R3. The five comparisons are listed misses in `tests/misses.txt` with these figures.
+The hsnm and rsnm figures agree within 0.7 mV everywhere, so the rotated square of the snm bench is checked by a method that shares no code with it. For wsnm the noise sources find no flip in any of the 55 runs. Even 1.2 V of noise at both inputs does not bring the old '1' back, because PGL pulls Q to WBL far harder than PUR and PXR can pull it up, the case of the design review's R3. The five comparisons are listed misses in `tests/sim/misses.txt` with these figures.
 
 ## PX gate study
 
@@ -154,7 +154,7 @@ One finding is new. Right after a write, XL of the VSS-gated cell is still at 46
 
 ## Write trip
 
-The write_trip bench (`xschem/write_trip_tb.sch`) holds the cell at '1' with WL high, WBLB and RBL at VDD and RWL low, and sweeps WBL down from VDD in 1 mV steps. vtrip is the WBL voltage at which Q falls through QB, and vtrip_0v9 comes from the same run after `alterparam vdd=0.9`. A nodeset puts Q at '1' at every dc point, because with both bitlines at VDD the cell is bistable and ngspice in HSPICE mode solves each point afresh. The deck checks that Q is high at WBL = VDD and prints `failed` otherwise, and where Q never flips the measure finds no crossing and the figure has no value. A higher vtrip is an easier write.
+The write_trip bench (`xschem/write_trip_tb.sch`) holds the cell at '1' with WL high, WBLB and RBL at VDD and RWL low, and sweeps WBL down from VDD in 1 mV steps. vtrip is the WBL voltage at which Q falls through QB, and vtrip_0v9 comes from the same run after `alterparam vdd=0.9`. A nodeset puts Q at '1' at every dc point, because with both bitlines at VDD the cell is bistable and ngspice in HSPICE mode solves each point afresh. The deck checks that Q is high at WBL = VDD and prints `failed` otherwise, and where Q never flips the measure finds no crossing and the figure has no value. A higher vtrip is an easier write. The specification bounds vtrip nowhere, so `signoff/ppn10t.toml` declares it in two stretch rows of its own, write_trip and write_trip_0v9, without a bound: `signoff run` measures and prints them on the extracted cell at the five corners and gates nothing on them.
 
 | Corner | vtrip (mV) | vtrip_0v9 (mV) |
 |---|---|---|
@@ -181,4 +181,4 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 2. With Q at VM and QB still low (0.2 V), PUR and PXR in series source about 12 uA into Q. Both are in the linear region, and the node XR between them settles where their currents match.
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
-The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs.
+The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs.

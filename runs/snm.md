@@ -56,7 +56,7 @@ The two methods agree to 0.01 mV, with the smaller lobe on the right in three sa
 
 ## Run m1: noise sources against the rotated square
 
-`make test`, whose `tests/snm_methods.test` runs `signoff sim signoff/ppn10t.toml snm snm_open --corner tt,ss,ff,sf,fs --schematic --samples 0` and `signoff sim signoff/ppn10t.toml snm_open --corner tt,ss,ff,sf,fs --schematic --samples 10`, starting sizes, 2026-12-25, on 8 cores. Both methods come from one instance of the schematic cell with its loop opened in each snm_open run, so they see the same devices. The test prints the lines below, which the table of `doc/ppn10t.md` summarises.
+`make test`, whose `tests/sim/snm_methods.test` runs `signoff sim signoff/ppn10t.toml snm snm_open --corner tt,ss,ff,sf,fs --schematic --samples 0` and `signoff sim signoff/ppn10t.toml snm_open --corner tt,ss,ff,sf,fs --schematic --samples 10`, starting sizes, 2026-12-25, on 8 cores. Both methods come from one instance of the schematic cell with its loop opened in each snm_open run, so they see the same devices. The test prints the lines below, which the table of `doc/ppn10t.md` summarises.
 
 | Corner | hsnm, 11 runs within 10 mV | hsnm largest gap | rsnm, 11 runs within 10 mV | rsnm largest gap | wsnm, runs within 10 mV |
 |---|---|---|---|---|---|
@@ -66,6 +66,6 @@ The two methods agree to 0.01 mV, with the smaller lobe on the right in three sa
 | sf | 11 | 0.61 | 11 | 0.65 | none |
 | fs | 11 | 0.58 | 11 | 0.60 | none |
 
-The wsnm comparison has no flip in any run, since no noise up to 1.2 V brings the old '1' back. The rotated square gives 540.06 to 569.15 mV at tt, 539.00 to 569.55 at ss, 535.56 to 563.28 at ff and 482.81 to 513.38 at sf over the 11 runs, and none at fs. These five cases are the listed misses `snm-methods-wsnm-CORNER` of `tests/misses.txt`.
+The wsnm comparison has no flip in any run, since no noise up to 1.2 V brings the old '1' back. The rotated square gives 540.06 to 569.15 mV at tt, 539.00 to 569.55 at ss, 535.56 to 563.28 at ff and 482.81 to 513.38 at sf over the 11 runs, and none at fs. These five cases are the listed misses `snm-methods-wsnm-CORNER` of `tests/sim/misses.txt`.
 
 The forced-node curves of the snm bench and the open-loop curves of snm_open, both with nominal devices, differ by at most 1.81, 2.03, 1.53, 2.49 and 1.20 uV at tt, ss, ff, sf and fs, over hold, read and write and both halves.

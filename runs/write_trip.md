@@ -18,7 +18,7 @@
 
 ## Run t3: hand estimate against the schematic
 
-`signoff sim signoff/ppn10t.toml hand write_trip --corner tt,ss,ff,sf,fs --schematic --samples 0`, 2026-12-25. The hand bench fits k and Vt of each device from two saturation currents and prints the estimate of `habsize/hand.tcl`. `tests/hand.test` repeats the tt pair on every `make test`.
+`signoff sim signoff/ppn10t.toml hand write_trip --corner tt,ss,ff,sf,fs --schematic --samples 0`, 2026-12-25. The hand bench fits k and Vt of each device from two saturation currents and prints the estimate of `habsize/hand.tcl`. `tests/sim/hand.test` repeats the tt pair on every `make test`.
 
 | Corner | k PG / PD / PU / PX (uA/V2) | Vt PG / PD / PU / PX (mV) | VM (mV) | vtrip hand (mV) | vtrip bench (mV) |
 |---|---|---|---|---|---|
