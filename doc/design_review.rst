@@ -26,7 +26,7 @@ The faults R1 to R7 were found before design work began and are described in ful
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
      - WSNM is defined once in the design notes as the smallest separation across the gap along the 45-degree lines that meet both curves, and the routine fails where no such line exists. The 10 mV agreement gates hsnm and rsnm, and a wsnm without a flip is a listed miss with its figures.
-     - The tests ``snm-write-gap``, ``snm-write-no-gap`` and ``snm-write-narrowing`` of ``tests/snm.test`` on the worked example of ``doc/ppn10t.md``. On the extracted cell the routine finds no narrowest line at fs (run s1 of ``runs/snm.md``), so the wsnm rows stay open. ``tests/sim/snm_methods.test`` runs the snm_open bench at five corners, nominal and samples 1 to 10: hsnm and rsnm agree within 0.7 mV, and the five wsnm comparisons, where no noise up to 1.2 V brings the old state back, are listed misses with their figures (run m1 of ``runs/snm.md``).
+     - The tests ``snm-write-gap``, ``snm-write-no-gap`` and ``snm-write-narrowing`` of ``tests/snm.test`` on the worked example of ``doc/ppn10t.md``. On the extracted cell the routine finds no narrowest line at fs (run s1 of ``runs/snm.md``), so the wsnm rows stay open. ``tests/sim/snm_methods.test`` runs the snm_open bench at five corners, nominal and samples 1 to 10: hsnm and rsnm agree within 0.7 mV, and the five wsnm comparisons, where no noise up to 1.2 V brings the old state back, are listed misses with their figures (run m1 of ``runs/snm.md``). A write figure that does not rest on the butterfly comes from the write_trip bench: ``signoff run`` prints vtrip at 1.2 V and 0.9 V on the extracted cell in the unbounded rows ``write_trip`` and ``write_trip_0v9``, 366.68 to 508.63 mV at 1.2 V over the five corners (run t1 of ``runs/write_trip.md``).
    * - R4. A droop figure of VDD minus RBL goes negative
      - medium
      - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.

@@ -27,15 +27,28 @@ Run `b2`: `.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1` 
 
 Timed alone after run b2, on its run folders at tt and ss, one snm deck took 1.2 to 1.4 s in ngspice, of which 0.3 s is the model load (the deck with its sweeps replaced by one op), and the post script took 0.4 s. The rest of the 3.8 core-seconds that each run cost in b2 is spent outside ngspice and the post script. The rows that share a run (hsnm, rsnm, wsnm, retention_0v6 and the 0.9 V figures) cost one process together.
 
+Run `b6`: `.ci/run` as in b2, 2026-12-25, at commit `6bc8e31`, with the write_trip rows in sign-off and the simulation tests in `tests/sim`.
+
+| Part | Processes | Seconds | Core-seconds |
+|---|---|---|---|
+| spec: snm at 5 corners × 40 samples, wsnm_nominal and write_trip at 5 corners | 210 | 428.1 | 856 |
+| faults: larger_lobe (unit tests only) and weak_write_access | 7 | 23.8 | 48 |
+| DRC, LVS, extraction, lock | 4 | 5.8 | 12 |
+| **whole `.ci/run`**, apt-get and both test folders included | | **587** | |
+
+The run before it (b5, commit `c724ae8`) took 1278 s, of which faults took 425.5 s because larger_lobe ran `make test` with the 60 snm_open and hand runs of the simulation tests; those tests now sit in `tests/sim`, outside the fault's command. Its spec took 645.3 s for five runs fewer than b6; the cause of that difference was not looked into.
+
+One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
+
 ## Budget (architecture)
 
 | Part | Processes | Core-seconds | Measured |
 |---|---|---|---|
-| PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | 776 with wsnm_nominal (b2) |
+| PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | 776 with wsnm_nominal (b2); 856 with write_trip as well (b6) |
 | PPN10T read, 5 corners × 40 samples, two supplies in each run | 200 | 1,200 | not built |
 | PPN10T droop (40) and leak (25) | 65 | 370 | not built |
 | PPN10T pattern, 5 corners, two supplies in each run | 5 | 1,000 | not built |
 | nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | wsnm_nominal in the snm line (b2); read not built |
-| faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | 42 for larger_lobe and weak_write_access (b2) |
+| faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | 42 for larger_lobe and weak_write_access (b2); 48 (b6) |
 | 6T snm and read, 5 corners × 40 samples, and leak | 425 | 1,900 | not built |
 | builds, DRC, LVS and extraction of five cells, project tests | | 700 | 6.0 for ppn10t alone (b1) |
