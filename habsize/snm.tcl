@@ -338,17 +338,22 @@ proc ::habsize::snm::bench {folder} {
 
     set lines {}
     foreach {name mode curves} $inputs {
-        if {[catch {margin_of $mode {*}$curves} result options]} {
-            if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
-                return -options $options $result
-            }
-            lappend lines "$name = failed" "$name: $result"
-        } else {
-            set key [expr {$mode eq "write" ? "wsnm" : "snm"}]
-            lappend lines [format "%s = %.2f" $name [expr {1e3 * [dict get $result $key]}]]
-        }
+        set status [catch {margin_of $mode {*}$curves} result options]
+        lappend lines {*}[figure_lines $name $mode $status $result $options]
     }
     return $lines
+}
+
+# figure lines of one caught margin, in mV
+proc ::habsize::snm::figure_lines {name mode status result options} {
+    if {$status} {
+        if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
+            return -options $options $result
+        }
+        return [list "$name = failed" "$name: $result"]
+    }
+    set key [expr {$mode eq "write" ? "wsnm" : "snm"}]
+    return [list [format "%s = %.2f" $name [expr {1e3 * [dict get $result $key]}]]]
 }
 
 proc ::habsize::snm::main {arguments} {

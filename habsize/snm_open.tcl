@@ -187,15 +187,7 @@ proc ::habsize::snm_open::bench {folder vdd} {
         } else {
             set status [catch {noise_margin $mode {*}$curves $vdd} result options]
         }
-        if {$status} {
-            if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
-                return -options $options $result
-            }
-            lappend lines "$name = failed" "$name: $result"
-        } else {
-            set key [expr {$mode eq "write" ? "wsnm" : "snm"}]
-            lappend lines [format "%s = %.2f" $name [expr {1e3 * [dict get $result $key]}]]
-        }
+        lappend lines {*}[::habsize::snm::figure_lines $name $mode $status $result $options]
     }
     return $lines
 }
