@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began and are described in full in "Design review of the architecture". We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began and R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition. All are described in full in "Design review of the architecture". We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The faults R1 to R7 were found before design work began and are described in ful
      - high
      - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
      - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
-     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS the fault still leaves WSNM at 443 to 476 mV at tt, ss, ff and sf, and none at fs, where ``spec:wsnm_nominal`` fails without the fault too (run s2 of ``runs/snm.md``). The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
+     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV (run s5 of ``runs/snm.md``), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
    * - R2. A written '1' is restored only in subthreshold
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
@@ -26,7 +26,7 @@ The faults R1 to R7 were found before design work began and are described in ful
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
      - WSNM is defined once in the design notes as the smallest separation across the gap along the 45-degree lines that meet both curves, and the routine fails where no such line exists. The 10 mV agreement gates hsnm and rsnm, and a wsnm without a flip is a listed miss with its figures.
-     - The tests ``snm-write-gap``, ``snm-write-no-gap`` and ``snm-write-narrowing`` of ``tests/snm.test`` on the worked example of ``doc/ppn10t.md``. On the extracted cell the routine finds no narrowest line at fs (run s1 of ``runs/snm.md``), so the wsnm rows stay open. ``tests/sim/snm_methods.test`` runs the snm_open bench at five corners, nominal and samples 1 to 10: hsnm and rsnm agree within 0.7 mV, and the five wsnm comparisons, where no noise up to 1.2 V brings the old state back, are listed misses with their figures (run m1 of ``runs/snm.md``). A write figure that does not rest on the butterfly comes from the write_trip bench: ``signoff run`` prints vtrip at 1.2 V and 0.9 V on the extracted cell in the unbounded rows ``write_trip`` and ``write_trip_0v9``, 366.68 to 508.63 mV at 1.2 V over the five corners (run t1 of ``runs/write_trip.md``).
+     - The test ``snm-write-gap`` of ``tests/snm.test`` on the worked example of ``doc/ppn10t.md``. The definition that this fix gave left no figure at fs on the extracted cell (run s1 of ``runs/snm.md``) and was replaced under R8 and R9. ``tests/sim/snm_methods.test`` runs the snm_open bench at five corners, nominal and samples 1 to 10: hsnm and rsnm agree within 0.7 mV, and the five wsnm comparisons, where no noise up to 1.2 V brings the old state back, are listed misses with their figures (run m1 of ``runs/snm.md``). A write figure that does not rest on the butterfly comes from the write_trip bench: ``signoff run`` prints vtrip at 1.2 V and 0.9 V on the extracted cell in the unbounded rows ``write_trip`` and ``write_trip_0v9``, 366.68 to 508.63 mV at 1.2 V over the five corners (run t1 of ``runs/write_trip.md``).
    * - R4. A droop figure of VDD minus RBL goes negative
      - medium
      - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.
@@ -47,3 +47,23 @@ The faults R1 to R7 were found before design work began and are described in ful
      - The plan needed about 1,980 ngspice processes, each spending 2.6 to 4 s on loading the models. That came to about 10,300 core-seconds, or 86 minutes on 2 cores against 60.
      - The budget is counted in processes. The 0.9 V and 0.6 V figures come from the 1.2 V run, the faults aim at the nominal rows at five processes each, and the pattern run has 16 cycles. The estimate is now about 6,400 core-seconds, or 55 minutes on 2 cores.
      - ``runs/budget.md``, which holds the measured build and check times of ppn10t (run b1). The bench times and CI's own time on 2 cores are not built yet (ci:two_core_time in ``signoff/pending``).
+   * - R8. A strong write gave no WSNM
+     - high
+     - On the extracted cell at fs, nominal and all 40 samples, the write access holds Q at 0.04 to 0.09 V over the whole sweep of QB, so the separation across the gap still narrows where the curve Q(QB) ends. The definition of R3 gave no figure where the write is strongest.
+     - WSNM is the side of the smallest square in the gap up to the last line that meets both curves. Where the smallest is on that line, it is the figure and is marked (``wsnm_at_rail = 1``). Every figure of the R3 definition is unchanged.
+     - ``snm-write-narrowing`` and ``snm-write-no-gap`` now expect the rail square, ``snm-write-crosses-again`` fails a write whose curves cross again, and ``snm-write-recorded-unchanged`` repeats five figures of the R3 definition on recorded curves of run w1. Run w1 of ``runs/snm.md`` found all 195 figures of the R3 definition unchanged over 410 butterflies of the extracted cell, and a figure for the other 215.
+   * - R9. A stronger write made the routine fail
+     - high
+     - In a square-law model of the cell, the separation rose, narrowed and widened again to the rail with PG at half of PD's strength, and rose all the way with a stronger PG. Reading the gap from the largest square, or failing where there is no neck, turned a 20% stronger PG into a failure.
+     - The gap starts at the first local maximum of the separation after the new state, and where there is none the rail square is the figure, marked. The wrong-bench check asks directly that the single crossing lies on the side of the state being written. Each figure of the snm bench fails on its own.
+     - ``snm-write-model-growing-pg`` of ``tests/snm.test`` on model curves with PG scaled 1, 1.2, 2 and 6 times, whose figure never falls or fails. ``snm-write-wrong-side`` and ``snm-write-crossing-high`` for the side check, ``snm-bench-missing-file`` and ``snm-bench-cut-short`` for figures that fail alone.
+   * - R10. A curve file that ends early gave a passing figure
+     - high
+     - A model cell whose write fails, with its Q(QB) file starting at QB = 0.40 V as an aborted sweep would leave it, still narrowed at the file's end and gave a passing rail square. With a gap below 150 mV, a file starting at 0.20 V gave a figure above it.
+     - A curve file whose forced axis does not run from 0 to VDD within half a step, with no missing points, is broken, and the routine fails on it. The snm bench stops when its run does not start at 1.2 V, since its curve files are named by supply.
+     - ``snm-write-model-cut-short`` on both cut-short model files, the ``snm-file-start-*``, ``snm-file-end-*``, ``snm-file-point-missing`` and ``snm-file-step-*`` cases just inside and past each limit, and ``snm-bench-supply-0v9`` of ``tests/sim/snm_supply.test``, which starts the snm bench at 0.9 V with ``signoff sim --at vdd=0.9`` and requires the run to fail.
+   * - R11. The rail-bounded square reads high
+     - low
+     - In three model shapes whose separation still narrows at the rail, noise sources flip the cell 8 to 10 mV below the rail square, because noise pushes the inputs past the rail where the curves keep closing.
+     - The design notes call a marked figure an upper bound and give the count of marked samples. The snm_open comparison gets a rail-bounded case, a listed miss if the two methods are more than 10 mV apart.
+     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs. No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``).

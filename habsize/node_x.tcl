@@ -7,29 +7,6 @@ namespace eval ::habsize::node_x {
     variable readings {vss input output}
 }
 
-# A cut-short sweep would move the lobes, so the forced axis must run from 0
-# to VDD with no missing points, each end within half a step.
-proc ::habsize::node_x::check_span {file points vdd} {
-    set steps {}
-    foreach point [lrange $points 1 end] previous [lrange $points 0 end-1] {
-        lappend steps [expr {[lindex $point 0] - [lindex $previous 0]}]
-    }
-    set step [tcl::mathfunc::min {*}$steps]
-    set first [lindex $points 0 0]
-    set last [lindex $points end 0]
-    if {abs($first) > $step / 2} {
-        ::habsize::snm::broken "$file: forced voltage starts at $first, not at 0"
-    }
-    if {abs($last - $vdd) > $step / 2} {
-        ::habsize::snm::broken "$file: forced voltage ends at $last, not at VDD $vdd"
-    }
-    foreach gap $steps previous [lrange $points 0 end-1] {
-        if {$gap > 1.5 * $step} {
-            ::habsize::snm::broken "$file: forced voltage jumps from [lindex $previous 0] by [format %g $gap] V"
-        }
-    }
-}
-
 proc ::habsize::node_x::bench {folder vdd} {
     variable readings
 
@@ -39,9 +16,7 @@ proc ::habsize::node_x::bench {folder vdd} {
         set curves {}
         foreach forced {q qb} {
             set file [file join $folder node_x_${reading}_$forced.txt]
-            set points [::habsize::snm::read_curve $file]
-            check_span $file $points $vdd
-            lappend curves $points
+            lappend curves [::habsize::snm::read_curve $file $vdd]
         }
         lappend inputs $reading $curves
     }

@@ -12,8 +12,10 @@ namespace eval ::habsize::snm {
     variable rise_tolerance 1e-4
     # a separation this small counts as a touch
     variable zero_band 1e-6
-    # hysteresis for the peak and the neck of a write butterfly
+    # a fall of D this large ends the rise of a write butterfly
     variable turn_tolerance 1e-3
+    # a forced step this many times the median is a missing point
+    variable gap_limit 1.5
 
     # bench figure: name, mode, supply
     variable figures {
@@ -75,8 +77,8 @@ proc ::habsize::snm::numbers {file count what} {
     return $rows
 }
 
-# sweep file: forced voltage, read voltage
-proc ::habsize::snm::read_curve {file} {
+# sweep file: forced voltage, read voltage, forced from 0 to VDD
+proc ::habsize::snm::read_curve {file vdd} {
     variable rise_tolerance
 
     set points {}
@@ -97,7 +99,37 @@ proc ::habsize::snm::read_curve {file} {
     if {[llength $points] < 2} {
         broken "$file: fewer than two points"
     }
+    span $file $points $vdd
     return $points
+}
+
+# A cut-short sweep would move the lobes and end a write gap early, so the
+# forced axis must run from 0 to VDD with no missing points, each end within
+# half a step. The step is the median one, which a moved end cannot shorten.
+proc ::habsize::snm::span {file points vdd} {
+    variable gap_limit
+
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        broken "supply $vdd is not a positive voltage"
+    }
+    set steps {}
+    foreach point [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        lappend steps [expr {[lindex $point 0] - [lindex $previous 0]}]
+    }
+    set step [lindex [lsort -real $steps] [expr {([llength $steps] - 1) / 2}]]
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {abs($first) > $step / 2} {
+        broken "$file: forced voltage starts at $first, not at 0"
+    }
+    if {abs($last - $vdd) > $step / 2} {
+        broken "$file: forced voltage ends at $last, not at VDD $vdd"
+    }
+    foreach gap $steps previous [lrange $points 0 end-1] {
+        if {$gap > $gap_limit * $step} {
+            broken "$file: forced voltage jumps from [lindex $previous 0] by [format %g $gap] V"
+        }
+    }
 }
 
 # curve in (u, v), u rising; forced is q or qb
@@ -227,13 +259,17 @@ proc ::habsize::snm::butterfly {pairs} {
     return [dict create left $left right $right snm [expr {min($left, $right)}]]
 }
 
-# write butterfly: the new state's lobe, then the narrowest line across the gap
-proc ::habsize::snm::write_margin {pairs} {
+# write butterfly: the new state's lobe, then the smallest square across the
+# gap up to the last line that meets both curves; written is Q's new value
+proc ::habsize::snm::write_margin {pairs {written 0}} {
     variable turn_tolerance
 
+    if {$written ni {0 1}} {
+        broken "written state $written is not 0 or 1"
+    }
     set signs [signs $pairs]
     if {[lsearch -index 0 [crossings $signs] metastable] >= 0} {
-        unmeasurable "the write butterfly keeps two lobes, so the old state holds"
+        unmeasurable "the curves cross again, so the old state survives the write"
     }
 
     # run of one sign that holds the widest separation
@@ -258,7 +294,15 @@ proc ::habsize::snm::write_margin {pairs} {
         incr last
     }
 
-    # away from the new state: rising u for D > 0, falling u for D < 0
+    # new state: Q < QB and D > 0 beyond it for a written '0'
+    set crossing [lindex $pairs [expr {$sign > 0 ? $first : $last}] 0]
+    set side [expr {$written == 0 ? 1 : -1}]
+    if {$sign != $side || $crossing * $side >= 0} {
+        set shown [format %.3f [expr {sqrt(2.0) * $crossing}]]
+        unmeasurable "the single crossing at Q - QB = $shown V is not on the side of the '$written' being written"
+    }
+
+    # away from the new state, up to the last line
     set run {}
     foreach pair [lrange $pairs $first $last] {
         lappend run [expr {abs([lindex $pair 1])}]
@@ -267,47 +311,36 @@ proc ::habsize::snm::write_margin {pairs} {
         set run [lreverse $run]
     }
 
-    # lobe peak, then the narrowest turning point of the gap
-    set peak {}
-    set narrowest {}
-    set rising 1
-    set high 0.0
+    # first local maximum
+    set peak -1
+    set high 0
+    set i 0
     foreach d $run {
-        if {$rising} {
-            if {$d < $high - $turn_tolerance} {
-                if {$peak eq {}} {
-                    set peak $high
-                }
-                set rising 0
-                set low $d
-            } else {
-                set high [expr {max($high, $d)}]
-            }
-        } elseif {$d > $low + $turn_tolerance} {
-            if {$narrowest eq {} || $low < $narrowest} {
-                set narrowest $low
-            }
-            set rising 1
-            set high $d
-        } else {
-            set low [expr {min($low, $d)}]
+        if {$d > [lindex $run $high]} {
+            set high $i
+        } elseif {$d < [lindex $run $high] - $turn_tolerance} {
+            set peak $high
+            break
         }
-    }
-
-    if {$peak eq {}} {
-        unmeasurable "the separation widens up to the end of the curves, so there is no gap for a 45-degree line to cross"
-    }
-    if {!$rising && ($narrowest eq {} || $low < $narrowest)} {
-        unmeasurable "the gap narrows up to the end of the curves, so no 45-degree line across its narrowest part meets both curves"
+        incr i
     }
 
     set root [expr {sqrt(2.0)}]
-    return [dict create lobe [expr {$peak / $root}] wsnm [expr {$narrowest / $root}]]
+    set rail [lindex $run end]
+    if {$peak < 0} {
+        return [dict create lobe [expr {[lindex $run $high] / $root}] \
+            wsnm [expr {$rail / $root}] at_rail 1]
+    }
+    set gap [lrange $run $peak end-1]
+    set neck [tcl::mathfunc::min {*}$gap]
+    set at_rail [expr {$rail <= $neck}]
+    return [dict create lobe [expr {[lindex $run $peak] / $root}] \
+        wsnm [expr {min($neck, $rail) / $root}] at_rail $at_rail]
 }
 
 # margin of one mode from two curve files, in volts
-proc ::habsize::snm::margin {mode fileq fileqb} {
-    return [margin_of $mode [read_curve $fileq] [read_curve $fileqb]]
+proc ::habsize::snm::margin {mode fileq fileqb vdd} {
+    return [margin_of $mode [read_curve $fileq $vdd] [read_curve $fileqb $vdd]]
 }
 
 # margin of one mode from two read curves
@@ -322,42 +355,44 @@ proc ::habsize::snm::margin_of {mode pointsq pointsqb} {
     return [butterfly $pairs]
 }
 
-# bench figures from the curves in one run folder, in mV
+# bench figures from the curves in one run folder, in mV; each figure fails
+# on its own
 proc ::habsize::snm::bench {folder} {
     variable figures
 
-    # every curve file first, so that a broken run prints nothing
-    set inputs {}
-    foreach {name mode supply} $figures {
-        set curves {}
-        foreach forced {q qb} {
-            lappend curves [read_curve [file join $folder snm_${mode}_${supply}_$forced.txt]]
-        }
-        lappend inputs $name $mode $curves
-    }
-
     set lines {}
-    foreach {name mode curves} $inputs {
-        set status [catch {margin_of $mode {*}$curves} result options]
+    foreach {name mode supply} $figures {
+        set vdd [string map {v .} $supply]
+        set status [catch {
+            margin $mode [file join $folder snm_${mode}_${supply}_q.txt] \
+                [file join $folder snm_${mode}_${supply}_qb.txt] $vdd
+        } result options]
         lappend lines {*}[figure_lines $name $mode $status $result $options]
     }
     return $lines
 }
 
-# figure lines of one caught margin, in mV
+# figure lines of one caught margin, in mV; a write figure on the last line
+# is marked, since noise past the rail could close the curves further
 proc ::habsize::snm::figure_lines {name mode status result options} {
     if {$status} {
-        if {[dict get $options -errorcode] ne {HABSIZE SNM UNMEASURABLE}} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {HABSIZE SNM}} {
             return -options $options $result
         }
         return [list "$name = failed" "$name: $result"]
     }
-    set key [expr {$mode eq "write" ? "wsnm" : "snm"}]
-    return [list [format "%s = %.2f" $name [expr {1e3 * [dict get $result $key]}]]]
+    if {$mode ne "write"} {
+        return [list [format "%s = %.2f" $name [expr {1e3 * [dict get $result snm]}]]]
+    }
+    set lines [list [format "%s = %.2f" $name [expr {1e3 * [dict get $result wsnm]}]]]
+    if {[dict exists $result at_rail]} {
+        lappend lines "${name}_at_rail = [dict get $result at_rail]"
+    }
+    return $lines
 }
 
 proc ::habsize::snm::main {arguments} {
-    set usage "usage: tclsh habsize/snm.tcl hold|read|write QFILE QBFILE\n       tclsh habsize/snm.tcl bench ?FOLDER?"
+    set usage "usage: tclsh habsize/snm.tcl hold|read|write QFILE QBFILE VDD\n       tclsh habsize/snm.tcl bench ?FOLDER?"
     set command [lindex $arguments 0]
     if {$command eq "bench"} {
         if {[llength $arguments] == 2} {
@@ -370,12 +405,16 @@ proc ::habsize::snm::main {arguments} {
         puts [join [bench $folder] \n]
         return
     }
-    if {[llength $arguments] != 3 || $command ni {hold read write}} {
+    if {[llength $arguments] != 4 || $command ni {hold read write}} {
         error $usage
     }
     set result [margin {*}$arguments]
     dict for {key value} $result {
-        puts [format "%s = %.2f" $key [expr {1e3 * $value}]]
+        if {$key eq "at_rail"} {
+            puts "at_rail = $value"
+        } else {
+            puts [format "%s = %.2f" $key [expr {1e3 * $value}]]
+        }
     }
 }
 

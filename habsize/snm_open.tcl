@@ -164,7 +164,7 @@ proc ::habsize::snm_open::bench {folder vdd} {
         if {$method eq "square"} {
             set curves {}
             foreach forced {q qb} {
-                lappend curves [::habsize::snm::read_curve [file join $folder open_${mode}_$forced.txt]]
+                lappend curves [::habsize::snm::read_curve [file join $folder open_${mode}_$forced.txt] $vdd]
             }
         } else {
             set curves {}

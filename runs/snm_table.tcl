@@ -35,7 +35,27 @@ proc printed {run} {
             fail "$file: no $name"
         }
     }
+    foreach name {wsnm wsnm_0v9} {
+        if {[dict get $values $name] eq "failed"} {
+            continue
+        }
+        if {![dict exists $values ${name}_at_rail] || [dict get $values ${name}_at_rail] ni {0 1}} {
+            fail "$file: no ${name}_at_rail of 0 or 1"
+        }
+    }
     return $values
+}
+
+# a write figure on the rail line is an upper bound
+proc shown {values name} {
+    set value [dict get $values $name]
+    if {$value eq "failed"} {
+        return none
+    }
+    if {[dict exists $values ${name}_at_rail] && [dict get $values ${name}_at_rail]} {
+        return "≤ $value"
+    }
+    return $value
 }
 
 # nominal devices
@@ -46,11 +66,7 @@ foreach corner $corners {
     set values [printed [file join $folder snm $corner]]
     set row [list $corner]
     foreach name $figures {
-        set value [dict get $values $name]
-        if {$value eq "failed"} {
-            set value none
-        }
-        lappend row $value
+        lappend row [shown $values $name]
     }
     lappend out "| [join $row { | }] |"
 }
@@ -75,29 +91,44 @@ foreach line [lrange [split [string trim [read $channel]] \n] 1 end] {
 }
 close $channel
 
-# samples with a WSNM
-lappend out "| Corner | hsnm mean-3σ | hsnm_0v9 mean-3σ | hsnm_0v6 mean-3σ | samples with a wsnm | wsnm range |"
-lappend out "|---|---|---|---|---|---|"
+# mean-3σ, samples with a WSNM and those on the rail line
+lappend out "| Corner | hsnm mean-3σ | wsnm mean-3σ | hsnm_0v9 mean-3σ | wsnm_0v9 mean-3σ | hsnm_0v6 mean-3σ | samples with a wsnm | wsnm / wsnm_0v9 on the rail line | wsnm range |"
+lappend out "|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
-    set row [list $corner]
-    foreach name {hsnm hsnm_0v9 retention_0v6} {
-        if {![dict exists $lows $name $corner]} {
-            fail "$file: no $name at $corner"
-        }
-        lappend row [format %.1f [dict get $lows $name $corner]]
-    }
-    set measured {}
     set runs [lsort -dictionary [glob -nocomplain -directory [file join $folder snm] ${corner}_sample_*]]
     if {$runs eq {}} {
         fail "[file join $folder snm]: no samples at $corner"
     }
+    set measured {}
+    set failed [dict create wsnm 0 wsnm_0v9 0]
+    set marked [dict create wsnm 0 wsnm_0v9 0]
     foreach run $runs {
-        set value [dict get [printed $run] wsnm]
-        if {$value ne "failed"} {
-            lappend measured $value
+        set values [printed $run]
+        foreach name {wsnm wsnm_0v9} {
+            if {[dict get $values $name] eq "failed"} {
+                dict incr failed $name
+            } elseif {[dict get $values ${name}_at_rail]} {
+                dict incr marked $name
+            }
+        }
+        if {[dict get $values wsnm] ne "failed"} {
+            lappend measured [dict get $values wsnm]
+        }
+    }
+
+    # signoff leaves out the 3-sigma line of a row with a failed sample
+    set row [list $corner]
+    foreach name {hsnm wsnm hsnm_0v9 wsnm_0v9 retention_0v6} {
+        if {[dict exists $lows $name $corner]} {
+            lappend row [format %.1f [dict get $lows $name $corner]]
+        } elseif {[dict exists $failed $name] && [dict get $failed $name] > 0} {
+            lappend row none
+        } else {
+            fail "$file: no $name at $corner"
         }
     }
     lappend row "[llength $measured] of [llength $runs]"
+    lappend row "[dict get $marked wsnm] / [dict get $marked wsnm_0v9]"
     if {$measured eq {}} {
         lappend row none
     } else {

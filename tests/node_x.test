@@ -87,7 +87,7 @@ test node_x-file-gap {a sweep with missing points fails} -body {
     set folder [run_folder equal equal equal]
     rewrite $folder node_x_vss_q.txt {{0.0 1.2} {0.3 1.2} {0.4 1.2} {0.9 0.0} {1.2 0.0}}
     failure {::habsize::node_x::bench $folder 1.2}
-} -result {{HABSIZE SNM CURVE} {node_x_run/node_x_vss_q.txt: forced voltage jumps from 0.0 by 0.3 V}}
+} -result {{HABSIZE SNM CURVE} {node_x_run/node_x_vss_q.txt: forced voltage jumps from 0.4 by 0.5 V}}
 
 test node_x-wrong-supply {curves of another supply fail} -body {
     failure {::habsize::node_x::bench [run_folder equal equal equal] 0.9}

@@ -156,12 +156,12 @@ test snm-open-missing {a missing noise file} -body {
 # bench
 test snm-open-bench {six figures in mV} -body {
     ::habsize::snm_open::bench [run_folder [file join [temporaryDirectory] run]] 1.2
-} -result {{hsnm = 410.00} {rsnm = 410.00} {wsnm = 300.00} {hsnm_noise = 430.50} {rsnm_noise = 420.50} {wsnm_noise = 299.50}}
+} -result {{hsnm = 410.00} {rsnm = 410.00} {wsnm = 300.00} {wsnm_at_rail = 0} {hsnm_noise = 430.50} {rsnm_noise = 420.50} {wsnm_noise = 299.50}}
 
 test snm-open-bench-no-flip {a write with no flip prints failed} -body {
     set folder [run_folder [file join [temporaryDirectory] run]]
     file copy -force [file join [temporaryDirectory] write_up_no_old.txt] [file join $folder noise_write_up.txt]
-    lrange [::habsize::snm_open::bench $folder 1.2] 5 end
+    lrange [::habsize::snm_open::bench $folder 1.2] 6 end
 } -result {{wsnm_noise = failed} {wsnm_noise: no noise within 1.2 V brings the old state back}}
 
 test snm-open-bench-short {a cut-short noise file fails the whole run} -body {
@@ -170,9 +170,9 @@ test snm-open-bench-short {a cut-short noise file fails the whole run} -body {
     failure {::habsize::snm_open::bench $folder 1.2}
 } -result {{HABSIZE SNM CURVE} {run/noise_read_up.txt: the noise runs from -1.2 to 1.1994 V, not from one rail to the other of 1.2 V}}
 
-test snm-open-bench-supply {a supply beyond the noise range} -body {
+test snm-open-bench-supply {a supply beyond the range of the curves} -body {
     failure {::habsize::snm_open::bench [run_folder [file join [temporaryDirectory] run]] 1.4}
-} -result {{HABSIZE SNM CURVE} {run/noise_hold_up.txt: the noise runs from -1.2 to 1.2 V, not from one rail to the other of 1.4 V}}
+} -result {{HABSIZE SNM CURVE} {run/open_hold_q.txt: forced voltage ends at 1.2, not at VDD 1.4}}
 
 test snm-open-script-env {script mode reads SIGNOFF_DIR and SIGNOFF_VDD} -body {
     set ::env(SIGNOFF_DIR) [run_folder [file join [temporaryDirectory] run]]

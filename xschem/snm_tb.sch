@@ -103,7 +103,12 @@ set wr_singlescale
 * so both halves of each butterfly are taken from the one instance.
 
 * 1.2 V, the corner's own supply
+* The curve files are named by supply, so a run from any other supply stops here.
 set supply = $&@vsupply[dc]
+if abs($supply - 1.2) > 1e-6
+  echo snm bench: the run starts at $supply V and not at 1.2 V
+  quit 3
+end
 
 * hold
 alter rq = 1e-3

@@ -80,11 +80,15 @@ proc disagreements {row corner} {
     set squares {}
     set noises {}
     set gaps {}
+    set marked 0
     foreach {name run} [cases $corner] {
         set file [file join $::out {*}$run command.log]
         set figures [printed $run]
         set square [::habsize::compare::figure $figures $row $file]
         set noise [::habsize::compare::figure $figures ${row}_noise $file]
+        if {[dict exists $figures ${row}_at_rail] && [dict get $figures ${row}_at_rail] == 1} {
+            incr marked
+        }
         if {[::habsize::compare::agree $square $noise $::limit]} {
             lappend gaps [expr {abs($square - $noise)}]
         } else {
@@ -100,11 +104,14 @@ proc disagreements {row corner} {
     } else {
         puts [format "%s at %s: none of %d runs within %.0f mV" $row $corner $count $::limit]
     }
+    if {$row eq "wsnm"} {
+        puts "wsnm at $corner: square on the rail line in $marked of $count runs"
+    }
     if {$outside eq {}} {
         return {}
     }
     return [list "[llength $outside] of $count runs outside" \
-        "square [summary $squares]" "noise [summary $noises]"]
+        "square [summary $squares]" "noise [summary $noises]" "$marked on the rail line"]
 }
 
 foreach corner $corners {

@@ -42,3 +42,5 @@ write_curve write_no_gap q "QB(Q), gain 4, trip 0.6 V" {clipped $in 4 0.6 $::vdd
 write_curve write_no_gap qb "Q(QB) falling straight from 0.08 V to 0" {divider $in 0.08}
 write_curve write_narrowing q "QB(Q), gain 20, trip 0.6 V" {clipped $in 20 0.6 $::vdd}
 write_curve write_narrowing qb "Q(QB) falling straight from 0.08 V to 0" {divider $in 0.08}
+write_curve write_weak q "QB(Q), gain 4, trip 0.6 V" {clipped $in 4 0.6 $::vdd}
+write_curve write_weak qb "Q(QB), gain 4, trip 0.6 V, Q held below 0.7 V" {clipped $in 4 0.6 0.7}

@@ -78,4 +78,4 @@ A layout script can also be run alone.
 | runs/snm.md | snm runs on the extracted cell, and the comparison of the two SNM methods |
 | runs/write_trip.md, runs/px_gate.md | write trip and PX gate study runs |
 
-The `habsize` commands, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as do the wsnm rows, which the present sizes do not meet.
+The `habsize` commands, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

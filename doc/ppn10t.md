@@ -43,15 +43,23 @@ Where the curves cross, D changes sign. As u rises, D goes from negative to posi
 |---|---|---|
 | HSNM | WL and RWL low, WBL, WBLB and RBL at VDD | the smaller of the two lobes |
 | RSNM | RWL high and RBL at VDD, WL low | the smaller of the two lobes |
-| WSNM | WL high, WBL low, WBLB at VDD, the cell holding '1' | the narrowest line across the gap |
+| WSNM | WL high, WBL low, WBLB at VDD, the cell holding '1' | the smallest square across the gap, an upper bound where it lies on the rail line |
 
 **Hold and read.** The butterfly must cross exactly once at a metastable point. The left lobe is the run of D > 0 just below that crossing, the right lobe the run of D < 0 just above it, each ending at its stable point. Parts of the curves beyond a stable point are no lobe. The side of the largest square in each lobe is max |D| / sqrt(2) over the lobe, and the margin is the smaller of the two. A butterfly with no metastable crossing holds one state only, and one with more than one has no two lobes to compare. In both cases there is no margin, and the routine says so instead of giving a number.
 
-**Write.** While the cell is written, only the new state's lobe is left. Where the old state's lobe stood there is a gap between the curves. Seen from the new state's stable point, D first widens to the lobe's largest square and then narrows into the gap. WSNM is the smallest separation across the gap, measured along the 45-degree lines that meet both curves, that is the narrowest point after which the separation widens again before one of the curves ends. It is the DC noise that would close the gap and bring the old state back. There is no such line where the separation widens all the way to the end of a curve, so there is no gap at all, or where the gap still narrows when a curve ends, so its narrowest line does not meet both curves. A write butterfly with a metastable crossing keeps the old state. The routine fails in all three cases.
+**Write.** While '0' is written into a cell holding '1', only the new state's lobe is left, and the curves cross once, at the new state (Q low, QB high, so u < 0). Where the old state's lobe stood there is a gap between the curves. WSNM is the side of the smallest square that fits in that gap, the customary butterfly write margin (section 3.1.2 of the paper). Seen from the new state, D rises to the lobe's largest square, its first local maximum, and the gap starts on that line. WSNM is the smallest D / sqrt(2) from that line to the last 45-degree line that meets both curves, which is where one of them ends at a rail.
 
-The second failing case is the one that the design review found in this cell (its R3). The curve Q(QB) of the write butterfly spans only 0 to 0.09 V, so a square read at the end of that curve gives a figure of about 513 mV that no gap supports.
+Two shapes put the figure on the last line. Either D never falls after the new state, or it still narrows where a curve ends. The figure is then the square on that line, and the bench marks it with a line of its own (`wsnm_at_rail = 1`). Such a figure is an upper bound, because noise beyond the rail could close the curves further. An interior neck and a narrowing end give the smaller of the two, and the mark only when the end is the smaller. D must fall by 1 mV (of D) to count as a turn, so that steps of the sweep make no false peak.
 
-Turning points in the write butterfly must rise or fall by 1 mV of D to count, so that steps of the sweep do not make false necks. The routine is `habsize/snm.tcl`. It reads the curves as two columns (forced voltage, read voltage) and refuses a missing, empty or garbled file, and a curve whose read voltage rises by more than 0.1 mV between two points, naming the file and line.
+The routine gives no figure in three cases:
+
+- the curves cross again, so the old state survives the write;
+- the single crossing is not on the side of the state being written (for the bench's write of '0', a crossing at Q - QB >= 0), which is a wrong bench;
+- a curve file is broken (below).
+
+The definition was changed once. At first WSNM was the narrowest turning point of the gap, and the routine failed where the gap still narrowed at the end of a curve. On this cell that left no figure at fs, where the write is strongest, and a model with a stronger PG failed where a weaker one passed (design review R8 and R9). Every figure that the first definition gave is unchanged, since there the narrowest turning point is already the smallest square up to the last line. Run w1 of `runs/snm.md` checked this on all 410 write butterflies of the extracted cell, 195 of which had a figure under the first definition.
+
+Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises by more than 0.1 mV between two points, and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
 
 ### Worked example
 
@@ -67,8 +75,9 @@ at VDD = 1.2 V, with gain 4, top = 1.2 V and the curve swept in 10 mV steps. Sin
 | right_smaller | trip 0.65 V | trip 0.6 V | 460 / 410, SNM 410 mV | 460.0 / 410.0 |
 | left_smaller | trip 0.6 V | trip 0.65 V | 410 / 460, SNM 410 mV | 410.0 / 460.0 |
 | write_gap | trip 0.6 V | trip 0.6 V, top 0.2 V | lobe 450, WSNM 300 mV | 450.0 / 300.0 |
-| write_no_gap | trip 0.6 V | straight from 0.08 V at QB = 0 to 0 at QB = 1.2 V | none | fails |
-| write_narrowing | gain 20, trip 0.6 V | as write_no_gap | none | fails |
+| write_no_gap | trip 0.6 V | straight from 0.08 V at QB = 0 to 0 at QB = 1.2 V | WSNM 536 mV on the rail line | 536.0, marked |
+| write_narrowing | gain 20, trip 0.6 V | as write_no_gap | lobe 534.4, WSNM 523.8 mV on the rail line | 534.4 / 523.8, marked |
+| write_weak | trip 0.6 V | trip 0.6 V, top 0.7 V | none, the curves cross again | fails |
 
 The hand figures go as follows.
 
@@ -80,31 +89,62 @@ The hand figures go as follows.
 
 *write_gap.* The write access holds Q below 0.2 V, so B is vertical at Q = 0.2 V for QB up to 0.7 V, then falls to 0 at QB = 0.75 V. The lobe of the new state (Q = 0) is the square from (0, 0.75) to (0.45, 1.2), 450 mV as before. Moving on, D shrinks while both curves are steep, and grows again once B turns vertical, because A is not. The narrowest line is therefore the one through B's knee (0.2, 0.7), Q - QB = -0.5, which meets A's steep part at (0.5, 1.0). WSNM is 0.5 - 0.2 = 300 mV.
 
-*write_no_gap.* Along B, v falls by 14/16 for each unit of u, while along A it rises (flat top) or falls by 0.6 (steep part, (gain - 1)/(gain + 1)). D therefore grows all the way to B's end at (0.08, 0), where the 45-degree line meets A at (0.616, 0.536) and gives a square of 536 mV. That is the square at the end of a curve of the design review's R3, and the routine fails.
+*write_no_gap.* Along B, v falls by 14/16 for each unit of u, while along A it rises (flat top) or falls by 0.6 (steep part, (gain - 1)/(gain + 1)). D therefore grows all the way to B's end at (0.08, 0), the rail line. That line, Q - QB = 0.08, meets A's steep part QB = 3.0 - 4 Q at (0.616, 0.536), so the square on it is 0.616 - 0.08 = 536 mV, and it is marked.
 
-*write_narrowing.* With gain 20, A falls by 19/21 per unit of u on its steep part, faster than B's 14/16, so after A's knee D narrows until B ends. The gap's narrowest line would lie beyond the end of B, and the routine fails.
+*write_narrowing.* With gain 20, A's knees are at Q = 0.57 and 0.63 V, and its steep part is QB = 12.6 - 20 Q. D rises to A's upper knee (0.57, 1.2), whose line Q - QB = -0.63 meets B at (0.0356, 0.6656), a lobe of 0.57 - 0.0356 = 534.4 mV. Beyond the knee A falls by 19/21 per unit of u, faster than B's 14/16, so D narrows up to the rail line through B's end (0.08, 0). That line meets A where 21 Q = 12.68, at (0.6038, 0.5238), for a square of 523.8 mV, marked.
 
-The tests also check the figures of the right_smaller case from 1 mV sweep steps, equal lobes for two mirrored tanh curves, tails beyond the stable points and write butterflies with two necks in both orders.
+*write_weak.* The write access holds Q below 0.7 V only, above the 0.6 V trip of A. The curves then cross at the new state (0, 1.2), at the metastable point (0.6, 0.6) and again at (0.7, 0.2), where A(0.7) = 0.2 and B(0.2) = 0.7, so the old state survives and there is no WSNM.
+
+The tests also check the figures of the right_smaller case from 1 mV sweep steps, equal lobes for two mirrored tanh curves and tails beyond the stable points. Write separations given directly check two necks in both orders, an interior neck and the rail line 0.5 mV apart in both orders (each gives the smaller, marked only when it is the rail line), and a dip of D 0.1 mV short of the 1 mV turn and 0.1 mV past it (the rail square, then the neck).
+
+### Model cell
+
+The design review's R9 and R10 need write butterflies of a real cell shape, so `tests/cases/snm/make_model.tcl` types out the write curves of a square-law model of the cell in 5 mV steps. It takes Vt of 0.40 V for both types, k' of 175 uA/V2 (NMOS) and 50 uA/V2 (PMOS), the starting sizes of PU, PX and PD, and PG's strength as beta_PG / beta_PD. Each point is solved by bisection, with node X found by an inner bisection. The cases run from a write that fails to one that overpowers the pull-up outright:
+
+| Case | PG / PD | Routine | Noise sources on the same model |
+|---|---|---|---|
+| model_pg0p075 | 0.075 | fails, the curves cross again | old '1' held, lost at 23.2 mV of noise |
+| model_pg0p105 | 0.105 | 126.5 mV, interior neck | 126.4 mV |
+| model_pg1p5 | 1.5 | 495.0 mV, interior neck | 495.0 mV |
+| model_pg1p8 | 1.8 | 497.5 mV, interior neck | 497.4 mV |
+| model_pg3p0 | 3.0 | 650.8 mV, on the rail line | 502.3 mV |
+| model_pg9p0 | 9.0 | 699.5 mV, on the rail line | no flip up to 1.2 V |
+| model_pg3p0_1mv | 3.0, 1 mV steps | 502.4 mV, interior neck | as model_pg3p0 |
+
+The noise figures come from a closed-loop solution of the same model equations with equal DC noise at both inverter inputs, computed once in a separate script that the project does not keep, together with a dense resampling of the files that gave the routine's figures to 0.1 mV. They are the second calculation for this table, and the tests hold the routine's figures.
+
+As PG grows from 1.5 through 1.8, 3.0 and 9.0 (1, 1.2, 2 and 6 times), the figure never falls and never fails (R9). The cut-short files, model_pg0p075 with Q(QB) starting at QB = 0.40 V and model_pg0p105 starting at 0.20 V, would give 292.3 and 209.0 mV from the rail line of the cut file, hiding a failed write and a figure below 150 mV. The routine refuses both (R10).
+
+Where the neck is interior, the two methods agree within 0.1 mV. At PG = 3.0 they do not. In 5 mV steps the neck, 2.7 mV of D deep, falls between sweep points, D never falls, and the rail square of 650.8 mV stands in for a true margin near 502 mV. The same model in 1 mV steps shows the neck and gives 502.4 mV. This is a listed miss of the unit tests (`snm-write-model-step`). The snm bench sweeps in 1 mV steps, and the reviewer's "rises all the way" at PG = 2.5 is likely the same sampling effect, since in finer steps this model keeps a shallow neck up to PG of about 7.2.
 
 ## The snm bench
 
-The testbench `xschem/snm_tb.sch` holds one instance of the cell and two forcing sources on the probe ports Q and QB, each behind a resistor that the control section switches between 1 mOhm (forcing) and 1 TOhm (released). For each mode it sweeps Q from 0 to VDD in 1 mV steps and writes QB, then sweeps QB and writes Q, both from the same instance, so both halves of a butterfly see the same mismatch sample. It runs hold, read and write at 1.2 V, then again at 0.9 V after `alterparam vdd=0.9` and `reset`, and hold alone at 0.6 V. A run keeps its mismatch sample across `reset`. The curves go to `snm_MODE_SUPPLY_q.txt` and `..._qb.txt` in the run folder, and the post script `tclsh habsize/snm.tcl bench` prints hsnm, rsnm, wsnm, hsnm_0v9, rsnm_0v9, wsnm_0v9 and hsnm_0v6 in mV. A margin that the butterfly does not have is printed as `failed` with its reason, which leaves the row without a value, and a missing or broken curve file fails the whole run. `make benches` netlists the testbench into `build/benches/snm.spice`, and signoff gives it the extracted cell.
+The testbench `xschem/snm_tb.sch` holds one instance of the cell and two forcing sources on the probe ports Q and QB, each behind a resistor that the control section switches between 1 mOhm (forcing) and 1 TOhm (released). For each mode it sweeps Q from 0 to VDD in 1 mV steps and writes QB, then sweeps QB and writes Q, both from the same instance, so both halves of a butterfly see the same mismatch sample. It runs hold, read and write at 1.2 V, then again at 0.9 V after `alterparam vdd=0.9` and `reset`, and hold alone at 0.6 V. A run keeps its mismatch sample across `reset`. The curves go to `snm_MODE_SUPPLY_q.txt` and `..._qb.txt` in the run folder, and the post script `tclsh habsize/snm.tcl bench` prints hsnm, rsnm, wsnm, hsnm_0v9, rsnm_0v9, wsnm_0v9 and hsnm_0v6 in mV, with wsnm_at_rail and wsnm_0v9_at_rail (1 where the write figure is the square on the rail line). Each figure stands alone. A margin that the butterfly does not have, or a missing or broken curve file, prints that figure as `failed` with its reason, which leaves its row without a value and the other figures as they are. Since the files are named by supply, the deck stops with exit code 3 when the run does not start at 1.2 V (as `signoff sim ... --at vdd=0.9` would start it), and signoff voids the run. `make benches` netlists the testbench into `build/benches/snm.spice`, and signoff gives it the extracted cell.
 
 ## Results
 
-Run s1 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each.
+Runs s1 and s4 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each. Run s4 took the write figures with the present definition.
 
-| Row | Limit | Worst mean-3σ | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| hsnm | at least 150 mV | 444.8 mV | fs | met |
-| rsnm | at least 150 mV | 444.8 mV | fs | met |
-| wsnm | at least 150 mV | none at fs (0 of 40 samples), 479 to 574 mV elsewhere | fs | not met |
-| wsnm_nominal | at least 150 mV | none at fs, 504 to 559 mV elsewhere | fs | not met |
-| retention_0v6 (stretch) | at least 0 mV | 41.1 mV | fs | met |
+| hsnm | mean-3σ at least 150 mV | 444.8 mV | fs | met |
+| rsnm | mean-3σ at least 150 mV | 444.8 mV | fs | met |
+| wsnm | mean-3σ at least 150 mV | 476.4 mV | sf | met |
+| wsnm_nominal | at least 150 mV | 503.82 mV | sf | met |
+| retention_0v6 (stretch) | mean-3σ at least 0 mV | 41.1 mV | fs | met |
+| wsnm_0v9 (stretch) | mean-3σ at least 150 mV | 385.8 mV | sf | met |
 
 RSNM equals HSNM in every run, as the paper expects of a read-decoupled cell (section 2.1), because RWL reaches only RA.
 
-The write butterfly is the one of the design review's R3. The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again before the end of B, which gives a narrowest line and a WSNM of 480 to 575 mV. The turn is shallow, though. From the narrowest line to the end of B the square grows by only 3.5 to 42 mV with nominal devices and by 0.9 to 51 mV over the samples, so a small change of the curves can move the narrowest line past the end of B. At fs the separation still narrows where B ends, so no 45-degree line across the gap meets both curves, and the wsnm rows stay open in `signoff/pending`. A write that closes the gap this way is strong, not weak, and the write-trip bench will give the write figure that does not depend on the shape of the gap. The weak write access fault (PG at 0.42/0.70) still leaves 443 to 476 mV at the other corners (run s2), as R1 foresaw.
+| Corner | wsnm nominal (mV) | wsnm mean-3σ (mV) | Samples on the rail line, 1.2 V / 0.9 V |
+|---|---|---|---|
+| tt | 558.68 | 533.2 | 0 / 40 |
+| ss | 559.47 | 532.5 | 0 / 40 |
+| ff | 552.92 | 528.3 | 0 / 40 |
+| sf | 503.82 | 476.4 | 0 / 9 |
+| fs | ≤ 599.15 | ≤ 573.4 | 40 / 40 |
+
+The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again before the end of B, and WSNM is an interior neck of 479 to 575 mV. At fs it still narrows where B ends, so every figure there is the square on the rail line and counts as an upper bound. The worst corner, sf, has no marked sample at 1.2 V, so the row's figure rests on interior necks alone. The weak write access fault (PG at 0.42/0.70) leaves 422 to 476 mV at the five corners (run s5), as R1 foresaw, so it is not caught.
 
 ### Second check of hsnm
 
@@ -132,9 +172,9 @@ On the schematic the forced-node curves of the snm bench and the open-loop curve
 | ss | 509.72 / 509.50 | 0.63 | 0.63 | 539.00 to 569.55 | no flip |
 | ff | 469.42 / 469.50 | 0.60 | 0.67 | 535.56 to 563.28 | no flip |
 | sf | 481.29 / 481.50 | 0.61 | 0.65 | 482.81 to 513.38 | no flip |
-| fs | 463.81 / 463.50 | 0.58 | 0.60 | none | no flip |
+| fs | 463.81 / 463.50 | 0.58 | 0.60 | ≤ 582.86 to 611.26 | no flip |
 
-The hsnm and rsnm figures agree within 0.7 mV everywhere, so the rotated square of the snm bench is checked by a method that shares no code with it. For wsnm the noise sources find no flip in any of the 55 runs. Even 1.2 V of noise at both inputs does not bring the old '1' back, because PGL pulls Q to WBL far harder than PUR and PXR can pull it up, the case of the design review's R3. The five comparisons are listed misses in `tests/sim/misses.txt` with these figures.
+The hsnm and rsnm figures agree within 0.7 mV everywhere, so the rotated square of the snm bench is checked by a method that shares no code with it. For wsnm the noise sources find no flip in any of the 55 runs. Even 1.2 V of noise at both inputs does not bring the old '1' back, because PGL pulls Q to WBL far harder than PUR and PXR can pull it up, the case of the design review's R3. The five comparisons are listed misses in `tests/sim/misses.txt` with these figures. At fs every square lies on the rail line, so fs is the rail-bounded case of the design review's R11, and with no flip its upper bound cannot be checked there (run m2 of `runs/snm.md`).
 
 ## PX gate study
 
@@ -164,7 +204,7 @@ The write_trip bench (`xschem/write_trip_tb.sch`) holds the cell at '1' with WL 
 | sf | 508.63 | 317.58 |
 | fs | 366.68 | 170.64 |
 
-Extracted cell, nominal devices, run t1 of `runs/write_trip.md`. Over samples 1 to 10, vtrip spans 404.65 to 442.66 mV at tt and 340.67 to 379.67 mV at fs (run t2). The write is hardest at fs and easiest at sf. In the kit's models of these devices fs has the slow NMOS and the fast PMOS (fitted Vt of PGL 540 mV and of PUR 99 mV, against 479 and 239 mV at tt, from the hand bench of run t3), so PGL pulls weakest against the strongest pull-up there. Even so, WBL trips the cell at 367 mV at fs, so the missing wsnm at fs (Results above) comes from the shape of the gap and not from a weak write.
+Extracted cell, nominal devices, run t1 of `runs/write_trip.md`. Over samples 1 to 10, vtrip spans 404.65 to 442.66 mV at tt and 340.67 to 379.67 mV at fs (run t2). The write is hardest at fs and easiest at sf. In the kit's models of these devices fs has the slow NMOS and the fast PMOS (fitted Vt of PGL 540 mV and of PUR 99 mV, against 479 and 239 mV at tt, from the hand bench of run t3), so PGL pulls weakest against the strongest pull-up there. Even so, WBL trips the cell at 367 mV at fs. The butterfly ranks fs the other way, with the highest WSNM of the five, on the rail line (Results above). Its square is set by how far curve A, the inverter that Q drives with PGR pulling QB up, stays from the held-down Q, and the fast PMOS at fs lift curve A. vtrip instead sets PGL directly against the pull-up of Q, so the two figures answer different questions.
 
 ### Hand estimate
 

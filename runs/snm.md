@@ -69,3 +69,72 @@ The two methods agree to 0.01 mV, with the smaller lobe on the right in three sa
 The wsnm comparison has no flip in any run, since no noise up to 1.2 V brings the old '1' back. The rotated square gives 540.06 to 569.15 mV at tt, 539.00 to 569.55 at ss, 535.56 to 563.28 at ff and 482.81 to 513.38 at sf over the 11 runs, and none at fs. These five cases are the listed misses `snm-methods-wsnm-CORNER` of `tests/sim/misses.txt`.
 
 The forced-node curves of the snm bench and the open-loop curves of snm_open, both with nominal devices, differ by at most 1.81, 2.03, 1.53, 2.49 and 1.20 uV at tt, ss, ff, sf and fs, over hold, read and write and both halves.
+
+## Run w1: the two write definitions on the same butterflies
+
+`signoff sim signoff/ppn10t.toml snm --corner tt,ss,ff,sf,fs --samples 40 -j 4 --out build/w1` on the extracted cell with the starting sizes, 2026-12-25, on 4 cores. That is 205 runs (nominal and samples 1 to 40 at each corner), each with a write butterfly at 1.2 V and at 0.9 V. Both definitions were then applied to the same 410 pairs of curve files: the first one (the narrowest turning point of the gap, `habsize/snm.tcl` at commit 9707b95) and the present one (the smallest square up to the rail line, design review R8 to R11).
+
+| Corner | Supply | Runs | Figures, first definition | Of those unchanged | Figures, present definition | On the rail line | Range (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 41 | 41 | 41 | 41 | 0 | 536.08 to 571.88 |
+| ss | 1.2 V | 41 | 40 | 40 | 41 | 0 | 535.29 to 574.15 |
+| ff | 1.2 V | 41 | 41 | 41 | 41 | 0 | 531.56 to 564.88 |
+| sf | 1.2 V | 41 | 41 | 41 | 41 | 0 | 479.30 to 519.02 |
+| fs | 1.2 V | 41 | 0 | - | 41 | 41 | 577.20 to 612.26 |
+| tt | 0.9 V | 41 | 0 | - | 41 | 41 | 457.29 to 499.08 |
+| ss | 0.9 V | 41 | 0 | - | 41 | 41 | 442.69 to 488.55 |
+| ff | 0.9 V | 41 | 0 | - | 41 | 41 | 462.13 to 499.75 |
+| sf | 0.9 V | 41 | 32 | 32 | 41 | 9 | 395.82 to 429.75 |
+| fs | 0.9 V | 41 | 0 | - | 41 | 41 | 504.75 to 544.70 |
+
+All 195 figures of the first definition are unchanged to 0.01 mV, and the other 215 butterflies now have one. Of those, 214 lie on the rail line. The one that does not, ss sample 21 at 1.2 V, narrows to 571.14 mV and widens by only 0.2 mV before Q(QB) ends, less than the 1 mV turn, so the first definition found no neck there. The recorded cases of `tests/cases/snm/recorded/` are seven of these pairs, rounded to 0.1 uV.
+
+## Run s4: the snm rows with the present write definition
+
+`signoff run signoff/ppn10t.toml --only spec -v` on the extracted cell with the starting sizes, 2026-12-25, on 6 cores, 154 s, then `tclsh runs/snm_table.tcl`. The hold and read figures are those of run s1. A write figure marked ≤ lies on the rail line and is an upper bound.
+
+| Corner | hsnm | rsnm | wsnm | hsnm_0v9 | rsnm_0v9 | wsnm_0v9 | hsnm_0v6 |
+|---|---|---|---|---|---|---|---|
+| tt | 490.92 | 490.92 | 558.68 | 352.18 | 352.18 | ≤ 483.01 | 175.90 |
+| ss | 510.06 | 510.06 | 559.47 | 375.69 | 375.69 | ≤ 470.33 | 212.60 |
+| ff | 470.37 | 470.37 | 552.92 | 334.30 | 334.30 | ≤ 485.87 | 144.87 |
+| sf | 481.80 | 481.80 | 503.82 | 381.46 | 381.46 | 411.73 | 250.72 |
+| fs | 463.99 | 463.99 | ≤ 599.15 | 270.81 | 270.81 | ≤ 528.82 | 71.11 |
+
+| Corner | hsnm mean-3σ | wsnm mean-3σ | hsnm_0v9 mean-3σ | wsnm_0v9 mean-3σ | hsnm_0v6 mean-3σ | samples with a wsnm | wsnm / wsnm_0v9 on the rail line | wsnm range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 470.1 | 533.2 | 326.1 | 453.5 | 141.8 | 40 of 40 | 0 / 40 | 536.08 to 571.88 |
+| ss | 487.9 | 532.5 | 348.0 | 437.9 | 176.8 | 40 of 40 | 0 / 40 | 535.29 to 574.15 |
+| ff | 450.3 | 528.3 | 310.9 | 458.8 | 113.9 | 40 of 40 | 0 / 40 | 531.56 to 564.88 |
+| sf | 455.3 | 476.4 | 353.1 | 385.8 | 222.0 | 40 of 40 | 0 / 9 | 479.30 to 519.02 |
+| fs | 444.8 | 573.4 | 244.7 | 498.0 | 41.1 | 40 of 40 | 40 / 40 | 577.20 to 612.26 |
+
+The wsnm row is met with 476.4 mV at sf against 150 mV, and wsnm_nominal with 503.82 mV at sf. At fs, where the write is strongest, every sample's figure is on the rail line, and at 0.9 V so is every figure except 32 at sf.
+
+## Run s5: the weak write access fault with the present definition
+
+The patch `tests/faults/weak_write_access.patch` applied to a copy of the project, then `make netlists layout benches` and `signoff sim signoff/ppn10t.toml snm --corner tt,ss,ff,sf,fs --samples 0 -j 2` on the extracted cell, 2026-12-25.
+
+| Corner | wsnm, starting sizes (s4) | wsnm, PG 0.42/0.70 | wsnm_0v9, PG 0.42/0.70 |
+|---|---|---|---|
+| tt | 558.68 | 458.81 | ≤ 398.16 |
+| ss | 559.47 | 475.63 | ≤ 409.59 |
+| ff | 552.92 | 442.82 | ≤ 381.21 |
+| sf | 503.82 | 458.40 | 386.85 |
+| fs | ≤ 599.15 | ≤ 422.38 | ≤ 271.90 |
+
+The four figures that run s2 gave are unchanged, and fs now reads 422.38 mV. With the fault, wsnm_nominal is still met by 272 mV, so the fault is not caught and stays in `signoff/pending` with these figures.
+
+## Run m2: noise sources against the rail-bounded square
+
+`tclsh tests/all.tcl -testdir tests/sim` (the simulation half of `make test`) with the present write definition, starting sizes, 2026-12-25, on 4 cores, 75 s. The runs are those of run m1. The hsnm and rsnm agreements and the curve differences are as in run m1, and `tests/sim/snm_supply.test` passed: the snm bench started at 0.9 V stopped with exit code 3.
+
+| Corner | wsnm square, 11 runs (mV) | On the rail line | wsnm_noise |
+|---|---|---|---|
+| tt | 540.06 to 569.15 | 0 | no flip |
+| ss | 539.00 to 569.55 | 0 | no flip |
+| ff | 535.56 to 563.28 | 0 | no flip |
+| sf | 482.81 to 513.38 | 0 | no flip |
+| fs | ≤ 582.86 to 611.26 | 11 | no flip |
+
+fs is the rail-bounded case of the design review's R11. No noise up to 1.2 V brings the old '1' back there either, so the square's upper bound cannot be checked against a flip, and `snm-methods-wsnm-fs` stays a listed miss with these figures.
