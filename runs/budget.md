@@ -38,6 +38,8 @@ Run `b6`: `.ci/run` as in b2, 2026-12-25, at commit `6bc8e31`, with the write_tr
 
 The run before it (b5, commit `c724ae8`) took 1278 s, of which faults took 425.5 s because larger_lobe ran `make test` with the 60 snm_open and hand runs of the simulation tests; those tests now sit in `tests/sim`, outside the fault's command. Its spec took 645.3 s for five runs fewer than b6; the cause of that difference was not looked into.
 
+Run b7 (commit `ed9859b`, the present write definition with its rail mark and the supply check of the snm bench) took 591 s for the whole `.ci/run` on a clean clone with an empty HOME on 2 cores, with spec at 440 s and faults at 20 s. The new unit tests and `tests/sim/snm_supply.test` add a few seconds; the write definition adds no process.
+
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
 
 ## Budget (architecture)
