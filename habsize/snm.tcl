@@ -16,6 +16,8 @@ namespace eval ::habsize::snm {
     variable turn_tolerance 1e-3
     # a forced step this many times the median is a missing point
     variable gap_limit 1.5
+    # read voltage may leave 0..VDD by this part of VDD
+    variable read_margin 0.1
 
     # bench figure: name, mode, supply
     variable figures {
@@ -100,6 +102,15 @@ proc ::habsize::snm::read_curve {file vdd} {
         broken "$file: fewer than two points"
     }
     span $file $points $vdd
+    variable read_margin
+    set low [expr {-$read_margin * $vdd}]
+    set high [expr {(1 + $read_margin) * $vdd}]
+    foreach point $points {
+        set y [lindex $point 1]
+        if {$y < $low || $y > $high} {
+            broken "$file: read voltage $y at [lindex $point 0] lies outside [format %g $low] to [format %g $high] V"
+        }
+    }
     return $points
 }
 

@@ -252,6 +252,15 @@ rect li [expr {$x_qbdrop - $cut / 2}] [expr {$y_pu - $cut / 2}] [expr {$x_qbdrop
 rect li [expr {$x_gate - $cut / 2 - $li_end}] [expr {$y_pu - $cut / 2}] [expr {$x_qbdrop + $cut / 2}] [expr {$y_pu + $cut / 2}]
 rect li [expr {$x_gate - $cut / 2 - $li_end}] [expr {$y_gcut - $cut / 2}] [expr {$x_gate + $cut / 2 + $li_end}] [expr {$y_pu + $cut / 2}]
 
+# QB met1 strap over the PU gate row, to match the wiring C of Q
+set x_qbs1 [expr {$x_gate - $cut / 2 - $li_end + $cut / 2}]
+set x_qbs2 [expr {($x_pvdd + $axis) / 2}]
+foreach x [list $x_qbs1 $x_qbs2] {
+    square mcon $x $y_pu
+    rect m1 [expr {$x - $cut / 2 - $m1_encl}] [expr {$y_pu - $cut / 2 - $m1_encl_end}] [expr {$x + $cut / 2 + $m1_encl}] [expr {$y_pu + $cut / 2 + $m1_encl_end}]
+}
+rect m1 $x_qbs1 [expr {$y_pu - $m1_width / 2}] $x_qbs2 [expr {$y_pu + $m1_width / 2}]
+
 # XL: contact on the right p strip, met1 to the read driver gate
 set x_xl [mirror $x_pvdd]
 square pdc $x_xl $y_mid
@@ -321,7 +330,7 @@ pin RBL  m2 $x_rsc [expr {$y_top / 2}] 5
 pin VDD  m1 [expr {$x_right / 2}] [expr {($y_vdd - $cut / 2) / 2}] 6
 pin VSS  m1 [expr {$x_right / 2 + 0.6}] $y_core 7
 pin Q    m1 $x_drop $y_mid 8
-pin QB   li $x_qbdrop $y_core 9
+pin QB   m1 $x_qbs2 $y_pu 9
 pin XL   m1 [expr {($x_xl + $x_xlcut) / 2}] $y_mid 10
 
 # write GDS

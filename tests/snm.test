@@ -378,7 +378,7 @@ test snm-file-rising {read voltage rising by 0.2 mV} -body {
 } -result {{HABSIZE SNM CURVE} {rising_q.txt:3: read voltage rises from 1.199 to 1.1992, the curve is not monotonic}}
 
 test snm-file-rising-within {read voltage rising by 0.05 mV passes} -body {
-    curve flat_q.txt {{0.000 1.20000} {0.001 1.19900} {0.002 1.19905} {0.003 1.19800}}
+    curve flat_q.txt {{0.000 0.00300} {0.001 0.00200} {0.002 0.00205} {0.003 0.00100}}
     llength [::habsize::snm::read_curve [file join [temporaryDirectory] flat_q.txt] 0.003]
 } -result 4
 
@@ -386,6 +386,57 @@ test snm-file-forced-repeats {forced voltage that does not rise} -body {
     curve repeat_q.txt {{0.000 1.200} {0.001 1.199} {0.001 1.198}}
     failure {::habsize::snm::read_curve [file join [temporaryDirectory] repeat_q.txt] 1.2}
 } -result {{HABSIZE SNM CURVE} {repeat_q.txt:3: forced voltage 0.001 does not rise}}
+
+test snm-file-far-high {read voltage of 5 kV on the first line} -body {
+    failure {::habsize::snm::read_curve [file join $cases checks far_high_q.txt] 1.2}
+} -result {{HABSIZE SNM CURVE} {checks/far_high_q.txt:2: not a voltage: 0.000 5000}}
+
+test snm-file-far-low {read voltage of -5 kV on the last line} -body {
+    failure {::habsize::snm::read_curve [file join $cases checks far_low_q.txt] 1.2}
+} -result {{HABSIZE SNM CURVE} {checks/far_low_q.txt:4: not a voltage: 1.200 -5000}}
+
+# read voltage bounded at -10% and 110% of VDD
+proc reading {first last} {
+    curve reading_q.txt [list "0.000 $first" {0.600 0.600} "1.200 $last"]
+    failure {llength [::habsize::snm::read_curve [file join [temporaryDirectory] reading_q.txt] 1.2]}
+}
+
+test snm-file-read-high-within {read voltage 1 mV below 1.32 V passes} -body {
+    reading 1.319 0.0
+} -result {accepted 3}
+
+test snm-file-read-high-past {read voltage 1 mV above 1.32 V fails} -body {
+    reading 1.321 0.0
+} -result {{HABSIZE SNM CURVE} {reading_q.txt: read voltage 1.321 at 0.0 lies outside -0.12 to 1.32 V}}
+
+test snm-file-read-low-within {read voltage 1 mV above -0.12 V passes} -body {
+    reading 1.2 -0.119
+} -result {accepted 3}
+
+test snm-file-read-low-past {read voltage 1 mV below -0.12 V fails} -body {
+    reading 1.2 -0.121
+} -result {{HABSIZE SNM CURVE} {reading_q.txt: read voltage -0.121 at 1.2 lies outside -0.12 to 1.32 V}}
+
+# in-process curves, past read_curve, whose rotated u repeats
+proc points {file} {
+    set result {}
+    foreach line [lrange [split [string trim [::tcltest::viewFile $file]] \n] 1 end] {
+        lappend result $line
+    }
+    return $result
+}
+
+test snm-rotate-u-repeats {curve A with one u on two points} -body {
+    set q [points [file join $cases checks u_repeats_q.txt]]
+    set qb [points [file join $cases checks u_repeats_qb.txt]]
+    failure {::habsize::snm::margin_of hold $q $qb}
+} -result {{HABSIZE SNM CURVE} {curve forced on q folds back along the 45-degree axis}}
+
+test snm-rotate-u-repeats-b {curve B with one u on two points} -body {
+    set q [points [file join $cases checks u_repeats_qb.txt]]
+    set qb [points [file join $cases checks u_repeats_q.txt]]
+    failure {::habsize::snm::margin_of write $q $qb}
+} -result {{HABSIZE SNM CURVE} {curve forced on qb folds back along the 45-degree axis}}
 
 # forced axis from 0 to VDD in 10 mV steps, its ends moved or points left out
 proc span {first last {skip {}}} {
@@ -425,12 +476,12 @@ test snm-file-point-missing {one point left out} -body {
 } -result {{HABSIZE SNM CURVE} {span_q.txt: forced voltage jumps from 0.39 by 0.02 V}}
 
 test snm-file-step-within {a step 1.4 times the median passes} -body {
-    curve step_q.txt {{0.000 1.2} {0.010 1.1} {0.024 1.0} {0.034 0.9}}
+    curve step_q.txt {{0.000 0.034} {0.010 0.024} {0.024 0.010} {0.034 0.000}}
     failure {llength [::habsize::snm::read_curve [file join [temporaryDirectory] step_q.txt] 0.034]}
 } -result {accepted 4}
 
 test snm-file-step-past {a step 1.6 times the median fails} -body {
-    curve step_q.txt {{0.000 1.2} {0.010 1.1} {0.026 1.0} {0.036 0.9}}
+    curve step_q.txt {{0.000 0.036} {0.010 0.026} {0.026 0.010} {0.036 0.000}}
     failure {llength [::habsize::snm::read_curve [file join [temporaryDirectory] step_q.txt] 0.036]}
 } -result {{HABSIZE SNM CURVE} {step_q.txt: forced voltage jumps from 0.01 by 0.016 V}}
 

@@ -29,6 +29,18 @@ The sizes are in `sizes/ppn10t.param`. The present ones are the starting sizes (
 
 Arrays leave the probe ports unconnected.
 
+## Layout
+
+`layout/ppn10t.tcl` draws the cell in Magic, 21.106 um² (area row, at most 25 um²). The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal.
+
+| Node | Wiring C as drawn (fF) | With the QB strap (fF) |
+|---|---|---|
+| Q | 1.565 | 1.605 |
+| QB | 1.342 | 1.620 |
+| Q against QB | +16.7% | -0.9% |
+
+Runs l1 and l2 of `runs/layout.md`, from signoff's extracted netlist. Junction and gate capacitance are the same on both nodes and are not in the table.
+
 ## Static noise margins
 
 A noise margin is read from a butterfly: curve A is QB while Q is forced, curve B is Q while QB is forced, both drawn in the (Q, QB) plane. We turn both by 45 degrees into
@@ -59,7 +71,7 @@ The routine gives no figure in three cases:
 
 The definition was changed once. At first WSNM was the narrowest turning point of the gap, and the routine failed where the gap still narrowed at the end of a curve. On this cell that left no figure at fs, where the write is strongest, and a model with a stronger PG failed where a weaker one passed (design review R8 and R9). Every figure that the first definition gave is unchanged, since there the narrowest turning point is already the smallest square up to the last line. Run w1 of `runs/snm.md` checked this on all 410 write butterflies of the extracted cell, 195 of which had a figure under the first definition.
 
-Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises by more than 0.1 mV between two points, and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
+Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises by more than 0.1 mV between two points or leaves the supply by more than a tenth of VDD (below -0.12 V or above 1.32 V at 1.2 V), and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
 
 ### Worked example
 
@@ -123,7 +135,7 @@ The testbench `xschem/snm_tb.sch` holds one instance of the cell and two forcing
 
 ## Results
 
-Runs s1 and s4 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each. Run s4 took the write figures with the present definition.
+Runs s1 and s4 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each. Run s4 took the write figures with the present definition. After the QB strap of the layout, a sign-off run of the same rows gave the same figures to the last digit (run l2 of `runs/layout.md`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
