@@ -82,6 +82,7 @@ proc ::habsize::snm::numbers {file count what} {
 # sweep file: forced voltage, read voltage, forced from 0 to VDD
 proc ::habsize::snm::read_curve {file vdd} {
     variable rise_tolerance
+    variable read_margin
 
     set points {}
     foreach row [numbers $file 2 "curve file"] {
@@ -102,7 +103,6 @@ proc ::habsize::snm::read_curve {file vdd} {
         broken "$file: fewer than two points"
     }
     span $file $points $vdd
-    variable read_margin
     set low [expr {-$read_margin * $vdd}]
     set high [expr {(1 + $read_margin) * $vdd}]
     foreach point $points {
