@@ -11,7 +11,7 @@ netlists: build/netlist/ppn10t.spice
 
 layout: build/layout/ppn10t.gds
 
-BENCHES = snm snm_check snm_open write_trip node_x write_read
+BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell
 benches: $(BENCHES:%=build/benches/%.spice)
 
 # bench-only variants of the cell's schematic netlist
@@ -36,7 +36,7 @@ build/benches/snm_open.spice: xschem/ppn10t_open.sym
 build/benches/node_x.spice build/benches/write_read.spice: xschem/ppn10t_px.sym \
 	build/netlist/ppn10t_px_input.spice build/netlist/ppn10t_px_output.spice
 
-test: netlists benches
+test: netlists layout benches
 	tclsh tests/all.tcl
 	tclsh tests/all.tcl -testdir tests/sim
 

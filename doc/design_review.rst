@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began and R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition. All are described in full in "Design review of the architecture". We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, and R12 in the device runs of ``habsize first``. R1 to R11 are described in full in "Design review of the architecture", and R12 only here. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The faults R1 to R7 were found before design work began and R8 to R11 in the fir
      - high
      - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
      - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
-     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV (run s5 of ``runs/snm.md``), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
+     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV at the starting sizes (run s5 of ``runs/snm.md``), and at 460 to 494 mV at the sizes of ``habsize first``, where the patch only doubles the length of PG (run s7), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
    * - R2. A written '1' is restored only in subthreshold
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
@@ -67,3 +67,8 @@ The faults R1 to R7 were found before design work began and R8 to R11 in the fir
      - In three model shapes whose separation still narrows at the rail, noise sources flip the cell 8 to 10 mV below the rail square, because noise pushes the inputs past the rail where the curves keep closing.
      - The design notes call a marked figure an upper bound and give the count of marked samples. The snm_open comparison gets a rail-bounded case, a listed miss if the two methods are more than 10 mV apart.
      - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs. No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``).
+   * - R12. The size reader took widths that the kit cannot simulate
+     - medium
+     - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
+     - Every device type has the least W of 0.42 um, where the kit has no model below. ``habsize first`` rounds each width up to the 5 nm grid and raises it to that limit.
+     - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.

@@ -21,12 +21,13 @@ namespace eval ::habsize::sizes {
     }
 
     # smallest W and L in um, by device type
+    # the kit has no model of any of the three below W 0.42
     variable limits {
-        {*             w 0.36 "the kit minimum for nfet_01v8"}
-        {*             l 0.15 "the kit minimum for nfet_01v8"}
-        {*_lvt         l 0.35 "the shortest low-threshold length allowed"}
-        {nfet_01v8_lvt w 0.42 "where nfet_01v8_lvt has no model"}
+        {*     w 0.42 "where the kit has no model"}
+        {*     l 0.15 "the kit minimum for nfet_01v8"}
+        {*_lvt l 0.35 "the shortest low-threshold length allowed"}
     }
+    variable grid 0.005
     variable tolerance 1e-9
 }
 
@@ -143,6 +144,80 @@ proc ::habsize::sizes::read {file {cell {}}} {
         dict set sizes $name [dict get $values $name]
     }
     return $sizes
+}
+
+# smallest allowed value of one parameter: limit and reason
+proc ::habsize::sizes::smallest {cell name} {
+    variable limits
+    set dimension [string index $name 0]
+    set type [dict get [pairs $cell] [string range $name 1 end]]
+    set best {0 {}}
+    foreach rule $limits {
+        lassign $rule pattern ruled limit reason
+        if {$ruled eq $dimension && [string match $pattern $type] && $limit > [lindex $best 0]} {
+            set best [list $limit $reason]
+        }
+    }
+    return $best
+}
+
+# a least size up to the 5 nm grid, then raised to the limit
+proc ::habsize::sizes::snap {cell name value} {
+    variable grid
+    if {![string is double -strict $value] || $value <= 0 || $value > 1e3} {
+        fail "$name: $value is not a size in um"
+    }
+    set steps [expr {int(ceil($value / $grid - 1e-3))}]
+    set snapped [expr {$steps * $grid}]
+    lassign [smallest $cell $name] limit reason
+    if {$snapped < $limit - 1e-9} {
+        return [list $limit "raised to $limit um, $reason"]
+    }
+    return [list [decimal $snapped] {}]
+}
+
+# number as the size file writes it
+proc ::habsize::sizes::decimal {value} {
+    set text [format %.3f $value]
+    regsub {0+$} $text {} text
+    regsub {\.$} $text {} text
+    return $text
+}
+
+# whole file through a temporary one, checked before it replaces the old
+proc ::habsize::sizes::write {file cell sizes header} {
+    set lines {}
+    foreach line [split $header \n] {
+        lappend lines "* $line"
+    }
+    dict for {pair type} [pairs $cell] {
+        foreach name [list w$pair l$pair] {
+            if {![dict exists $sizes $name]} {
+                fail "$file: no $name to write"
+            }
+        }
+        lappend lines ".param w$pair=[decimal [dict get $sizes w$pair]] l$pair=[decimal [dict get $sizes l$pair]]"
+    }
+    set temporary [file join [file dirname $file] .[file tail $file].[pid]]
+    try {
+        set channel [open $temporary w]
+        try {
+            puts $channel [join $lines \n]
+        } finally {
+            close $channel
+        }
+        set written [read $temporary $cell]
+        dict for {name value} $written {
+            if {abs($value - [dict get $sizes $name]) > 1e-9} {
+                fail "$file: $name [dict get $sizes $name] reads back as $value"
+            }
+        }
+        file rename -force $temporary $file
+    } on error {message options} {
+        file delete $temporary
+        return -options $options [string map [list $temporary $file] $message]
+    }
+    return $written
 }
 
 package provide habsize::sizes 0.1

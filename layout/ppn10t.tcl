@@ -32,6 +32,7 @@ set m1_width     0.14
 set m1_space     0.14
 set m1_encl      0.03
 set m1_encl_end  0.06
+set m2_space     0.14
 set nwell_encl   0.18
 set ndiff_nwell  0.34
 set implant_grow 0.125
@@ -39,7 +40,8 @@ set npc_grow     0.1
 set tap_encl     0.12
 
 # layout choices, um
-set centre    [expr {2 * $pc_pdiff + $cut}]
+set tap_clear [expr {$cut / 2 + $tap_encl + $diff_space - (max($wpu, $wpx) - $wpu)}]
+set centre    [expr {max(2 * $pc_pdiff + $cut, 2 * $tap_clear)}] ;# PX contact, n-well tap beside PU
 set read_gap  [expr {$endcap + $poly_space + $pc_encl + $cut + $pc_diff}]
 set tap_width [expr {$cut + 2 * $diff_encl}]
 set tap_height [expr {$cut + 2 * $tap_encl}]
@@ -54,6 +56,11 @@ proc rect {layer x1 y1 x2 y2} {
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
+}
+
+# half a width, down to the 5 nm grid, for contacts centred on a strip
+proc half {width} {
+    expr {floor($width / 0.01 + 1e-6) * 0.005}
 }
 
 # square contact centred on a point
@@ -105,7 +112,7 @@ set y_rstep [step [expr {$wrd >= $wra}] [expr {$y_core + $lrd / 2}] [expr {$y_wo
 
 # input contact just past the n strip, and Q dropping down the gap clear of XL
 set gate_off [expr {$poly_diff + $poly_width / 2}]
-set drop_off [expr {$wpu / 2 - $cut - $li_end - $li_space}]
+set drop_off [expr {[half $wpu] - $cut - $li_end - $li_space}]
 set gap [expr {max($gate_off + $poly_width / 2 + $poly_space + $endcap,
                    $gate_off + $cut / 2 + $pc_pdiff,
                    $gate_off + $cut + $li_space - $drop_off)}]
@@ -120,16 +127,13 @@ set axis    [expr {$x_pin + $centre / 2}]
 if {abs($axis / 0.005 - round($axis / 0.005)) > 1e-6} {
     error "mirror axis $axis um is off the 5 nm grid"
 }
-if {$axis - $cut / 2 - $tap_encl - ($x_pout + $wpu) < $diff_space} {
-    error "no room for the n-well tap"
-}
 
 # contact columns
 set x_ncut  [expr {$x_nin - $diff_encl_end - $cut / 2}]      ;# Q and VSS on the n strip, inner side
-set x_nvss  [expr {$x_nout + $diff_encl_end + $cut / 2}]     ;# VSS on the n strip, outer side
+set x_nvss  [expr {$x_nin - $wpd + $diff_encl_end + $cut / 2}] ;# VSS on the PD strip, outer side
 set x_pcut  [expr {$x_pout + $diff_encl_end + $cut / 2}]     ;# Q on the p strip
-set x_pvdd  [expr {$x_pout + $wpu / 2}]
-set x_bl    [expr {$x_nin - $wpg / 2}]
+set x_pvdd  [expr {$x_pout + [half $wpu]}]
+set x_bl    [expr {$x_nin - [half $wpg]}]
 set x_gate  [expr {$x_nin + $gate_off}]
 set x_drop  [expr {$x_pout + $drop_off}]
 
@@ -241,10 +245,14 @@ rect m1 [expr {$x_drop - $via / 2 - $m1_encl}] [expr {$y_mid - $via / 2}] [expr 
 set x_qin [mirror $x_gate]
 rect li [expr {$x_qin - $cut / 2}] [expr {$y_gcut - $cut / 2 - $li_end}] [expr {$x_qin + $cut / 2}] [expr {$y_gcut + $cut / 2 + $li_end}]
 square mcon $x_qin $y_gcut
-square via1 $x_qin $y_gcut $via
-rect m1 [expr {$x_qin - $via / 2 - $m1_encl}] [expr {$y_gcut - $via / 2}] [expr {$x_qin + $via / 2 + $m1_encl}] [expr {$y_gcut + $via / 2}]
-rect m2 [expr {$x_drop - $via / 2 - $m1_encl}] [expr {$y_mid - $via / 2}] [expr {$x_qin + $via / 2}] [expr {$y_mid + $via / 2}]
-rect m2 [expr {$x_qin - $via / 2}] [expr {$y_gcut - $via / 2 - $m1_encl}] [expr {$x_qin + $via / 2}] [expr {$y_mid + $via / 2}]
+
+# With a narrow PG the WBLB column comes within met2 spacing of the Q drop.
+# The via then moves towards the axis and met1 bridges it to the contact.
+set x_qvia [expr {$x_qin - max(0, $m2_space + $via - ($x_gate - $x_bl))}]
+square via1 $x_qvia $y_gcut $via
+rect m1 [expr {$x_qvia - $via / 2 - $m1_encl}] [expr {$y_gcut - $via / 2}] [expr {$x_qin + $via / 2 + $m1_encl}] [expr {$y_gcut + $via / 2}]
+rect m2 [expr {$x_drop - $via / 2 - $m1_encl}] [expr {$y_mid - $via / 2}] [expr {$x_qvia + $via / 2}] [expr {$y_mid + $via / 2}]
+rect m2 [expr {$x_qvia - $via / 2}] [expr {$y_gcut - $via / 2 - $m1_encl}] [expr {$x_qvia + $via / 2}] [expr {$y_mid + $via / 2}]
 
 # QB: drop down the right gap, along the PU gate row to the left input contact
 set x_qbdrop [mirror $x_drop]
@@ -254,7 +262,7 @@ rect li [expr {$x_gate - $cut / 2 - $li_end}] [expr {$y_gcut - $cut / 2}] [expr 
 
 # QB met1 strap over the PU gate row, to match the wiring C of Q
 set x_qbs1 [expr {$x_gate - $cut / 2 - $li_end + $cut / 2}]
-set x_qbs2 [expr {($x_pvdd + $axis) / 2}]
+set x_qbs2 [grid [expr {($x_pvdd + $axis) / 2}]]
 foreach x [list $x_qbs1 $x_qbs2] {
     square mcon $x $y_pu
     rect m1 [expr {$x - $cut / 2 - $m1_encl}] [expr {$y_pu - $cut / 2 - $m1_encl_end}] [expr {$x + $cut / 2 + $m1_encl}] [expr {$y_pu + $cut / 2 + $m1_encl_end}]
@@ -272,7 +280,8 @@ set x_nout_r [mirror $x_nout]
 set x_xlcut  [expr {$x_nout_r + $endcap + $poly_space + $pc_encl + $cut / 2}]
 set x_rs     [expr {$x_nout_r + $read_gap}]
 set w_rs     [expr {max($wra, $wrd)}]
-set x_rsc    [expr {$x_rs + $w_rs / 2}]
+set x_rvss   [expr {$x_rs + [half $wrd]}]
+set x_rbl    [expr {$x_rs + [half $wra]}]
 rect ndiff $x_rs $y_nbot [expr {$x_rs + $wrd}] $y_rstep
 rect ndiff $x_rs $y_rstep [expr {$x_rs + $wra}] $y_ntop
 rect poly [expr {$x_xlcut - $cut / 2 - $pc_encl}] [expr {$y_core - $lrd / 2}] [expr {$x_rs + $wrd + $endcap}] [expr {$y_core + $lrd / 2}]
@@ -293,22 +302,22 @@ square pc $x_rwl $y_rwl
 rect li [expr {$x_rwl - $cut / 2}] [expr {$y_rwl - $cut / 2 - $li_end}] [expr {$x_rwl + $cut / 2}] [expr {$y_rwl + $cut / 2 + $li_end}]
 square mcon $x_rwl $y_rwl
 
-square ndc $x_rsc $y_mid
-rect li [expr {$x_rsc - $cut / 2}] [expr {$y_mid - $cut / 2 - $li_end}] [expr {$x_rsc + $cut / 2}] [expr {$y_core + $cut / 2}]
-square mcon $x_rsc $y_core
-square ndc $x_rsc $y_bl
-rect li [expr {$x_rsc - $cut / 2 - $li_end}] [expr {$y_bl - $cut / 2}] [expr {$x_rsc + $cut / 2 + $li_end}] [expr {$y_bl + $cut / 2}]
-square mcon $x_rsc $y_bl
-square via1 $x_rsc $y_bl $via
-rect m1 [expr {$x_rsc - $via / 2 - $m1_encl}] [expr {$y_bl - $via / 2}] [expr {$x_rsc + $via / 2 + $m1_encl}] [expr {$y_bl + $via / 2}]
-rect m2 [expr {$x_rsc - $via / 2}] 0 [expr {$x_rsc + $via / 2}] $y_top
+square ndc $x_rvss $y_mid
+rect li [expr {$x_rvss - $cut / 2}] [expr {$y_mid - $cut / 2 - $li_end}] [expr {$x_rvss + $cut / 2}] [expr {$y_core + $cut / 2}]
+square mcon $x_rvss $y_core
+square ndc $x_rbl $y_bl
+rect li [expr {$x_rbl - $cut / 2 - $li_end}] [expr {$y_bl - $cut / 2}] [expr {$x_rbl + $cut / 2 + $li_end}] [expr {$y_bl + $cut / 2}]
+square mcon $x_rbl $y_bl
+square via1 $x_rbl $y_bl $via
+rect m1 [expr {$x_rbl - $via / 2 - $m1_encl}] [expr {$y_bl - $via / 2}] [expr {$x_rbl + $via / 2 + $m1_encl}] [expr {$y_bl + $via / 2}]
+rect m2 [expr {$x_rbl - $via / 2}] 0 [expr {$x_rbl + $via / 2}] $y_top
 
 set x_right [expr {$x_rwl + $cut / 2 + $npc_grow}]
 
 # met1 tracks across the cell
 rect m1 0 0 $x_right [expr {$y_vdd - $cut / 2}]
 rect m1 0 [expr {$y_core - $m1_width / 2}] $x_right [expr {$y_core + $m1_width / 2}]
-foreach x [list [expr {$x_tap + $tap_width / 2}] $x_nvss $axis [mirror $x_nvss] $x_rsc] {
+foreach x [list [expr {$x_tap + $tap_width / 2}] $x_nvss $axis [mirror $x_nvss] $x_rvss] {
     rect m1 [expr {$x - $cut / 2 - $m1_encl_end}] [expr {$y_core - $track_pad}] [expr {$x + $cut / 2 + $m1_encl_end}] [expr {$y_core + $track_pad}]
 }
 rect m1 0 [expr {$y_rwl - $m1_width / 2}] $x_right [expr {$y_rwl + $m1_width / 2}]
@@ -326,7 +335,7 @@ pin WL   m1 [expr {$x_right / 2 + 0.6}] $y_word 1
 pin RWL  m1 [expr {$x_right / 2}] $y_rwl 2
 pin WBL  m2 $x_bl [expr {$y_top / 2}] 3
 pin WBLB m2 [mirror $x_bl] [expr {$y_top / 2}] 4
-pin RBL  m2 $x_rsc [expr {$y_top / 2}] 5
+pin RBL  m2 $x_rbl [expr {$y_top / 2}] 5
 pin VDD  m1 [expr {$x_right / 2}] [expr {($y_vdd - $cut / 2) / 2}] 6
 pin VSS  m1 [expr {$x_right / 2 + 0.6}] $y_core 7
 pin Q    m1 $x_drop $y_mid 8

@@ -30,10 +30,10 @@ proc script {args} {
 }
 
 # accepted files
-test sizes-read-starting {sizes/ppn10t.param reads as ppn10t} -body {
+test sizes-read-committed {sizes/ppn10t.param reads as ppn10t} -body {
     set sizes [::habsize::sizes::read [file join $root sizes ppn10t.param]]
-    list [dict keys $sizes] [dict get $sizes wpg]
-} -result {{wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd} 0.63}
+    list [dict keys $sizes] [string is double -strict [dict get $sizes wpg]]
+} -result {{wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd} 1}
 
 test sizes-read-lvt-l-0p35 {low-threshold L of 0.35 passes} -body {
     ::habsize::sizes::read [file join $cases lvt_l_0p35.param] ppn10t
@@ -64,15 +64,19 @@ test sizes-reject-plvt-l-0p34 {pfet_01v8_lvt L of 0.34} -body {
 
 test sizes-reject-nlvt-w-0p41 {nfet_01v8_lvt W of 0.41} -body {
     failure nlvt_w_0p41.param
-} -result {{HABSIZE SIZES} {nlvt_w_0p41.param:5: wpg 0.41 um is below 0.42 um, where nfet_01v8_lvt has no model}}
+} -result {{HABSIZE SIZES} {nlvt_w_0p41.param:5: wpg 0.41 um is below 0.42 um, where the kit has no model}}
+
+test sizes-reject-plvt-w-0p41 {pfet_01v8_lvt W of 0.41} -body {
+    failure plvt_w_0p41.param
+} -result {{HABSIZE SIZES} {plvt_w_0p41.param:3: wpu 0.41 um is below 0.42 um, where the kit has no model}}
 
 test sizes-reject-kit-l-0p14 {nfet_01v8 L of 0.14} -body {
     failure kit_l_0p14.param
 } -result {{HABSIZE SIZES} {kit_l_0p14.param:6: lra 0.14 um is below 0.15 um, the kit minimum for nfet_01v8}}
 
-test sizes-reject-kit-w-0p35 {nfet_01v8 W of 0.35} -body {
-    failure kit_w_0p35.param
-} -result {{HABSIZE SIZES} {kit_w_0p35.param:7: wrd 0.35 um is below 0.36 um, the kit minimum for nfet_01v8}}
+test sizes-reject-kit-w-0p41 {nfet_01v8 W of 0.41} -body {
+    failure kit_w_0p41.param
+} -result {{HABSIZE SIZES} {kit_w_0p41.param:7: wrd 0.41 um is below 0.42 um, where the kit has no model}}
 
 # malformed files
 test sizes-reject-garbled-line {pair without .param} -body {
@@ -138,7 +142,7 @@ test sizes-package {package version} -body {
 
 # script mode
 test sizes-script-accept {exit 0 and name value lines} -body {
-    script [file join $root sizes ppn10t.param]
+    script [file join $cases lvt_l_0p35.param] ppn10t
 } -result {0 {wpd 0.84
 lpd 0.35
 wpu 0.42

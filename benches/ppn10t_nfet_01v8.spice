@@ -1,0 +1,61 @@
+* nfet_01v8 constants of the PPN10T cell: RA and RD at the cell's sizes
+*
+* vt    extrapolated from sqrt(Id) at its steepest, Vgs swept to 1.8 V, Vds = VDD (mV)
+* isat  Id at Vgs = Vds = VDD (uA)
+* glin  Id / Vds at Vgs = VDD, Vds = 10 mV (uS)
+*
+* The caller supplies the models, the temperature, vdd and the sizes.
+
+vg g 0 {vdd}
+vdra dra 0 {vdd}
+vdrd drd 0 {vdd}
+xra dra g 0 0 sky130_fd_pr__nfet_01v8 w={wra} l={lra}
+xrd drd g 0 0 sky130_fd_pr__nfet_01v8 w={wrd} l={lrd}
+
+.control
+set num_threads=1
+let supply = @vg[dc]
+set supply = "$&supply"
+set roles = ( ra rd )
+
+* saturation
+op
+foreach role $roles
+  let value = 1e6 * abs(vd{$role}#branch)
+  echo isat_$role = $&value
+end
+
+* linear region
+foreach role $roles
+  alter vd$role dc = 0.01
+end
+op
+foreach role $roles
+  let value = 1e6 * abs(vd{$role}#branch) / 0.01
+  echo glin_$role = $&value
+  alter vd$role dc = $supply
+end
+
+* threshold, Vgs up to the devices' 1.8 V so that a low VDD still has the steepest point inside
+dc vg 0 1.8 5e-3
+foreach role $roles
+  let root = sqrt(abs(vd{$role}#branch))
+  let slope = deriv(root)
+  let steepest = vecmax(slope)
+  let point = 0
+  let found = -1
+  while point < length(slope)
+    if slope[point] = steepest
+      let found = point
+    end
+    let point = point + 1
+  end
+  if found > 0 & found < length(slope) - 1
+    let value = 1000 * (v(g)[found] - root[found] / steepest)
+    echo vt_$role = $&value
+  else
+    echo vt_$role = failed
+  end
+end
+.endc
+.end

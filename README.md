@@ -29,12 +29,19 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 ## Commands
 
+`habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`.
+
+    export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
+    habsize first ppn10t -vdd 1.2
+
+`habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
+
     make signoff    build every view and run signoff run signoff/ppn10t.toml
     make test       run the project's Tcl tests
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists and benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run `signoff sim` on the schematic (about 60 ngspice runs). Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 75 ngspice runs). The hand figures of `habsize first` are held there against the levels and read_cell benches on the extracted cell. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
@@ -44,7 +51,8 @@ A layout script can also be run alone.
 
 | Folder | Contents |
 |---|---|
-| habsize/ | the tool |
+| bin/, habsize/ | the tool, one file a command |
+| benches/ | ngspice decks of the device constants |
 | sizes/ | one size file for each cell |
 | xschem/ | cell schematics and symbols, testbench schematics |
 | layout/ | Magic Tcl scripts |
@@ -58,8 +66,13 @@ A layout script can also be run alone.
 
 | File | Contents |
 |---|---|
-| sizes/ppn10t.param | starting sizes of the PPN10T cell |
-| habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L |
+| sizes/ppn10t.param | sizes of the PPN10T cell, written by `habsize first` |
+| habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L, rounds new sizes to the grid and writes size files |
+| bin/habsize, habsize/first.tcl | `habsize` and its first command, hand sizing from one device run per type |
+| benches/ppn10t_*.spice | device constants of the three device types at the cell's sizes |
+| xschem/levels_tb.sch, xschem/read_cell_tb.sch | node levels, read current and RBL capacitance of the cell, and a read of '0' on a bench RBL load, for the hand figures |
+| doc/sizing.md | the hand equations, the sizes they give and their comparison with simulation |
+| runs/first.md, runs/ppn10t/first.txt | hand sizing runs, and the inputs and results of the last `habsize first` |
 | xschem/ppn10t.sch | PPN10T bitcell schematic |
 | layout/ppn10t.tcl | PPN10T bitcell layout in Magic Tcl |
 | habsize/snm.tcl | the rotated-square SNM routine, also the snm bench's post script |
@@ -78,4 +91,4 @@ A layout script can also be run alone.
 | runs/snm.md | snm runs on the extracted cell, and the comparison of the two SNM methods |
 | runs/write_trip.md, runs/px_gate.md | write trip and PX gate study runs |
 
-The `habsize` commands, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The `habsize` commands sweep, mc, pick and sheet, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

@@ -13,7 +13,7 @@ The cell is the one of "An improved read-assist energy efficient single ended P-
 | RA | read access | nfet_01v8 | RWL | RBL / RM | wra/lra |
 | RD | read driver | nfet_01v8 | XL | RM / VSS | wrd/lrd |
 
-The sizes are in `sizes/ppn10t.param`. The present ones are the starting sizes (PU 0.42/0.35, PX 0.84/0.35, PD 0.84/0.35, PG 0.63/0.35, RA and RD 0.42/0.15).
+The sizes are in `sizes/ppn10t.param`, written by `habsize first` from the hand equations of `doc/sizing.md`: every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD). The starting sizes, from which the studies below began, had PD at 0.84/0.35 and PG at 0.63/0.35.
 
 ## Ports
 
@@ -31,7 +31,7 @@ Arrays leave the probe ports unconnected.
 
 ## Layout
 
-`layout/ppn10t.tcl` draws the cell in Magic, 21.106 um² (area row, at most 25 um²). The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal.
+`layout/ppn10t.tcl` draws the cell in Magic, 18.796 um² at the present sizes and 21.106 um² at the starting ones (area row, at most 25 um²). The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the present sizes Q and QB both carry 1.608 fF of wiring.
 
 | Node | Wiring C as drawn (fF) | With the QB strap (fF) |
 |---|---|---|
@@ -135,7 +135,7 @@ The testbench `xschem/snm_tb.sch` holds one instance of the cell and two forcing
 
 ## Results
 
-Runs s1 and s4 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each. Run s4 took the write figures with the present definition. After the QB strap of the layout, a sign-off run of the same rows gave the same figures to the last digit (run l2 of `runs/layout.md`).
+Runs s1 and s4 of `runs/snm.md` measured the extracted cell with the starting sizes at five corners, nominal and with 40 mismatch samples each, and the tables below are theirs. Run s6 repeats them at the sizes of `habsize first`: hsnm and rsnm 403.9 mV at fs and wsnm 462.5 mV at sf, mean-3σ, every binding row still met. Run s4 took the write figures with the present definition. After the QB strap of the layout, a sign-off run of the same rows gave the same figures to the last digit (run l2 of `runs/layout.md`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -233,4 +233,4 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 2. With Q at VM and QB still low (0.2 V), PUR and PXR in series source about 12 uA into Q. Both are in the linear region, and the node XR between them settles where their currents match.
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
-The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs.
+The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it reads 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` is a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less.

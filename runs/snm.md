@@ -138,3 +138,53 @@ The four figures that run s2 gave are unchanged, and fs now reads 422.38 mV. Wit
 | fs | ≤ 582.86 to 611.26 | 11 | no flip |
 
 fs is the rail-bounded case of the design review's R11. No noise up to 1.2 V brings the old '1' back there either, so the square's upper bound cannot be checked against a flip, and `snm-methods-wsnm-fs` stays a listed miss with these figures.
+
+## Run s6: the snm rows at the sizes of habsize first
+
+`signoff run signoff/ppn10t.toml -v` on the extracted cell with the sizes of run f1 of `runs/first.md` (every W 0.42 um but PX at 0.84 um), 2026-12-25, on 6 cores, 151 s for the whole run, then `tclsh runs/snm_table.tcl`. A write figure marked ≤ lies on the rail line and is an upper bound.
+
+| Corner | hsnm | rsnm | wsnm | hsnm_0v9 | rsnm_0v9 | wsnm_0v9 | hsnm_0v6 |
+|---|---|---|---|---|---|---|---|
+| tt | 477.81 | 477.81 | 548.06 | 343.79 | 343.79 | ≤ 466.40 | 171.49 |
+| ss | 500.46 | 500.46 | 547.40 | 367.53 | 367.53 | ≤ 457.48 | 204.53 |
+| ff | 452.56 | 452.56 | 543.15 | 324.89 | 324.89 | ≤ 466.59 | 144.16 |
+| sf | 476.61 | 476.61 | 496.37 | 377.67 | 377.67 | 402.66 | 249.98 |
+| fs | 432.36 | 432.36 | ≤ 578.47 | 247.31 | 247.31 | ≤ 485.42 | 58.32 |
+
+| Corner | hsnm mean-3σ | wsnm mean-3σ | hsnm_0v9 mean-3σ | wsnm_0v9 mean-3σ | hsnm_0v6 mean-3σ | samples with a wsnm | wsnm / wsnm_0v9 on the rail line | wsnm range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 453.9 | 514.8 | 310.6 | 427.4 | 131.7 | 40 of 40 | 0 / 40 | 528.15 to 576.68 |
+| ss | 475.5 | 512.7 | 333.9 | 416.9 | 164.0 | 40 of 40 | 0 / 40 | 526.19 to 578.33 |
+| ff | 429.6 | 511.2 | 294.0 | 429.9 | 106.2 | 40 of 40 | 0 / 40 | 524.64 to 569.32 |
+| sf | 447.9 | 462.5 | 347.3 | 366.0 | 220.6 | 40 of 40 | 0 / 0 | 476.75 to 526.27 |
+| fs | 403.9 | 541.9 | 210.3 | 421.3 | 21.3 | 40 of 40 | 40 / 40 | 555.91 to 607.04 |
+
+Every binding row that run s4 met is still met: hsnm and rsnm 403.9 mV at fs (444.8 at the starting sizes), wsnm 462.5 mV at sf (476.4), wsnm_nominal 496.37 mV at sf (503.82), and the area 18.796 um² (21.106). Halving PD costs 41 mV of hsnm mean-3σ at fs, and retention at 0.6 V falls from 41.1 to 21.3 mV at fs, still met. DRC, LVS and extraction pass.
+
+## Run s7: the weak write access fault at the sizes of habsize first
+
+The fault entry of run s6, with `tests/faults/weak_write_access.patch` now doubling the length of PG only, since PG is already at 0.42 um. Figures from the post logs of `build/signoff/ppn10t/faults/weak_write_access/run`.
+
+| Corner | wsnm, run s6 | wsnm, PG 0.42/0.70 | wsnm_0v9, PG 0.42/0.70 |
+|---|---|---|---|
+| tt | 548.06 | 479.94 | ≤ 406.54 |
+| ss | 547.40 | 493.55 | ≤ 418.27 |
+| ff | 543.15 | 464.63 | ≤ 388.64 |
+| sf | 496.37 | 464.09 | 384.46 |
+| fs | ≤ 578.47 | ≤ 460.27 | ≤ 293.67 |
+
+wsnm_nominal stays met by 310 mV with the fault, so it is not caught and stays in `signoff/pending` with these figures.
+
+## Run m3: the simulation tests at the sizes of habsize first
+
+`tclsh tests/all.tcl -testdir tests/sim` at the sizes of run f1, 2026-12-25, on 6 cores, 60 s. The two SNM methods agree within 0.81 mV for hsnm and rsnm in 11 of 11 runs at every corner, and the forced-node and open-loop curves within 1.35 uV.
+
+| Corner | wsnm square, 11 runs (mV) | On the rail line | wsnm_noise |
+|---|---|---|---|
+| tt | 524.38 to 562.04 | 0 | no flip |
+| ss | 522.28 to 561.15 | 0 | no flip |
+| ff | 520.53 to 556.79 | 0 | no flip |
+| sf | 470.90 to 509.46 | 0 | no flip |
+| fs | ≤ 556.81 to 595.21 | 11 | no flip |
+
+The square-law write trip of `habsize/hand.tcl` gives 365.4 mV at tt against 411.7 mV of the write_trip bench, 11.2% low and past the 10% of `hand-against-bench`, now a listed miss. The estimate holds QB at 0.2 V while PGL pulls Q to VM. With PD no wider than PG, PGR lifts QB further before the flip, which weakens PUR, and the estimate meets the bench with QB at about 0.37 V (`::habsize::hand::trip` with its qb argument, on the constants of this run).
