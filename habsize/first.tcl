@@ -208,14 +208,19 @@ proc ::habsize::first::vm {constants sizes vdd} {
     return $vm
 }
 
+# node between a saturated device above, gate at VDD, and a linear one below
+proc ::habsize::first::midpoint {constants upper supper lower slower vdd what} {
+    set balance [list apply {{constants vdd upper supper lower slower v} {
+        expr {[::habsize::first::linear $constants $lower $v $slower $vdd]
+            - [::habsize::first::saturated $constants $upper [expr {$vdd - $v}] $supper $vdd]}
+    }} $constants $vdd $upper $supper $lower $slower]
+    bisect $balance 0.0 [expr {$vdd - [dict get $constants $upper vt]}] $what
+}
+
 # half-selected '0' node: PG saturated from WBL against PD linear
 proc ::habsize::first::v0 {constants sizes vdd} {
     dict with sizes {}
-    set balance [list apply {{constants vdd spd spg v} {
-        expr {[::habsize::first::linear $constants pd $v $spd $vdd]
-            - [::habsize::first::saturated $constants pg [expr {$vdd - $v}] $spg $vdd]}
-    }} $constants $vdd [expr {$wpd / $lpd}] [expr {$wpg / $lpg}]]
-    bisect $balance 0.0 [expr {$vdd - [dict get $constants pg vt]}] "half-select level"
+    midpoint $constants pg [expr {$wpg / $lpg}] pd [expr {$wpd / $lpd}] $vdd "half-select level"
 }
 
 # written '1' node: PG linear into WBL against the saturated series pull-up
@@ -242,11 +247,7 @@ proc ::habsize::first::pullup_ratio {constants vdd target} {
 # read of '0': RA saturated with its source on RM, over RD linear
 proc ::habsize::first::read_current {constants sizes vdd} {
     dict with sizes {}
-    set balance [list apply {{constants vdd sra srd v} {
-        expr {[::habsize::first::linear $constants rd $v $srd $vdd]
-            - [::habsize::first::saturated $constants ra [expr {$vdd - $v}] $sra $vdd]}
-    }} $constants $vdd [expr {$wra / $lra}] [expr {$wrd / $lrd}]]
-    set vrm [bisect $balance 0.0 [expr {$vdd - [dict get $constants ra vt]}] "read stack midpoint"]
+    set vrm [midpoint $constants ra [expr {$wra / $lra}] rd [expr {$wrd / $lrd}] $vdd "read stack midpoint"]
     return [list [linear $constants rd $vrm [expr {$wrd / $lrd}] $vdd] $vrm]
 }
 
