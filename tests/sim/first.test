@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root habsize]
 package require habsize::first
+source [file join $root habsize snm.tcl]
 cd $root
 set out [file join $root build first_check]
 
@@ -64,6 +65,7 @@ set design [::habsize::first::cell ppn10t]
 
 # benches on the extracted cell, the read on the hand's own load
 signoff_sim [file join $out levels] levels
+signoff_sim [file join $out snm] snm
 signoff_sim [file join $out read] read_cell --at cload=[format %.4e [dict get $hand cload]]
 set levels [figures [file join $out levels spec levels tt run.log]]
 set logs [glob -nocomplain [file join $out read spec read_cell tt_cload_* run.log]]
@@ -82,6 +84,16 @@ test first-hand-v0 {half-select '0' level within 15% of the operating point} -bo
 
 test first-hand-v1 {written '1' level within 25% of the operating point} -body {
     within v1 [expr {1e3 * [dict get $hand v1]}] [figure $levels v1 levels] 0.25
+} -result 1
+
+# the snm bench forces QB and reads Q; its first write point is the same cell state
+test first-hand-v1-snm {written '1' level within 25% of the snm bench's write curve at QB = 0} -body {
+    set curve [::habsize::snm::read_curve [file join $out snm spec snm tt snm_write_1v2_qb.txt] 1.2]
+    lassign [lindex $curve 0] qb q
+    if {$qb != 0} {
+        error "write curve starts at QB = $qb V"
+    }
+    within v1_snm [expr {1e3 * [dict get $hand v1]}] [expr {1e3 * $q}] 0.25
 } -result 1
 
 test first-hand-iread {read current within 15% of the extracted stack} -body {

@@ -103,13 +103,14 @@ At these sizes the hand gives V0 = 180.2 mV, V1 = 112.9 mV, Iread = 32.39 uA and
 
 ## Hand against simulation
 
-Run f2 of `runs/first.md`, repeated by `tests/sim/first.test` on every landing: the hand figures at the committed sizes against the levels and read_cell benches on the extracted cell at tt. Each tolerance is a fraction of the bench figure, wide enough for the simplifications above and tight enough to catch a factor of 2.
+Run f2 of `runs/first.md`, repeated by `tests/sim/first.test` on every landing: the hand figures at the committed sizes against the levels, snm and read_cell benches on the extracted cell at tt. Each tolerance is a fraction of the bench figure, wide enough for the simplifications above and tight enough to catch a factor of 2.
 
 | Figure | Bench condition | Hand | Bench | Error | Tolerance |
 |---|---|---|---|---|---|
 | VM (mV) | Q swept in hold, QB = Q | 627.2 | 634.75 | -1.2% | 10% |
 | V0 (mV) | WL high, WBL and WBLB at VDD, QB held at VDD | 180.2 | 185.14 | -2.7% | 15% |
 | V1 (mV) | WL high, WBL low, WBLB at VDD, QB held at 0 | 112.9 | 101.03 | +11.7% | 25% |
+| V1 (mV) | snm bench, write curve at QB forced to 0 | 112.9 | 101.03 | +11.7% | 25% |
 | Iread (uA) | RWL high, Q held at 0, RBL at VDD | 32.39 | 29.867 | +8.4% | 15% |
 | C_cell (fF) | RWL low, RBL at VDD, 1 MHz | 0.864 | 0.86376 | +0.0% | 10% |
 | tread (ps) | read of '0' on 17.49 fF, RWL edge 5 ps | 28.33 | 39.23 | -27.8% | 35% |

@@ -28,13 +28,14 @@ The run used C_cell = 0.85 fF from run f0. Run f2 measured 0.864 fF at the new s
 
 ## Run f2: hand figures against the extracted cell
 
-`tclsh tests/sim/first.test` at the sizes of run f1, 2026-12-25, on 4 cores, 22 s: the device runs of `habsize first` in process, then `signoff sim signoff/ppn10t.toml levels --corner tt --samples 0` and `signoff sim signoff/ppn10t.toml read_cell --corner tt --samples 0 --at cload=1.7488e-14` on the extracted cell.
+`tclsh tests/sim/first.test` at the sizes of run f1, 2026-12-25, on 4 cores, 21 s: the device runs of `habsize first` in process, then `signoff sim signoff/ppn10t.toml levels --corner tt --samples 0`, the same for the snm bench, and `signoff sim signoff/ppn10t.toml read_cell --corner tt --samples 0 --at cload=1.7488e-14` on the extracted cell.
 
 | Figure | Hand | Bench | Error | Tolerance |
 |---|---|---|---|---|
 | vm (mV) | 627.2 | 634.75 | -1.2% | 10% |
 | v0 (mV) | 180.2 | 185.14 | -2.7% | 15% |
 | v1 (mV) | 112.9 | 101.03 | +11.7% | 25% |
+| v1, snm write curve at QB = 0 (mV) | 112.9 | 101.03 | +11.7% | 25% |
 | iread (uA) | 32.39 | 29.867 | +8.4% | 15% |
 | C_cell (fF) | 0.864 | 0.86376 | +0.0% | 10% |
 | tread (ps) | 28.33 | 39.23 | -27.8% | 35% |
