@@ -163,6 +163,17 @@ test first-snap-lengths {lengths raised to their limits} -body {
         [lindex [::habsize::sizes::snap ppn10t wpu 0.3] 0]
 } -result {0.35 0.15 0.42}
 
+test first-smallest-order {the greater of two matching limits, in either order of the rules} -body {
+    set saved $::habsize::sizes::limits
+    set found {}
+    foreach order [list $saved [lreverse $saved]] {
+        set ::habsize::sizes::limits $order
+        lappend found [lindex [::habsize::sizes::smallest ppn10t lpg] 0] [lindex [::habsize::sizes::smallest ppn10t lra] 0]
+    }
+    set ::habsize::sizes::limits $saved
+    set found
+} -result {0.35 0.15 0.35 0.15}
+
 test first-snap-garbled {a size that is not a number} -body {
     failure {::habsize::sizes::snap ppn10t wpg abc}
 } -result {{HABSIZE SIZES} {wpg: abc is not a size in um}}
