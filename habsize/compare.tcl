@@ -60,6 +60,19 @@ proc ::habsize::compare::printed {file} {
     return $figures
 }
 
+# one number printed once in an ngspice log
+proc ::habsize::compare::logged {file name} {
+    set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)\\s*\$" [slurp $file]]
+    if {[llength $found] != 2} {
+        broken "$file: $name printed [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        broken "$file: $name = $value is not a number"
+    }
+    return $value
+}
+
 # one figure of a printed dict, or an error naming the file
 proc ::habsize::compare::figure {figures name file} {
     if {![dict exists $figures $name]} {

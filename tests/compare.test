@@ -18,6 +18,27 @@ proc failure {script} {
     return [list [dict get $options -errorcode] [string map [list $::cases/ {}] $message]]
 }
 
+# figures in an ngspice log
+test compare-logged {a print and a meas line, in their own spacing} -body {
+    list [::habsize::compare::logged [case run_log.txt] v0] [::habsize::compare::logged [case run_log.txt] vm]
+} -result {1.8514137179e+02 6.347540e+02}
+
+test compare-logged-failed {a figure that failed} -body {
+    failure {::habsize::compare::logged [case run_log.txt] tread}
+} -result {{HABSIZE COMPARE} {run_log.txt: tread = failed is not a number}}
+
+test compare-logged-twice {a figure printed twice} -body {
+    failure {::habsize::compare::logged [case run_log.txt] kick}
+} -result {{HABSIZE COMPARE} {run_log.txt: kick printed 2 times}}
+
+test compare-logged-absent {a figure not printed, and a name that only starts one} -body {
+    list [failure {::habsize::compare::logged [case run_log.txt] crbl}] [failure {::habsize::compare::logged [case run_log.txt] v}]
+} -result {{{HABSIZE COMPARE} {run_log.txt: crbl printed 0 times}} {{HABSIZE COMPARE} {run_log.txt: v printed 0 times}}}
+
+test compare-logged-no-file {a missing log} -body {
+    failure {::habsize::compare::logged [case none.log] v0}
+} -result {{HABSIZE COMPARE} {none.log: no such file}}
+
 # printed figures
 test compare-printed {numbers, and a failed figure with its reason} -body {
     ::habsize::compare::printed [case good.out]

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root habsize]
 package require habsize::first
+source [file join $root habsize compare.tcl]
 set cases [file join $root tests cases first]
 
 proc failure {script} {
@@ -13,13 +14,6 @@ proc failure {script} {
         return [list accepted $message]
     }
     return [list [dict get $options -errorcode] $message]
-}
-
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc near {value expected {tolerance 1e-4}} {
@@ -190,9 +184,9 @@ test first-write-under-limit {a W under 0.42 is not written, and the old file st
     set folder [scratch]
     set file [file join $folder ppn10t.param]
     file copy [file join $root sizes ppn10t.param] $file
-    set before [slurp $file]
+    set before [::habsize::compare::slurp $file]
     set result [failure {::habsize::sizes::write $file ppn10t [dict replace $even wpg 0.415] header}]
-    list $result [expr {[slurp $file] eq $before}] [glob -nocomplain -tails -directory $folder .*param*]
+    list $result [expr {[::habsize::compare::slurp $file] eq $before}] [glob -nocomplain -tails -directory $folder .*param*]
 } -cleanup {
     file delete -force $folder
 } -match glob -result {{{HABSIZE SIZES} {*ppn10t.param:5: wpg 0.415 um is below 0.42 um, where the kit has no model}} 1 {}}
@@ -201,7 +195,7 @@ test first-write-round-trip {written sizes read back as given} -body {
     set folder [scratch]
     set file [file join $folder ppn10t.param]
     ::habsize::sizes::write $file ppn10t [dict replace $even wpg 0.425] "two\nlines"
-    list [::habsize::sizes::read $file] [lrange [split [slurp $file] \n] 0 1]
+    list [::habsize::sizes::read $file] [lrange [split [::habsize::compare::slurp $file] \n] 0 1]
 } -cleanup {
     file delete -force $folder
 } -result {{wpd 0.42 lpd 0.35 wpu 0.42 lpu 0.35 wpx 0.84 lpx 0.35 wpg 0.425 lpg 0.35 wra 0.42 lra 0.15 wrd 0.42 lrd 0.15} {{* two} {* lines}}}
@@ -252,7 +246,7 @@ proc snapshot {folder} {
                 lappend pending $path
                 dict set files $path {}
             } else {
-                dict set files $path [slurp $path]
+                dict set files $path [::habsize::compare::slurp $path]
             }
         }
     }
@@ -345,9 +339,9 @@ test first-cli-no-pdk {PDK_ROOT unset, or not a kit} -body {
 proc failed_run {fake arguments} {
     global cases env pdk
     set folder [project]
-    set old [slurp [file join $folder sizes ppn10t.param]]
+    set old [::habsize::compare::slurp [file join $folder sizes ppn10t.param]]
     set result [habsize $folder [file join $cases $fake]:$env(PATH) $pdk {*}$arguments]
-    set kept [expr {[slurp [file join $folder sizes ppn10t.param]] eq $old}]
+    set kept [expr {[::habsize::compare::slurp [file join $folder sizes ppn10t.param]] eq $old}]
     set left [glob -nocomplain -tails -directory [file join $folder sizes] * .*]
     set record [file exists [file join $folder runs]]
     file delete -force $folder

@@ -8,34 +8,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root habsize]
 package require habsize::first
 source [file join $root habsize snm.tcl]
+source [file join $root habsize compare.tcl]
 cd $root
 set out [file join $root build first_check]
-
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# figures of a name = value file
-proc figures {file} {
-    set found [dict create]
-    foreach {line name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)} [slurp $file]] {
-        if {[dict exists $found $name]} {
-            error "$file: $name printed twice"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
-proc figure {figures name where} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        error "$where: no number $name"
-    }
-    dict get $figures $name
-}
 
 # hand and bench within a stated fraction of the bench
 proc within {name hand bench fraction} {
@@ -52,7 +27,7 @@ proc signoff_sim {folder args} {
     file delete -force $folder
     if {[catch {exec signoff sim signoff/ppn10t.toml {*}$args --corner tt --samples 0 \
             --out $folder > $folder.out 2>@1} message]} {
-        error "signoff sim $args: [string range [slurp $folder.out] end-400 end]"
+        error "signoff sim $args: [string range [::habsize::compare::slurp $folder.out] end-400 end]"
     }
 }
 
@@ -67,23 +42,23 @@ set design [::habsize::first::cell ppn10t]
 signoff_sim [file join $out levels] levels
 signoff_sim [file join $out snm] snm
 signoff_sim [file join $out read] read_cell --at cload=[format %.4e [dict get $hand cload]]
-set levels [figures [file join $out levels spec levels tt run.log]]
+set levels [file join $out levels spec levels tt run.log]
 set logs [glob -nocomplain [file join $out read spec read_cell tt_cload_* run.log]]
 if {[llength $logs] != 1} {
     error "read_cell: [llength $logs] run logs for the load"
 }
-set read [figures [lindex $logs 0]]
+set read [lindex $logs 0]
 
 test first-hand-vm {switching point within 10% of the dc sweep} -body {
-    within vm [expr {1e3 * [dict get $hand vm]}] [figure $levels vm levels] 0.10
+    within vm [expr {1e3 * [dict get $hand vm]}] [::habsize::compare::logged $levels vm] 0.10
 } -result 1
 
 test first-hand-v0 {half-select '0' level within 15% of the operating point} -body {
-    within v0 [expr {1e3 * [dict get $hand v0]}] [figure $levels v0 levels] 0.15
+    within v0 [expr {1e3 * [dict get $hand v0]}] [::habsize::compare::logged $levels v0] 0.15
 } -result 1
 
 test first-hand-v1 {written '1' level within 25% of the operating point} -body {
-    within v1 [expr {1e3 * [dict get $hand v1]}] [figure $levels v1 levels] 0.25
+    within v1 [expr {1e3 * [dict get $hand v1]}] [::habsize::compare::logged $levels v1] 0.25
 } -result 1
 
 # the snm bench forces QB and reads Q; its first write point is the same cell state
@@ -97,15 +72,15 @@ test first-hand-v1-snm {written '1' level within 25% of the snm bench's write cu
 } -result 1
 
 test first-hand-iread {read current within 15% of the extracted stack} -body {
-    within iread [expr {1e6 * [dict get $hand iread]}] [figure $levels iread levels] 0.15
+    within iread [expr {1e6 * [dict get $hand iread]}] [::habsize::compare::logged $levels iread] 0.15
 } -result 1
 
 test first-hand-c-cell {the stated cell RBL capacitance within 10% of the extracted cell's} -body {
-    within crbl [expr {1e15 * [dict get $design c_cell]}] [figure $levels crbl levels] 0.10
+    within crbl [expr {1e15 * [dict get $design c_cell]}] [::habsize::compare::logged $levels crbl] 0.10
 } -result 1
 
 test first-hand-tread {read delay within 35% of the transient on the stated load} -body {
-    within tread [expr {1e9 * [dict get $hand tread]}] [figure $read tread read_cell] 0.35
+    within tread [expr {1e9 * [dict get $hand tread]}] [::habsize::compare::logged $read tread] 0.35
 } -result 1
 
 # the command as the README gives it, on a copy of the project
@@ -128,8 +103,8 @@ test first-command-record {habsize first repeats the committed record from its s
     } finally {
         set ::env(PATH) $path
     }
-    set fresh [from_sizes [slurp [file join $copy runs ppn10t first.txt]]]
-    set committed [from_sizes [slurp [file join $root runs ppn10t first.txt]]]
+    set fresh [from_sizes [::habsize::compare::slurp [file join $copy runs ppn10t first.txt]]]
+    set committed [from_sizes [::habsize::compare::slurp [file join $root runs ppn10t first.txt]]]
     set recorded [dict create]
     foreach {line name value} [regexp -all -inline -line {^([wl][a-z]+) = (\S+) um} $fresh] {
         dict set recorded $name $value

@@ -81,15 +81,6 @@ test hand-constants-twice {a current printed twice} -body {
     failure {::habsize::hand::constants "id_pg1 = 7.15e-06\nid_pg1 = 7.15e-06\n" 1.2}
 } -result {{HABSIZE HAND} {no single current id_pg1 in the device run}}
 
-# one figure printed once in an ngspice log
-proc logged {file name} {
-    set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)\$" [::habsize::variant::slurp $file]]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        error "$file: no single $name"
-    }
-    return [lindex $found 1]
-}
-
 # the hand estimate against the bench, tt, schematic
 test hand-against-bench {hand vtrip within 10% of the write_trip bench at tt} -body {
     if {[auto_execok signoff] eq {}} {
@@ -101,7 +92,7 @@ test hand-against-bench {hand vtrip within 10% of the write_trip bench at tt} -b
         --samples 0 --out $out/run > $out/sim.out 2>@1}
     set hand [::habsize::compare::figure \
         [::habsize::compare::printed $out/run/spec/hand/tt/command.log] vtrip_hand hand]
-    set bench [logged $out/run/spec/write_trip/tt/run.log vtrip]
+    set bench [::habsize::compare::logged $out/run/spec/write_trip/tt/run.log vtrip]
     puts [format "vtrip at tt: hand %.1f mV, write_trip bench %.1f mV" $hand $bench]
     expr {$hand > 0.9 * $bench && $hand < 1.1 * $bench}
 } -result 1
