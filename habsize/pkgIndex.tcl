@@ -1,3 +1,10 @@
 # packages of habsize
 package ifneeded habsize::sizes 0.1 [list source [file join $dir sizes.tcl]]
 package ifneeded habsize::first 0.1 [list source [file join $dir first.tcl]]
+package ifneeded habsize::config 0.1 [list source [file join $dir config.tcl]]
+package ifneeded habsize::models 0.1 [list source [file join $dir models.tcl]]
+package ifneeded habsize::pool 0.1 [list source [file join $dir pool.tcl]]
+package ifneeded habsize::run 0.1 [list source [file join $dir run.tcl]]
+package ifneeded habsize::table 0.1 [list source [file join $dir table.tcl]]
+package ifneeded habsize::sweep 0.1 [list source [file join $dir sweep.tcl]]
+package ifneeded habsize::mc 0.1 [list source [file join $dir mc.tcl]]

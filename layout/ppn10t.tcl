@@ -7,7 +7,14 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root habsize sizes.tcl]
-set size [::habsize::sizes::read [file join $root sizes ppn10t.param]]
+# a sweep point gives its own size file and GDS
+set sizefile [file join $root sizes ppn10t.param]
+set gdsfile [file join $root build layout ppn10t.gds]
+if {[info exists env(HABSIZE_SIZES)]} {
+    set sizefile $env(HABSIZE_SIZES)
+    set gdsfile $env(HABSIZE_GDS)
+}
+set size [::habsize::sizes::read $sizefile ppn10t]
 dict with size {}
 
 # kit rules, um
@@ -343,6 +350,6 @@ pin QB   m1 $x_qbs2 $y_pu 9
 pin XL   m1 [expr {($x_xl + $x_xlcut) / 2}] $y_mid 10
 
 # write GDS
-file mkdir [file join $root build layout]
-gds write [file join $root build layout ppn10t.gds]
+file mkdir [file dirname $gdsfile]
+gds write $gdsfile
 quit -noprompt

@@ -80,16 +80,21 @@ proc device {line sizes} {
     return $text
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh xschem/netlist.tcl CELL OUTFILE"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tclsh xschem/netlist.tcl CELL OUTFILE ?SIZEFILE?"
     exit 1
 }
-lassign $argv cell outfile
+lassign $argv cell outfile sizefile
 set outfile [file normalize $outfile]
+if {$sizefile ne {}} {
+    set sizefile [file normalize $sizefile]
+}
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 set schematic xschem/$cell.sch
-set sizefile sizes/$cell.param
+if {$sizefile eq {}} {
+    set sizefile sizes/$cell.param
+}
 if {![file exists $schematic]} {
     fail "$schematic: no such schematic"
 }
@@ -106,7 +111,7 @@ set used [dict create]
 
 # xschem netlist
 source xschem/xschem.tcl
-lassign [xschem_netlist $schematic build/netlist $cell 1] text raw log
+lassign [xschem_netlist $schematic [file dirname $outfile] $cell 1] text raw log
 
 # continuation lines joined
 regsub -all {\n\+} $text " " text

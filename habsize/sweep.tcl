@@ -1,0 +1,252 @@
+# habsize sweep: every size point of a grid at every corner, nominal devices
+#
+# Each point gets a size file, a schematic netlist and a layout of its own in
+# its run folder, and its area from that layout. A point that the layout
+# script cannot draw has its area marked "not drawn".
+
+package require Tcl 8.6
+package require cmdline
+package require habsize::sizes
+package require habsize::config
+package require habsize::run
+package require habsize::pool
+package require habsize::table
+
+namespace eval ::habsize::sweep {
+    variable most 2000  ;# points in one grid
+    variable grid 0.005 ;# um, the size grid
+}
+
+proc ::habsize::sweep::fail {message} {
+    return -code error -level 1 -errorcode {HABSIZE SWEEP} $message
+}
+
+proc ::habsize::sweep::usage {} {
+    return "usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?"
+}
+
+proc ::habsize::sweep::options {arguments} {
+    set arguments [::habsize::run::rejoin $arguments]
+    if {[llength $arguments] < 1 || [string index [lindex $arguments 0] 0] eq "-"} {
+        fail [usage]
+    }
+    set arguments [lassign $arguments cell]
+    set options [dict create cell $cell vary {} corners all benches all j {} out {}]
+    set given 0
+    while {[set status [::cmdline::getopt arguments {vary.arg corners.arg benches.arg j.arg out.arg} option value]] > 0} {
+        dict set options $option $value
+        if {$option eq "vary"} {
+            set given 1
+        }
+    }
+    if {$status < 0} {
+        fail "$value; [usage]"
+    }
+    if {$arguments ne {}} {
+        fail "unexpected [lindex $arguments 0]; [usage]"
+    }
+    if {!$given} {
+        fail "-vary is missing; [usage]"
+    }
+    return $options
+}
+
+# values of one range LO:HI:STEP, in um on the size grid
+proc ::habsize::sweep::values {cell name text} {
+    variable grid
+    variable most
+    set number {([0-9]+(?:\.[0-9]*)?|\.[0-9]+)}
+    if {![regexp "^$number:$number:$number\$" $text -> low high step]} {
+        fail "-vary $name $text: bad range, expected LO:HI:STEP in um"
+    }
+    foreach value [list $low $high $step] {
+        set steps [expr {$value / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail "-vary $name $text: $value um is off the $grid um grid"
+        }
+    }
+    if {$step == 0} {
+        fail "-vary $name $text: a step of zero"
+    }
+    if {$low > $high} {
+        fail "-vary $name $text: bad range, LO is above HI"
+    }
+    lassign [::habsize::sizes::smallest $cell $name] limit reason
+    if {$low < $limit - 1e-9} {
+        fail "-vary $name $text: $low um is below $limit um, $reason"
+    }
+    set count [expr {int(floor(($high - $low) / $step + 1e-6)) + 1}]
+    if {$count > $most} {
+        fail "-vary $name $text: $count values, more than $most"
+    }
+    set list {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend list [::habsize::sizes::decimal [expr {$low + $k * $step}]]
+    }
+    return $list
+}
+
+# the grid: list of dicts of the varied parameters, the first varying slowest
+proc ::habsize::sweep::grid {cell vary} {
+    variable most
+    if {[catch {llength $vary}] || [llength $vary] % 2} {
+        fail "-vary {$vary}: expected pairs of a parameter and LO:HI:STEP"
+    }
+    if {![llength $vary]} {
+        fail "-vary {}: empty grid, no parameter is varied"
+    }
+    set names [::habsize::sizes::params $cell]
+    set points [list {}]
+    set seen {}
+    foreach {name text} $vary {
+        if {$name ni $names} {
+            fail "-vary: unknown parameter $name of $cell; parameters: [join $names {, }]"
+        }
+        if {$name in $seen} {
+            fail "-vary: $name given twice"
+        }
+        lappend seen $name
+        set next {}
+        foreach point $points {
+            foreach value [values $cell $name $text] {
+                lappend next [dict merge $point [dict create $name $value]]
+            }
+        }
+        set points $next
+        if {[llength $points] > $most} {
+            fail "-vary: [llength $points] points, more than $most"
+        }
+    }
+    return $points
+}
+
+# the size file of a point, read back through the size reader
+proc ::habsize::sweep::size_file {cell defaults point file} {
+    set sizes [dict merge $defaults $point]
+    set words [lmap {name value} $point {list $name=$value}]
+    ::habsize::sizes::write $file $cell $sizes "[string toupper $cell 0 end] sweep point [join $words { }], written by habsize sweep"
+}
+
+# netlist, layout and area of a point: the pool job
+proc ::habsize::sweep::build_job {root cell folder} {
+    global env
+    set folder [file normalize $folder]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set q ::habsize::run::shell
+    set script [list "#!/bin/sh" "# habsize sweep: views of one point" \
+        "cd [$q $root] || exit 1" \
+        "tclsh xschem/netlist.tcl $cell [$q $folder/$cell.spice] [$q $folder/$cell.param] > [$q $folder/netlist.log] 2>&1 < /dev/null || exit 1" \
+        "cd [$q $folder] || exit 1" \
+        "HABSIZE_SIZES=[$q $folder/$cell.param] HABSIZE_GDS=[$q $folder/$cell.gds] magic -dnull -noconsole -rcfile [$q $rc] [$q $root/layout/$cell.tcl] > layout.log 2>&1 < /dev/null" \
+        "if test -s $cell.gds; then [$q $env(PYTHON_EXE)] [$q $root/layout/area.py] $cell.gds > area.log 2>&1 || exit 3; fi"]
+    set file [file join $folder views.sh]
+    ::habsize::run::spit $file [join $script \n]\n
+    return [dict create folder $folder script $file finish [list ::habsize::sweep::views $cell]]
+}
+
+# the area of a point's layout, or "not drawn"
+proc ::habsize::sweep::views {cell folder} {
+    if {![file exists [file join $folder $cell.spice]]} {
+        fail "$folder: no netlist, see netlist.log"
+    }
+    if {![file exists [file join $folder $cell.gds]] || [file size [file join $folder $cell.gds]] == 0} {
+        return "not drawn"
+    }
+    set text [::habsize::run::slurp [file join $folder area.log]]
+    if {![regexp -line {^area_um2 = ([0-9.]+)$} $text -> area]} {
+        fail "$folder: no area in area.log"
+    }
+    return $area
+}
+
+proc ::habsize::sweep::main {root arguments} {
+    global env
+    set options [options $arguments]
+    dict with options {}
+
+    # every input checked before a run starts
+    set points [grid $cell $vary]
+    lassign [::habsize::run::project $root $cell $corners $benches] config corners benches
+    set defaults [::habsize::sizes::read [file join $root sizes $cell.param] $cell]
+    set out [expr {$out eq {} ? [file join $root runs $cell] : [file normalize $out]}]
+    ::habsize::run::tools $root {ngspice magic xschem}
+    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq {}} {
+        fail "PYTHON_EXE is not set; it names the Python with the klayout module"
+    }
+    set width [::habsize::pool::width $j]
+    set folder [file join $root build runs sweep]
+    file delete -force $folder
+    set index 0
+    foreach point $points {
+        incr index
+        set place [file join $folder p$index]
+        file mkdir $place
+        if {[catch {size_file $cell $defaults $point [file join $place $cell.param]} message]} {
+            fail "point $index ([join [lmap {n v} $point {list $n=$v}] { }]): $message"
+        }
+    }
+    ::habsize::run::build $root
+
+    # views of every point
+    set jobs {}
+    for {set index 1} {$index <= [llength $points]} {incr index} {
+        lappend jobs [build_job $root $cell [file join $folder p$index]]
+    }
+    set areas [::habsize::pool::run $jobs $width "habsize sweep views"]
+
+    # benches at every point and corner
+    set jobs {}
+    set where {}
+    set index 0
+    foreach point $points {
+        incr index
+        set place [file join $folder p$index]
+        foreach corner $corners {
+            foreach bench $benches {
+                set title "habsize sweep: $bench of $cell at $corner, point $index ([join [lmap {n v} $point {list $n=$v}] { }]), nominal"
+                set spec [::habsize::run::spec $config $bench $corner 1 0 [file join $place $cell.spice] $title]
+                set run [file join $place $corner $bench]
+                lappend jobs [::habsize::run::job $root $run $spec]
+                lappend where [list $index $corner $bench $run]
+            }
+        }
+    }
+    set results [::habsize::pool::run $jobs $width "habsize sweep"]
+    set found {}
+    set figures {}
+    foreach place $where result $results {
+        lassign $place index corner bench run
+        lappend found [dict create bench $bench folder $run figures $result]
+        dict set figures $index,$corner,$bench $result
+    }
+    set columns [::habsize::run::columns $benches $found]
+
+    # rows: point, all sizes, corner, figures, area
+    set names [::habsize::sizes::params $cell]
+    set rows {}
+    set index 0
+    foreach point $points area $areas {
+        incr index
+        set sizes [dict merge $defaults $point]
+        foreach corner $corners {
+            set row [list $index]
+            foreach name $names {
+                lappend row [::habsize::sizes::decimal [dict get $sizes $name]]
+            }
+            lappend row $corner
+            foreach column $columns {
+                lassign [split $column .] bench name
+                lappend row [::habsize::run::figure [dict get $figures $index,$corner,$bench $name]]
+            }
+            lappend row $area
+            lappend rows $row
+        }
+    }
+    set number [::habsize::table::next_number $out sweep csv]
+    set file [file join $out sweep-$number.csv]
+    ::habsize::table::write $file [concat point $names corner $columns $cell.area_um2] $rows
+    set drawn [llength [lsearch -all -not -exact $areas "not drawn"]]
+    puts "habsize sweep: [llength $points] points at [llength $corners] corners, $drawn of [llength $points] drawn; wrote $file"
+}
+
+package provide habsize::sweep 0.1
