@@ -3,7 +3,7 @@
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZE_READER = habsize/sizes.tcl
 
-.PHONY: all netlists layout benches test signoff clean
+.PHONY: all netlists layout benches test signoff mc-full clean
 
 all: netlists layout benches
 
@@ -42,6 +42,10 @@ test: netlists layout benches
 
 signoff: netlists layout benches
 	signoff run signoff/ppn10t.toml
+
+# 500 samples a corner on the extracted cell, not run in CI
+mc-full: netlists layout benches
+	tclsh bin/habsize mc ppn10t -runs 500 -seed 0 -extracted
 
 clean:
 	rm -rf build

@@ -349,6 +349,9 @@ pin Q    m1 $x_drop $y_mid 8
 pin QB   m1 $x_qbs2 $y_pu 9
 pin XL   m1 [expr {($x_xl + $x_xlcut) / 2}] $y_mid 10
 
+# outline, the area's second figure
+puts [format "outline_um2 = %.4f" [expr {$x_right * $y_top}]]
+
 # write GDS
 file mkdir [file dirname $gdsfile]
 gds write $gdsfile
