@@ -92,9 +92,7 @@ proc ::habsize::mc::main {root arguments} {
 
     # netlist of the cell, frozen in the run folder
     ::habsize::run::build $root
-    set folder [file join $root build runs mc]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [::habsize::run::workspace $root mc]
     set cells [file join $folder cells.spice]
     if {$extracted} {
         if {[catch {exec signoff extract signoff/$cell.toml $cell 2>@1} message]} {
@@ -140,6 +138,7 @@ proc ::habsize::mc::main {root arguments} {
                 puts "[dict get $result corner] sample $sample [dict get $result bench].$name = [::habsize::run::figure $value]"
             }
         }
+        ::habsize::run::settle $folder
         return
     }
 
@@ -186,6 +185,7 @@ proc ::habsize::mc::main {root arguments} {
     set text [join [summary $config $columns $byFigure $head] \n]\n
     ::habsize::table::write $csvfile [concat sample seed corner $columns] $rows
     ::habsize::table::publish [file join $out mc-$number.md] $text
+    ::habsize::run::settle $folder
     puts -nonewline $text
     puts "habsize mc: wrote [file join $out mc-$number.csv] and mc-$number.md"
 }

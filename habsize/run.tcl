@@ -280,6 +280,22 @@ proc ::habsize::run::rejoin {arguments} {
     return $joined
 }
 
+# a command's own run folder, so that two commands never share one
+proc ::habsize::run::workspace {root command} {
+    set folder [file join $root build runs $command.[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# a finished command's folder, kept as build/runs/COMMAND; a failed one stays
+# under its own name
+proc ::habsize::run::settle {folder} {
+    set kept [file rootname $folder]
+    file delete -force $kept
+    file rename $folder $kept
+}
+
 proc ::habsize::run::range {count} {
     set list {}
     for {set k 0} {$k < $count} {incr k} {
