@@ -48,6 +48,9 @@ proc ::habsize::config::value {text where} {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $text -> key text]} {
                 fail "$where: garbled inline table"
             }
+            if {[dict exists $table $key]} {
+                fail "$where: $key given twice in an inline table"
+            }
             lassign [value $text $where] item text
             dict set table $key $item
             set text [string trimleft $text]
@@ -68,7 +71,7 @@ proc ::habsize::config::value {text where} {
     fail "$where: unreadable value"
 }
 
-# one file: list of {table-name entry} with entry a dict; "" for the top level
+# one file: list of {table-name entry line}, entry a dict, "" the top level
 proc ::habsize::config::parse {file} {
     if {[catch {open $file r} channel]} {
         fail "$file: cannot read"
@@ -79,6 +82,7 @@ proc ::habsize::config::parse {file} {
     set entries {}
     set name {}
     set entry [dict create]
+    set start 1
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -88,9 +92,10 @@ proc ::habsize::config::parse {file} {
             continue
         }
         if {[regexp {^\[\[([a-z_.]+)\]\]$} $line -> table]} {
-            lappend entries $name $entry
+            lappend entries $name $entry $start
             set name $table
             set entry [dict create]
+            set start $number
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$} $line -> key rest]} {
@@ -106,7 +111,7 @@ proc ::habsize::config::parse {file} {
         }
         dict set entry $key $item
     }
-    lappend entries $name $entry
+    lappend entries $name $entry $start
     return $entries
 }
 
@@ -155,13 +160,13 @@ proc ::habsize::config::entries {root file seen} {
     lappend seen $file
     set own {}
     set included {}
-    foreach {table entry} [parse [file join $root $file]] {
+    foreach {table entry line} [parse [file join $root $file]] {
         if {$table eq {} && [dict exists $entry include]} {
             foreach name [dict get $entry include] {
                 lappend included {*}[entries $root $name $seen]
             }
         }
-        lappend own $table $entry $file
+        lappend own $table $entry $file:$line
     }
     return [concat $included $own]
 }

@@ -8,7 +8,9 @@ package require habsize::run
 package require habsize::pool
 package require habsize::table
 
-namespace eval ::habsize::mc {}
+namespace eval ::habsize::mc {
+    variable most 10000 ;# samples a corner
+}
 
 proc ::habsize::mc::fail {message} {
     return -code error -level 1 -errorcode {HABSIZE MC} $message
@@ -19,7 +21,7 @@ proc ::habsize::mc::usage {} {
 }
 
 proc ::habsize::mc::whole {option text least} {
-    if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1 || $value < $least} {
+    if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d value] != 1 || $value < $least} {
         fail "$option $text is not a whole number of at least $least"
     }
     return $value
@@ -45,7 +47,14 @@ proc ::habsize::mc::options {arguments} {
         fail "unexpected [lindex $arguments 0]; [usage]"
     }
     dict set options runs [whole -runs [dict get $options runs] 2]
+    if {[dict get $options runs] > $::habsize::mc::most} {
+        fail "-runs [dict get $options runs] is more than $::habsize::mc::most samples a corner"
+    }
     dict set options seed [whole -seed [dict get $options seed] 0]
+    # ngspice takes a seed of 32 bits
+    if {[::habsize::run::seed [dict get $options seed] [expr {[dict get $options runs] - 1}]] > 2147483647} {
+        fail "-seed [dict get $options seed] gives seeds past 2147483647"
+    }
     if {[dict get $options sample] ne {}} {
         set sample [whole -sample [dict get $options sample] 0]
         if {$sample >= [dict get $options runs]} {

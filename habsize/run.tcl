@@ -142,7 +142,11 @@ proc ::habsize::run::figures {folder} {
         if {![regexp "^$number\$" $value] || [string trim $rest] ne {}} {
             fail "$folder: unreadable figure line: [string trim $line]"
         }
-        dict set values $name [expr {double($value)}]
+        set value [expr {double($value)}]
+        if {[dict exists $values $name] && [dict get $values $name] != $value} {
+            fail "$folder: $name printed twice, as [dict get $values $name] and $value"
+        }
+        dict set values $name $value
     }
     if {![dict size $values]} {
         fail "$folder: the run printed no figure"
@@ -169,7 +173,7 @@ proc ::habsize::run::project {root cell corners benches} {
     if {$corners eq "all"} {
         set corners $known
     }
-    if {$corners eq {}} {
+    if {![llength $corners]} {
         fail "-corners names no corner; corners: [join $known {, }]"
     }
     foreach corner $corners {
@@ -184,7 +188,7 @@ proc ::habsize::run::project {root cell corners benches} {
     if {$benches eq "all"} {
         set benches $own
     }
-    if {$benches eq {}} {
+    if {![llength $benches]} {
         fail "no bench to run for $cell"
     }
     foreach bench $benches {

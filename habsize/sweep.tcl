@@ -56,13 +56,15 @@ proc ::habsize::sweep::values {cell name text} {
     variable grid
     variable most
     set number {([0-9]+(?:\.[0-9]*)?|\.[0-9]+)}
-    if {![regexp "^$number:$number:$number\$" $text -> low high step]} {
+    if {![regexp "^$number:$number:$number\$" $text -> lowtext hightext steptext]} {
         fail "-vary $name $text: bad range, expected LO:HI:STEP in um"
     }
-    foreach value [list $low $high $step] {
+    # scan, not expr, so that 010 is ten and not octal
+    lassign [lmap typed [list $lowtext $hightext $steptext] {scan $typed %f}] low high step
+    foreach value [list $low $high $step] typed [list $lowtext $hightext $steptext] {
         set steps [expr {$value / $grid}]
         if {abs($steps - round($steps)) > 1e-6} {
-            fail "-vary $name $text: $value um is off the $grid um grid"
+            fail "-vary $name $text: $typed um is off the $grid um grid"
         }
     }
     if {$step == 0} {
@@ -73,7 +75,7 @@ proc ::habsize::sweep::values {cell name text} {
     }
     lassign [::habsize::sizes::smallest $cell $name] limit reason
     if {$low < $limit - 1e-9} {
-        fail "-vary $name $text: $low um is below $limit um, $reason"
+        fail "-vary $name $text: $lowtext um is below $limit um, $reason"
     }
     set count [expr {int(floor(($high - $low) / $step + 1e-6)) + 1}]
     if {$count > $most} {

@@ -40,6 +40,9 @@ proc ::habsize::table::write {file header rows} {
         if {[llength $row] != $width} {
             fail "$file: a row of [llength $row] fields under $width columns"
         }
+        if {[string match "*\n*" $row]} {
+            fail "$file: a field with a line break"
+        }
         lappend lines [::csv::join $row]
     }
     lappend lines [::csv::join [list #end [llength $rows]]]
@@ -62,8 +65,14 @@ proc ::habsize::table::read {file} {
     set lines [split [string range $text 0 end-1] \n]
     set header [::csv::split [lindex $lines 0]]
     set width [llength $header]
-    if {$width < 2 || [llength [lsort -unique $header]] != $width} {
+    if {$width < 2 || [llength [lsort -unique $header]] != $width
+            || [::csv::join $header] ne [lindex $lines 0]} {
         fail "$file: garbled header"
+    }
+    foreach name $header {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
+            fail "$file: garbled header"
+        }
     }
     set last [::csv::split [lindex $lines end]]
     if {[llength $lines] < 2 || [lindex $last 0] ne "#end"} {
@@ -76,6 +85,10 @@ proc ::habsize::table::read {file} {
         set row [::csv::split $line]
         if {[llength $row] != $width} {
             fail "$file:$number: [llength $row] fields under $width columns"
+        }
+        # csv drops a stray quote, so a line must be what join writes
+        if {[::csv::join $row] ne $line} {
+            fail "$file:$number: garbled line"
         }
         lappend rows $row
     }
@@ -91,11 +104,16 @@ proc ::habsize::table::stats {values} {
     if {$count < 2} {
         fail "$count values, a sigma needs at least 2"
     }
+    set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    set read {}
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![regexp $number $value] || [scan $value %g parsed] != 1 || $parsed != $parsed
+                || abs($parsed) > 1e300} {
             fail "$value is not a number"
         }
+        lappend read $parsed
     }
+    set values $read
     set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
     set sum 0.0
     foreach value $values {

@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+vdd = 1.2 V

@@ -1,0 +1,3 @@
+[[spec]]
+name = "hsnm"
+corners = ["tt" "ss"]

@@ -1,0 +1,5 @@
+include = "limits.toml"
+
+[[corner]]
+name = "tt"
+process = "ff"

@@ -1,0 +1,2 @@
+# locked
+date = 2026-12-25

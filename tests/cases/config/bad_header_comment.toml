@@ -1,0 +1,2 @@
+[[corner]] # typical
+name = "tt"

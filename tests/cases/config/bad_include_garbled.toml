@@ -1,0 +1,4 @@
+include = "bad_array.toml"
+
+[[corner]]
+name = "tt"

@@ -1,0 +1,1 @@
+include = "bad_include_self.toml"

@@ -1,0 +1,3 @@
+[[spec]]
+name = "rbl_droop"
+at = {temp 85}

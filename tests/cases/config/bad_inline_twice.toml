@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+at = {temp = 27, temp = 85}

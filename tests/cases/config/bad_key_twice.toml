@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt"
+vdd = 1.2
+vdd = 0.9

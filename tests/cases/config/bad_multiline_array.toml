@@ -1,0 +1,7 @@
+[[spec]]
+name = "hsnm"
+figure = "snm.hsnm"
+corners = [
+  "tt",
+  "ss",
+]

@@ -1,0 +1,3 @@
+[[spec]]
+name = "hsnm"
+min = 150

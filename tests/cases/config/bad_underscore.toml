@@ -1,0 +1,3 @@
+[[spec]]
+name = "hsnm"
+samples = 1_000

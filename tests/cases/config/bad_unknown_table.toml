@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+
+[[table]]
+name = "t"

@@ -1,0 +1,245 @@
+# habsize sweep: ranges, grids and options, and the command's refusals
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root habsize]
+package require habsize::sweep
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] habsize-sweep-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return [list accepted $message]
+    }
+    return [list [dict get $options -errorcode] [string map [list $::scratch/ {}] $message]]
+}
+
+proc values {name text} {
+    failure [list ::habsize::sweep::values ppn10t $name $text]
+}
+
+# one range
+test sweep-values-range {LO to HI in steps, both ends taken} -body {
+    ::habsize::sweep::values ppn10t wpg 0.42:0.44:0.005
+} -result {0.42 0.425 0.43 0.435 0.44}
+
+test sweep-values-one {LO equal to HI, one value} -body {
+    ::habsize::sweep::values ppn10t wpg 0.63:0.63:0.005
+} -result 0.63
+
+test sweep-values-short-of-hi {a HI between steps is not reached} -body {
+    ::habsize::sweep::values ppn10t wpg 0.42:0.5:0.05
+} -result {0.42 0.47}
+
+# (0.72 - 0.42) / 0.1 is 2.9999999999999996 in doubles, (0.57 - 0.42) / 0.05 2.999999999999999
+test sweep-values-rounding {steps that do not divide exactly in binary} -body {
+    list [::habsize::sweep::values ppn10t wpg 0.42:0.72:0.1] [::habsize::sweep::values ppn10t wpg 0.42:0.57:0.05]
+} -result {{0.42 0.52 0.62 0.72} {0.42 0.47 0.52 0.57}}
+
+test sweep-values-forms {a leading point and a trailing zero} -body {
+    list [::habsize::sweep::values ppn10t wpg .42:.43:.005] [::habsize::sweep::values ppn10t wpg 0.420:0.430:0.0050]
+} -result {{0.42 0.425 0.43} {0.42 0.425 0.43}}
+
+test sweep-values-bad-range {not LO:HI:STEP in plain numbers} -body {
+    lmap text {0.42:0.5 0.42:0.5:0.005:1 0.42-0.5-0.005 a:b:c -0.42:0.5:0.005 0.42:0.5:5e-3 0.42u:0.5:0.005 0.42::0.005 {} {0.42 : 0.5 : 0.005}} {
+        lindex [values wpg $text] 1
+    }
+} -result {{-vary wpg 0.42:0.5: bad range, expected LO:HI:STEP in um} {-vary wpg 0.42:0.5:0.005:1: bad range, expected LO:HI:STEP in um} {-vary wpg 0.42-0.5-0.005: bad range, expected LO:HI:STEP in um} {-vary wpg a:b:c: bad range, expected LO:HI:STEP in um} {-vary wpg -0.42:0.5:0.005: bad range, expected LO:HI:STEP in um} {-vary wpg 0.42:0.5:5e-3: bad range, expected LO:HI:STEP in um} {-vary wpg 0.42u:0.5:0.005: bad range, expected LO:HI:STEP in um} {-vary wpg 0.42::0.005: bad range, expected LO:HI:STEP in um} {-vary wpg : bad range, expected LO:HI:STEP in um} {-vary wpg 0.42 : 0.5 : 0.005: bad range, expected LO:HI:STEP in um}}
+
+test sweep-values-lo-above-hi {LO one grid step above HI} -body {
+    values wpg 0.425:0.42:0.005
+} -result {{HABSIZE SWEEP} {-vary wpg 0.425:0.42:0.005: bad range, LO is above HI}}
+
+test sweep-values-step-zero {a step of zero, written two ways} -body {
+    list [values wpg 0.42:0.5:0] [values wpg 0.42:0.5:0.000]
+} -result {{{HABSIZE SWEEP} {-vary wpg 0.42:0.5:0: a step of zero}} {{HABSIZE SWEEP} {-vary wpg 0.42:0.5:0.000: a step of zero}}}
+
+test sweep-values-off-grid {LO, HI and STEP off the 5 nm grid} -body {
+    list [values wpg 0.421:0.5:0.005] [values wpg 0.42:0.502:0.005] [values wpg 0.42:0.5:0.003]
+} -result {{{HABSIZE SWEEP} {-vary wpg 0.421:0.5:0.005: 0.421 um is off the 0.005 um grid}} {{HABSIZE SWEEP} {-vary wpg 0.42:0.502:0.005: 0.502 um is off the 0.005 um grid}} {{HABSIZE SWEEP} {-vary wpg 0.42:0.5:0.003: 0.003 um is off the 0.005 um grid}}}
+
+# size reader limits, one grid step past each and at each
+test sweep-values-w-limit {W of an LVT device: 0.40 and 0.415 fail, 0.42 passes} -body {
+    list [values wpg 0.40:0.5:0.005] [values wpg 0.415:0.5:0.005] [values wpg 0.42:0.42:0.005]
+} -result {{{HABSIZE SWEEP} {-vary wpg 0.40:0.5:0.005: 0.40 um is below 0.42 um, where the kit has no model}} {{HABSIZE SWEEP} {-vary wpg 0.415:0.5:0.005: 0.415 um is below 0.42 um, where the kit has no model}} {accepted 0.42}}
+
+test sweep-values-lvt-l-limit {L of an LVT device: 0.30 and 0.345 fail, 0.35 passes} -body {
+    list [values lpg 0.30:0.4:0.005] [values lpx 0.345:0.4:0.005] [values lpd 0.35:0.35:0.005]
+} -result {{{HABSIZE SWEEP} {-vary lpg 0.30:0.4:0.005: 0.30 um is below 0.35 um, the shortest low-threshold length allowed}} {{HABSIZE SWEEP} {-vary lpx 0.345:0.4:0.005: 0.345 um is below 0.35 um, the shortest low-threshold length allowed}} {accepted 0.35}}
+
+test sweep-values-kit-limit {nfet_01v8 of the read stack: L 0.145 and W 0.415 fail, 0.15 and 0.42 pass} -body {
+    list [values lra 0.145:0.2:0.005] [values wrd 0.415:0.5:0.005] [values lrd 0.15:0.15:0.005] [values wra 0.42:0.42:0.005]
+} -result {{{HABSIZE SWEEP} {-vary lra 0.145:0.2:0.005: 0.145 um is below 0.15 um, the kit minimum for nfet_01v8}} {{HABSIZE SWEEP} {-vary wrd 0.415:0.5:0.005: 0.415 um is below 0.42 um, where the kit has no model}} {accepted 0.15} {accepted 0.42}}
+
+test sweep-values-most {2000 values pass, 2001 fail} -body {
+    list [llength [::habsize::sweep::values ppn10t wpg 0.42:10.415:0.005]] [values wpg 0.42:10.42:0.005]
+} -result {2000 {{HABSIZE SWEEP} {-vary wpg 0.42:10.42:0.005: 2001 values, more than 2000}}}
+
+# expr reads 010 as octal 8 and refuses 08, where the size reader reads both in decimal
+test sweep-values-leading-zero {whole numbers with a leading zero are decimal} -body {
+    list [values wpd 010:010:0.005] [values wpd 08:08:0.005]
+} -result {{accepted 10} {accepted 8}}
+
+# grids
+test sweep-grid-order {two ranges, the first varying slowest} -body {
+    ::habsize::sweep::grid ppn10t {wpg 0.42:0.425:0.005 lpg 0.35:0.36:0.005}
+} -result {{wpg 0.42 lpg 0.35} {wpg 0.42 lpg 0.355} {wpg 0.42 lpg 0.36} {wpg 0.425 lpg 0.35} {wpg 0.425 lpg 0.355} {wpg 0.425 lpg 0.36}}
+
+test sweep-grid-one {one parameter, one point} -body {
+    ::habsize::sweep::grid ppn10t {wpx 0.84:0.84:0.005}
+} -result {{wpx 0.84}}
+
+test sweep-grid-odd {a parameter without its range} -body {
+    list [failure {::habsize::sweep::grid ppn10t {wpg}}] [failure {::habsize::sweep::grid ppn10t {wpg 0.42:0.5:0.005 lpg}}]
+} -result {{{HABSIZE SWEEP} {-vary {wpg}: expected pairs of a parameter and LO:HI:STEP}} {{HABSIZE SWEEP} {-vary {wpg 0.42:0.5:0.005 lpg}: expected pairs of a parameter and LO:HI:STEP}}}
+
+test sweep-grid-not-list {text that is not a list} -body {
+    failure {::habsize::sweep::grid ppn10t "\{wpg 0.42:0.5:0.005"}
+} -result [list {HABSIZE SWEEP} "-vary \{\{wpg 0.42:0.5:0.005\}: expected pairs of a parameter and LO:HI:STEP"]
+
+test sweep-grid-empty {nothing varied} -body {
+    failure {::habsize::sweep::grid ppn10t {}}
+} -result {{HABSIZE SWEEP} {-vary {}: empty grid, no parameter is varied}}
+
+test sweep-grid-unknown {a parameter the cell lacks, and one of the 10T cell on the 6T cell} -body {
+    list [failure {::habsize::sweep::grid ppn10t {wpz 0.42:0.5:0.005}}] [failure {::habsize::sweep::grid sram6t {wpx 0.84:0.84:0.005}}]
+} -result {{{HABSIZE SWEEP} {-vary: unknown parameter wpz of ppn10t; parameters: wpd, lpd, wpu, lpu, wpx, lpx, wpg, lpg, wra, lra, wrd, lrd}} {{HABSIZE SWEEP} {-vary: unknown parameter wpx of sram6t; parameters: wpd, lpd, wpu, lpu, wpg, lpg}}}
+
+test sweep-grid-twice {a parameter given twice} -body {
+    failure {::habsize::sweep::grid ppn10t {wpg 0.42:0.5:0.005 lpg 0.35:0.4:0.05 wpg 0.6:0.7:0.05}}
+} -result {{HABSIZE SWEEP} {-vary: wpg given twice}}
+
+test sweep-grid-limit {a range below its limit, after a good one} -body {
+    failure {::habsize::sweep::grid ppn10t {wpg 0.42:0.5:0.005 lpg 0.30:0.4:0.05}}
+} -result {{HABSIZE SWEEP} {-vary lpg 0.30:0.4:0.05: 0.30 um is below 0.35 um, the shortest low-threshold length allowed}}
+
+test sweep-grid-most {40 by 50 points pass, 3 by 23 by 29 fail} -body {
+    list [llength [::habsize::sweep::grid ppn10t {wpg 0.42:0.615:0.005 lpg 0.35:0.595:0.005}]] \
+        [failure {::habsize::sweep::grid ppn10t {wpg 0.42:0.43:0.005 lpg 0.35:0.46:0.005 wpd 0.42:0.56:0.005}}]
+} -result {2000 {{HABSIZE SWEEP} {-vary: 2001 points, more than 2000}}}
+
+# options
+test sweep-options {defaults, and words a shell split} -body {
+    list [::habsize::sweep::options {ppn10t -vary {wpg 0.42:0.5:0.005}}] \
+        [::habsize::sweep::options [list ppn10t -vary "\{wpg" "0.42:0.5:0.005\}" -corners "\{tt" "ss\}" -j 4]]
+} -result {{cell ppn10t vary {wpg 0.42:0.5:0.005} corners all benches all j {} out {}} {cell ppn10t vary {wpg 0.42:0.5:0.005} corners {tt ss} benches all j 4 out {}}}
+
+test sweep-options-refused {no cell, no -vary, an unknown option, a missing value, a stray word} -body {
+    lmap arguments {{} {-vary {wpg 0.42:0.5:0.005}} {ppn10t} {ppn10t -vary {wpg 0.42:0.5:0.005} -runs 2} {ppn10t -vary} {ppn10t -vary {wpg 0.42:0.5:0.005} tt}} {
+        lindex [failure {::habsize::sweep::options $arguments}] 1
+    }
+} -result {{usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {-vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Illegal option "-runs"; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Option "vary" requires an argument; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {unexpected tt; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?}}
+
+# The command runs on a copy of the project with nothing on PATH, so an
+# input that gets through stops at the tool check and no run can start.
+set project [file join $scratch project]
+file mkdir $project
+foreach part {bin habsize signoff sizes} {
+    file copy [file join $root $part] [file join $project $part]
+}
+set nothing [file join $scratch nothing]
+file mkdir $nothing
+
+# exit status, message, files written to -out, and whether build/ was made
+proc sweep {args} {
+    global env project nothing scratch
+    set out [file join $scratch out[incr ::outs]]
+    file mkdir $out
+    set saved $env(PATH)
+    set env(PATH) $nothing
+    try {
+        set channel [open |[list [info nameofexecutable] [file join $project bin habsize] sweep ppn10t {*}$args -out $out 2>@1] r]
+        set output [string trimright [read $channel]]
+        set status [catch {close $channel} message options]
+        if {$status} {
+            set status [lindex [dict get $options -errorcode] end]
+        }
+    } finally {
+        set env(PATH) $saved
+    }
+    set written [glob -nocomplain -tails -directory $out *]
+    return [list $status [string map [list $scratch/ {}] $output] $written [file exists [file join $project build]]]
+}
+
+test sweep-cli-bad-range {not LO:HI:STEP} -body {
+    sweep -vary {wpg 0.42-0.5}
+} -result {1 {habsize sweep: -vary wpg 0.42-0.5: bad range, expected LO:HI:STEP in um} {} 0}
+
+test sweep-cli-not-numbers {words for numbers} -body {
+    sweep -vary {wpg low:high:step}
+} -result {1 {habsize sweep: -vary wpg low:high:step: bad range, expected LO:HI:STEP in um} {} 0}
+
+test sweep-cli-lo-above-hi {LO above HI} -body {
+    sweep -vary {wpg 0.5:0.42:0.005}
+} -result {1 {habsize sweep: -vary wpg 0.5:0.42:0.005: bad range, LO is above HI} {} 0}
+
+test sweep-cli-step-zero {a step of zero} -body {
+    sweep -vary {wpg 0.42:0.5:0}
+} -result {1 {habsize sweep: -vary wpg 0.42:0.5:0: a step of zero} {} 0}
+
+test sweep-cli-off-grid {off the 5 nm grid} -body {
+    sweep -vary {wpg 0.42:0.5:0.001}
+} -result {1 {habsize sweep: -vary wpg 0.42:0.5:0.001: 0.001 um is off the 0.005 um grid} {} 0}
+
+test sweep-cli-unknown-parameter {a parameter the cell lacks} -body {
+    sweep -vary {wpz 0.42:0.5:0.005}
+} -result {1 {habsize sweep: -vary: unknown parameter wpz of ppn10t; parameters: wpd, lpd, wpu, lpu, wpx, lpx, wpg, lpg, wra, lra, wrd, lrd} {} 0}
+
+test sweep-cli-twice {a parameter given twice} -body {
+    sweep -vary {lpg 0.35:0.4:0.05 lpg 0.35:0.4:0.05}
+} -result {1 {habsize sweep: -vary: lpg given twice} {} 0}
+
+test sweep-cli-odd {an odd list} -body {
+    sweep -vary {wpg 0.42:0.5:0.005 lpg}
+} -result {1 {habsize sweep: -vary {wpg 0.42:0.5:0.005 lpg}: expected pairs of a parameter and LO:HI:STEP} {} 0}
+
+test sweep-cli-below-w {wpg 0.40} -body {
+    sweep -vary {wpg 0.40:0.5:0.005}
+} -result {1 {habsize sweep: -vary wpg 0.40:0.5:0.005: 0.40 um is below 0.42 um, where the kit has no model} {} 0}
+
+test sweep-cli-below-l {lpg 0.30} -body {
+    sweep -vary {lpg 0.30:0.4:0.05}
+} -result {1 {habsize sweep: -vary lpg 0.30:0.4:0.05: 0.30 um is below 0.35 um, the shortest low-threshold length allowed} {} 0}
+
+test sweep-cli-limits-pass {wpg 0.42, lpg 0.35 and lra 0.15 reach the tool check} -body {
+    sweep -vary {wpg 0.42:0.42:0.005 lpg 0.35:0.35:0.005 lra 0.15:0.15:0.005}
+} -result {1 {habsize sweep: ngspice is not on PATH} {} 0}
+
+test sweep-cli-empty-grid {-vary {}} -body {
+    sweep -vary {}
+} -result {1 {habsize sweep: -vary {}: empty grid, no parameter is varied} {} 0}
+
+test sweep-cli-no-vary {-vary missing} -body {
+    sweep -corners tt
+} -result {1 {habsize sweep: -vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {} 0}
+
+test sweep-cli-unknown-corner {a corner the configuration lacks} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -corners {tt xx}
+} -result {1 {habsize sweep: unknown corner xx; corners: tt, ss, ff, sf, fs} {} 0}
+
+test sweep-cli-no-corner {-corners {}} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -corners {}
+} -result {1 {habsize sweep: -corners names no corner; corners: tt, ss, ff, sf, fs} {} 0}
+
+test sweep-cli-split-corners {-corners {tt ss} typed unquoted reaches the tool check} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -corners "\{tt" "ss\}"
+} -result {1 {habsize sweep: ngspice is not on PATH} {} 0}
+
+test sweep-cli-split-vary {-vary split by the shell, with a bad range inside} -body {
+    sweep -vary "\{wpg" 0.42:0.5:0.005 lpg "0.30:0.4:0.05\}"
+} -result {1 {habsize sweep: -vary lpg 0.30:0.4:0.05: 0.30 um is below 0.35 um, the shortest low-threshold length allowed} {} 0}
+
+test sweep-cli-unbalanced {a brace that is never closed} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -corners "\{tt" ss
+} -result [list 1 "habsize sweep: unbalanced braces in \{tt ss -out out[expr {$outs + 1}]" {} 0]
+
+test sweep-cli-unknown-bench {a bench of no bitcell row} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -benches snm_open
+} -result {1 {habsize sweep: unknown bench snm_open of ppn10t; benches: snm, write_trip} {} 0}
+
+file delete -force $scratch
+cleanupTests

@@ -29,12 +29,20 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 ## Commands
 
-`habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`.
+`habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`. `habsize sweep` also needs xschem and Magic, and `PYTHON_EXE` naming a Python with the klayout module, and `habsize mc -extracted` needs `signoff`.
 
     export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
     habsize first ppn10t -vdd 1.2
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
+
+`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted.
+
+    habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}
+    habsize mc ppn10t -runs 40 -seed 11
+    habsize mc ppn10t -runs 40 -seed 0 -extracted
+
+Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` and `-benches` narrow what is run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples at every corner on the extracted cell, and CI does not run it.
 
     make signoff    build every view and run signoff run signoff/ppn10t.toml
     make test       run the project's Tcl tests
@@ -90,5 +98,10 @@ A layout script can also be run alone.
 | doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions, the second method, the PX gate study and the write trip |
 | runs/snm.md | snm runs on the extracted cell, and the comparison of the two SNM methods |
 | runs/write_trip.md, runs/px_gate.md | write trip and PX gate study runs |
+| habsize/sweep.tcl, habsize/mc.tcl | `habsize sweep` and `habsize mc` |
+| habsize/config.tcl, habsize/models.tcl, habsize/pool.tcl, habsize/run.tcl, habsize/table.tcl | the sign-off configuration's corners, benches and rows, the trimmed model cache, the run pool, run decks and their figures, and result tables |
+| layout/area.py | bounding box of a GDS by KLayout, the sweep's area |
+| runs/ppn10t/sweep-N.csv, runs/ppn10t/mc-N.csv | sweeps and Monte Carlo runs, each with its `.md` |
+| runs/mc.md, runs/mc-speed.md, runs/mc_speed.sh | the Monte Carlo against the sign-off, and the speed benchmark with its script |
 
-The `habsize` commands sweep, mc, pick and sheet, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The `habsize` commands pick and sheet, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

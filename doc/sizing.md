@@ -118,3 +118,13 @@ Run f2 of `runs/first.md`, repeated by `tests/sim/first.test` on every landing: 
 The transient is slower than the hand because RWL couples about 10 mV into RBL through RA before the stack conducts (kick of the read_cell bench), and RA reaches full drive only at the end of its edge. V1 reads high because the series pull-up takes PU's constants, and Iread because body effect is left out. C_cell is not a hand figure but the stated input of the delay, and its row catches a layout change that leaves it stale.
 
 At the present sizes PD and PG are the same device, so the bench comparison cannot tell an equation with the two swapped. The tests `first-v0-sides` and `first-v1-sides` of `tests/first.test` can, on unequal sizes in both directions, and run f0 of `runs/first.md` held the equations against the benches at the starting sizes, where PD is 0.84 um and PG 0.63 um (V0 -1.3%, V1 +12.7%).
+
+## Sweep and Monte Carlo
+
+`habsize sweep` and `habsize mc` give the measured data that the sizing choice rests on. Both run the benches of the sign-off configuration whose figures a row of the cell takes (for ppn10t the snm and write_trip benches), from the same decks in `build/benches/`, so a figure of the tool and the figure that signoff judges come from one deck. A run is one ngspice process with `set num_threads=1`, in its own folder, with a deck laid out as signoff lays out its own: the corner's models, `.option seed`, `.temp`, `.param vdd`, the cell, then the bench. The bench's post script runs from the project's root with `SIGNOFF_DIR` set to the run folder, as under signoff.
+
+The models of each corner come from a file that the tool cuts from the kit's `sky130.lib.spice` once: the section's parameters, its parameter files, `models_global.spice` and, of `models_fet.spice`, only the subcircuits of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. The file's last line carries the sha256 of the rest and its head the size and time of each kit file, so a cut-short or garbled file, or one of an older kit, is written again. `tests/sim/models.test` holds it against the kit's whole library at every corner, nominal and at one mismatch sample, to the last printed digit. The start-up file is signoff's own, `ngbehavior=hsa` included. Without the HSPICE mode the same seed gives other mismatch (run v3 of `runs/mc-speed.md`), so a run without it would be another sample, not the same one faster.
+
+Sample k (from 0) of seed S runs at `.option seed=S*10000+k+1`, so `-seed 0` gives signoff's seeds 1 to 40, and `-sample K` runs one sample again and prints its figures. The Monte Carlo's statistics are those of signoff: the mean and the sample sigma (n-1) of each figure at each corner. The worst corner of a figure that a row bounds from below is the one with the lowest mean-3σ, and of one bounded from above the one with the highest mean+3σ. A figure that no row bounds (the write trip, the rail marks) has no worst corner. Run mc-1 of `runs/mc.md` gives signoff's own mean-3σ of every mismatch row of the snm bench at the five corners.
+
+A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the committed sizes it is 18.7963 um², the same as the outline that the layout script prints from its own coordinates. A point that the script cannot draw reads "not drawn" in the table. Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
