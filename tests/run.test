@@ -15,13 +15,27 @@ proc failure {script} {
     return [list [dict get $options -errorcode] [string map [list $::cases/ {}] $message]]
 }
 
+# a case folder as a run folder; .log is ignored by git, so cases keep .out
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] habsize-run-[pid]]
+file delete -force $scratch
+proc laid {name} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach file [glob -nocomplain -directory [file join $::cases $name] *.out] {
+        file copy $file [file join $folder [file rootname [file tail $file]].log]
+    }
+    return $folder
+}
+
 proc figures {name} {
-    failure [list ::habsize::run::figures [file join $::cases $name]]
+    set folder [laid $name]
+    set result [failure [list ::habsize::run::figures $folder]]
+    string map [list $::scratch/ {}] $result
 }
 
 # figures of a run folder
 test run-figures-good {run.log and post.log, names in lower case} -body {
-    ::habsize::run::figures [file join $cases good]
+    ::habsize::run::figures [laid good]
 } -result {vtrip 612.3456 vtrip_0v9 401.0 hsnm 471.03 wsnm_at_rail 0.0}
 
 test run-figures-measure-failed {a measure that found no crossing} -body {
@@ -141,4 +155,5 @@ test run-figures-twice {the same value twice passes, another value fails} -body 
     list [figures twice_same] [figures twice_differ]
 } -result {{accepted {hsnm 471.03}} {{HABSIZE RUN} {twice_differ: hsnm printed twice, as 471.03 and 470.98}}}
 
+file delete -force $scratch
 cleanupTests
