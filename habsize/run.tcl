@@ -9,8 +9,8 @@ package require habsize::models
 package require habsize::config
 
 namespace eval ::habsize::run {
-    # start-up file; the HSPICE mode changes the order of the mismatch draws,
-    # so a sample of another mode is another sample
+    # signoff's start-up file; without the HSPICE mode the same seed gives
+    # other mismatch, so the same sample needs the same mode
     variable init {
         "set num_threads=1"
         "set ng_nomodcheck"

@@ -30,3 +30,25 @@ echo "|---|---|---|"
 paste "$out/signoff/spec/snm/${corner}_sample_1/post.log" build/runs/mc/"${corner}"_seed_1/snm/post.log |
     awk -F'\t' '{ split($1, a, " = "); split($2, b, " = "); printf "| %s | %s | %s |\n", a[1], a[2], b[2]; if (a[1] != b[1] || a[2] != b[2]) bad = 1 }
         END { if (bad) { print "figures differ"; exit 1 } }'
+
+# the same sample without the HSPICE mode: Vt of each device
+run=build/runs/mc/"${corner}"_seed_1/snm
+for mode in hsa none; do
+    mkdir -p "$out/$mode"
+    cp "$run/cells.spice" "$out/$mode/"
+    sed '/^\.control/,/^\.endc/c\
+.control\
+op\
+show m : vth\
+.endc' "$run/run.sp" > "$out/$mode/vth.sp"
+    grep -v ngbehavior "$run/.spiceinit" > "$out/$mode/.spiceinit"
+    if [ "$mode" = hsa ]; then echo "set ngbehavior=hsa" >> "$out/$mode/.spiceinit"; fi
+    (cd "$out/$mode" && SPICE_USERINIT_DIR=. ngspice -b vth.sp > vth.out 2>&1)
+done
+echo
+echo "| device | Vt with ngbehavior=hsa (V) | Vt without (V) |"
+echo "|---|---|---|"
+for mode in hsa none; do
+    awk '/device/ { n = split($0, d) } /vth/ { for (i = 2; i <= NF; i++) print d[i], $i }' "$out/$mode/vth.out" | sort > "$out/$mode/vth.txt"
+done
+join "$out/hsa/vth.txt" "$out/none/vth.txt" | awk '{ printf "| %s | %s | %s |\n", $1, $2, $3 }'

@@ -1,0 +1,87 @@
+# Monte Carlo and sweep runs
+
+Runs of `habsize mc` and `habsize sweep` whose tables are committed under `runs/ppn10t/`. Each `.md` beside a table names the command that wrote it.
+
+## Run mc-1: habsize mc against the sign-off
+
+`habsize mc ppn10t -runs 40 -seed 0 -extracted` at commit `6812c7c`, 2026-12-25, on 8 cores, then `signoff sim signoff/ppn10t.toml snm` on the same commit. With seed 0, sample k runs at seed k+1, so both ran the seeds 1 to 40 on the cell as `signoff extract` gives it. The table below was printed by `tclsh runs/mc_table.tcl build/signoff/ppn10t.sim.snm/spec/values.csv runs/ppn10t/mc-1.csv` (the sign-off run folder was written with `--out`), which fails beyond 1 mV. Figures are mean-3σ in mV, signoff's as it computed them and habsize's from the committed table.
+
+| row | corner | samples | signoff mean-3σ | habsize mean-3σ | difference |
+|---|---|---|---|---|---|
+| hsnm | tt | 40 | 453.9228 | 453.9228 | 0.0000 |
+| hsnm | ss | 40 | 475.5140 | 475.5140 | 0.0000 |
+| hsnm | ff | 40 | 429.6130 | 429.6130 | 0.0000 |
+| hsnm | sf | 40 | 447.8938 | 447.8938 | 0.0000 |
+| hsnm | fs | 40 | 403.9479 | 403.9479 | 0.0000 |
+| rsnm | tt | 40 | 453.9228 | 453.9228 | 0.0000 |
+| rsnm | ss | 40 | 475.5140 | 475.5140 | 0.0000 |
+| rsnm | ff | 40 | 429.6130 | 429.6130 | 0.0000 |
+| rsnm | sf | 40 | 447.8938 | 447.8938 | 0.0000 |
+| rsnm | fs | 40 | 403.9479 | 403.9479 | 0.0000 |
+| wsnm | tt | 40 | 514.7836 | 514.7836 | 0.0000 |
+| wsnm | ss | 40 | 512.7125 | 512.7125 | 0.0000 |
+| wsnm | ff | 40 | 511.1908 | 511.1908 | 0.0000 |
+| wsnm | sf | 40 | 462.4625 | 462.4625 | 0.0000 |
+| wsnm | fs | 40 | 541.8586 | 541.8586 | 0.0000 |
+| hsnm_0v9 | tt | 40 | 310.5893 | 310.5893 | 0.0000 |
+| hsnm_0v9 | ss | 40 | 333.9297 | 333.9297 | 0.0000 |
+| hsnm_0v9 | ff | 40 | 294.0223 | 294.0223 | 0.0000 |
+| hsnm_0v9 | sf | 40 | 347.3406 | 347.3406 | 0.0000 |
+| hsnm_0v9 | fs | 40 | 210.3428 | 210.3428 | 0.0000 |
+| rsnm_0v9 | tt | 40 | 310.5893 | 310.5893 | 0.0000 |
+| rsnm_0v9 | ss | 40 | 333.9297 | 333.9297 | 0.0000 |
+| rsnm_0v9 | ff | 40 | 294.0223 | 294.0223 | 0.0000 |
+| rsnm_0v9 | sf | 40 | 347.3406 | 347.3406 | 0.0000 |
+| rsnm_0v9 | fs | 40 | 210.3428 | 210.3428 | 0.0000 |
+| wsnm_0v9 | tt | 40 | 427.4269 | 427.4269 | 0.0000 |
+| wsnm_0v9 | ss | 40 | 416.8761 | 416.8761 | 0.0000 |
+| wsnm_0v9 | ff | 40 | 429.8619 | 429.8619 | 0.0000 |
+| wsnm_0v9 | sf | 40 | 365.9516 | 365.9516 | 0.0000 |
+| wsnm_0v9 | fs | 40 | 421.2881 | 421.2881 | 0.0000 |
+| retention_0v6 | tt | 40 | 131.7375 | 131.7375 | 0.0000 |
+| retention_0v6 | ss | 40 | 163.9944 | 163.9944 | 0.0000 |
+| retention_0v6 | ff | 40 | 106.2125 | 106.2125 | 0.0000 |
+| retention_0v6 | sf | 40 | 220.6383 | 220.6383 | 0.0000 |
+| retention_0v6 | fs | 40 | 21.3357 | 21.3357 | 0.0000 |
+
+Largest difference 0.0000 mV, limit 1.0 mV, 0 over.
+
+Every row agrees to the fourth decimal. The figures themselves are the same: all 1,800 of the committed table (nine snm figures of 200 samples) equal the lines of the post.log of signoff's run at the same corner and seed. The mc run took 119 s for 400 runs (snm and write_trip at 200 samples), and its worst corners are fs for hsnm and sf for wsnm, as in the sign-off.
+
+## Run sweep-1: PG and PU widths
+
+`habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}` at commit `6812c7c`, 2026-12-25, on 8 cores, 45 s for 150 bench runs and 15 layouts. Nominal devices on the schematic netlist, the other sizes those of `sizes/ppn10t.param`. Each figure below is the least over the five corners, in mV, read from `runs/ppn10t/sweep-1.csv`.
+
+| point | wpg | wpu | area (um²) | hsnm | wsnm | at | wsnm_0v9 | vtrip | at | wsnm on the rail line |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.42 | 0.42 | 18.7963 | 432.07 | 494.44 | sf | 401.97 | 334.7 | fs | 1 of 5 |
+| 2 | 0.42 | 0.63 | 18.2188 | 414.95 | 491.35 | sf | 395.30 | 296.7 | fs | 1 of 5 |
+| 3 | 0.42 | 0.84 | 18.9062 | 402.81 | 488.47 | sf | 291.35 | 271.7 | fs | 1 of 5 |
+| 4 | 0.63 | 0.42 | 19.9512 | 432.07 | 507.44 | sf | 408.59 | 382.7 | fs | 1 of 5 |
+| 5 | 0.63 | 0.63 | 19.3738 | 414.95 | 511.81 | sf | 410.77 | 353.7 | fs | 1 of 5 |
+| 6 | 0.63 | 0.84 | 20.0613 | 402.81 | 514.96 | sf | 413.62 | 335.7 | fs | 1 of 5 |
+| 7 | 0.84 | 0.42 | 21.1062 | 432.07 | 563.74 | sf | 424.01 | 407.7 | fs | 3 of 5 |
+| 8 | 0.84 | 0.63 | 20.5287 | 414.95 | 521.87 | sf | 416.26 | 382.7 | fs | 2 of 5 |
+| 9 | 0.84 | 0.84 | 21.2162 | 402.81 | 528.02 | sf | 420.85 | 367.7 | fs | 2 of 5 |
+| 10 | 1.05 | 0.42 | 22.2613 | 432.07 | 570.38 | sf | 427.36 | 425.7 | fs | 5 of 5 |
+| 11 | 1.05 | 0.63 | 21.6837 | 414.95 | 527.72 | sf | 428.86 | 403.7 | fs | 3 of 5 |
+| 12 | 1.05 | 0.84 | 22.3712 | 402.81 | 535.71 | sf | 425.31 | 389.7 | fs | 2 of 5 |
+| 13 | 1.26 | 0.42 | 23.4163 | 432.07 | 577.53 | sf | 431.16 | 443.7 | fs | 5 of 5 |
+| 14 | 1.26 | 0.63 | 22.8387 | 414.95 | 578.34 | sf | 433.15 | 422.7 | fs | 5 of 5 |
+| 15 | 1.26 | 0.84 | 23.5262 | 402.81 | 540.81 | sf | 436.30 | 409.7 | fs | 3 of 5 |
+
+Every point meets the nominal margins at every corner by a wide step: the least hsnm is 402.81 mV (at fs, PU 0.84 um) and the least wsnm 488.47 mV (at sf), against 150 mV. hsnm and rsnm do not depend on PG, since a hold leaves it off, and fall as PU widens. A wider PG raises wsnm and the write trip, and moves the write butterfly onto the rail line at more corners. The least write trip is always at fs, where the slow NMOS writes against the fast PMOS. The area grows by 1.155 um² for each 0.21 um of PG, and PU 0.63 um draws narrower than both its neighbours (6.625 um wide against 6.835 and 6.875 um, all 2.750 um high). At 0.42 um the gaps between the strips widen, so that Q's drop down the gap stays clear of XL on li, and at 0.84 um the centre column widens to leave room for the n-well tap (Layout in `doc/ppn10t.md`). Every point is under the 25 um² of the area row, the largest at 23.526 um².
+
+## Run mc-2: make mc-full
+
+`make mc-full`, which runs `habsize mc ppn10t -runs 500 -seed 0 -extracted`, at commit `1c6b9e9`, 2026-12-25, on 8 cores: 5,000 runs (snm and write_trip at 500 samples of each corner) in 27 min 22 s of wall time and 11,459 core-seconds, 2.29 core-seconds a run. The project's tests ran beside it a few times, for a few minutes each, so the figures of time are a little high. The worst corners and their mean-3σ, in mV, against the first 40 samples of the same run, which are the seeds of mc-1 and of the sign-off:
+
+| Figure | Worst corner | mean-3σ of 500 | mean-3σ of samples 0 to 39 | Least of 500 | Samples below mean-3σ |
+|---|---|---|---|---|---|
+| hsnm, rsnm | fs | 404.25 | 403.95 | 397.92 | 2 |
+| wsnm | sf | 462.28 | 462.46 | 468.75 | 0 |
+| hsnm_0v9, rsnm_0v9 | fs | 210.71 | 210.34 | 201.40 | 2 |
+| wsnm_0v9 | sf | 365.90 | 365.95 | 370.33 | 0 |
+| hsnm_0v6 | fs | 20.84 | 21.34 | 12.77 | 2 |
+
+The first 40 samples give mc-1's figures to the last digit, so a sample is the same sample in any run. The 40-sample mean-3σ of the sign-off rows lies within 0.5 mV of the 500-sample one at every worst corner. A normal distribution puts 0.13% of the samples below mean-3σ, 0.7 of 500, and two fall below it for each hold figure at fs, so the lower tail of hsnm is a little longer than normal there. wsnm has no sample below mean-3σ at sf, where its lower tail is shorter. The write butterfly at 1.2 V is on the rail line in 499 of 500 samples at fs and in none at the other corners (the `wsnm_at_rail` means of `runs/ppn10t/mc-2.md`), so the fs figures there are upper bounds, as the design notes say of a marked figure.
