@@ -1,6 +1,6 @@
 # habsize mc against signoff sim
 
-The plan has `habsize mc` judge mismatch at several times the sign-off's throughput, because loading the kit's whole library took about 3.2 s of each run. On this machine it does not. The kit's own `.lib` of `sky130.lib.spice` takes 4.46 s to load, but signoff writes the section out as includes, which load in 0.22 s, and the trimmed file of the cache loads in 0.09 s (run v4). Nearly all of an snm run is its fifteen dc sweeps. Under `ngbehavior=hsa`, which signoff sets for the kit, ngspice solves a whole operating point at every sweep point, so one hold sweep of the snm deck in 0.1 mV steps took 133,503 iterations for its 12,001 points, against 24,026 without the mode, and 2.20 s against 0.41 s (run v4). habsize keeps the mode, because without it the same seed gives another sample: the Vt of the ten devices of seed 1 at tt differ by up to 140 mV (run v2, last table), and at ss seed 11 hsnm moved from 492.43 to 492.69 mV. So both commands spend the same time in ngspice, and `habsize mc` gains only signoff's own overhead per run.
+The plan has `habsize mc` judge mismatch at several times the sign-off's throughput, because loading the kit's whole library took about 3.2 s of each run. On this machine it does not. The kit's own `.lib` of `sky130.lib.spice` takes 4.46 s to load, but signoff writes the section out as includes, which load in 0.22 s, and the trimmed file of the cache loads in 0.09 s (run v4). Nearly all of an snm run is its fifteen dc sweeps. Under `ngbehavior=hsa`, which signoff sets for the kit, ngspice takes more than five times the Newton iterations at each sweep point: one hold sweep of the snm deck in 0.1 mV steps took 133,503 iterations for its 12,001 points, against 24,026 without the mode, and 2.20 s against 0.41 s (run v4). habsize keeps the mode, because without it the same seed gives another sample: the Vt of the ten devices of seed 1 at tt differ by up to 140 mV (run v2, last table), and at ss seed 11 hsnm moved from 492.43 to 492.69 mV. So both commands spend the same time in ngspice, and `habsize mc` gains only signoff's own overhead per run.
 
 ## Runs v2 and v3
 
