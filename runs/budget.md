@@ -42,7 +42,7 @@ Run b7 (commit `ed9859b`, the present write definition with its rail mark and th
 
 Run b8 (commit `be016bc`, `habsize first` and the sizes it wrote, with `tests/sim/first.test` in the simulation tests) took 551 s for the whole `.ci/run` on a clean clone with an empty HOME on 2 cores, with spec at 408 s and faults at 23 s. The hand-against-simulation test adds three device runs and, at that commit, two `signoff sim` calls on the extracted cell (levels and read_cell); alone on 4 cores it takes 21 s with the snm call added since (run f2 of `runs/first.md`).
 
-Run b9 (commit `7fa5cb8`, `habsize sweep` and `habsize mc` with their tests, and `tests/sim/models.test` and `tests/sim/sweep.test` in the simulation tests) took 599 s for the whole `.ci/run` on a clean clone with an empty HOME on 2 cores, with spec at 393 s and faults at 20 s. The new simulation tests add 20 runs of a small inverter deck (10 of them load the kit's whole library, 4.5 s each), one sweep point and one `signoff sim` of the write_trip bench. `make mc-full` is not part of CI; it took 27 min 22 s on 8 cores (run mc-2 of `runs/mc.md`).
+Run b9 (commit `d7a236a`, `habsize sweep` and `habsize mc` with their tests, and `tests/sim/models.test` and `tests/sim/sweep.test` in the simulation tests) took 599 s for the whole `.ci/run` on a clean clone with an empty HOME on 2 cores, with spec at 393 s and faults at 20 s. The new simulation tests add 20 runs of a small inverter deck (10 of them load the kit's whole library, 4.5 s each), one sweep point and one `signoff sim` of the write_trip bench. `make mc-full` is not part of CI; it took 27 min 22 s on 8 cores (run mc-2 of `runs/mc.md`).
 
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
 
