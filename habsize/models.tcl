@@ -6,7 +6,8 @@
 # The discrete, bipolar, diode, resistor and capacitor models are left out.
 # Its last line carries the sha256 of the rest, and its head the size and time
 # of every kit file it was cut from, so a damaged file or a changed kit is
-# written again and never used.
+# written again and never used. A command checks each file the first time
+# it uses it.
 
 package require Tcl 8.6
 
@@ -16,6 +17,7 @@ namespace eval ::habsize::models {
     variable kept {parameters_fet_*.spice parameters_res_*.spice parameters_cap_*.spice models_global.spice}
     variable cut models_fet.spice
     variable end "* habsize models end, sha256"
+    variable ready {} ;# files checked in this process
 }
 
 proc ::habsize::models::fail {message} {
@@ -208,11 +210,16 @@ proc ::habsize::models::check {file corner mismatch} {
 
 # path of the trimmed file of a corner, written anew where it cannot be used
 proc ::habsize::models::file_of {corner mismatch} {
+    variable ready
     set name [section $corner $mismatch]
     set folder [folder]
     set file [file join $folder $name.spice]
+    if {[dict exists $ready $file]} {
+        return $file
+    }
     set problem [check $file $corner $mismatch]
     if {$problem eq {}} {
+        dict set ready $file 1
         return $file
     }
     if {$problem ne "missing"} {
@@ -228,6 +235,7 @@ proc ::habsize::models::file_of {corner mismatch} {
     if {$problem ne {}} {
         fail "$file: $problem just after writing"
     }
+    dict set ready $file 1
     return $file
 }
 

@@ -300,6 +300,13 @@ proc ::habsize::run::settle {folder} {
     file rename $folder $kept
 }
 
+# the options as typed, for a record, braces kept around lists
+proc ::habsize::run::typed {arguments} {
+    lmap word [rejoin $arguments] {
+        expr {[string match "* *" $word] ? "{$word}" : $word}
+    }
+}
+
 proc ::habsize::run::range {count} {
     set list {}
     for {set k 0} {$k < $count} {incr k} {

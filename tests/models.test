@@ -32,11 +32,13 @@ proc slurp {file} {
     return $text
 }
 
+# a damaged file, met by a later command, which checks each file anew
 proc spit {file text} {
     set channel [open $file w]
     fconfigure $channel -translation binary
     puts -nonewline $channel $text
     close $channel
+    set ::habsize::models::ready {}
 }
 
 # a cache file of tt, its time set back so that a rewrite shows
@@ -140,5 +142,13 @@ test models-cache-no-kit {PDK_ROOT unset, and pointing at no kit} -body {
     list $unset $wrong
 } -result {{{HABSIZE MODELS} {PDK_ROOT is not set}} {{HABSIZE MODELS} {nokit/sky130A/libs.tech/combined/sky130.lib.spice: no kit library; is PDK_ROOT right?}}}
 
+test models-cache-once {a command checks each file once, not at every run} -constraints kit -body {
+    set ::habsize::models::ready {}
+    ::habsize::models::file_of tt 0
+    ::habsize::models::file_of tt 0
+    string map [list $scratch/ {}] [dict keys $::habsize::models::ready]
+} -result {habsize/models/tt.spice}
+
 file delete -force $scratch
+
 cleanupTests
