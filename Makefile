@@ -9,9 +9,9 @@ all: netlists layout benches
 
 netlists: build/netlist/ppn10t.spice
 
-layout: build/layout/ppn10t.gds
+layout: build/layout/ppn10t.gds build/layout/ppn10t_col16.gds
 
-BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell
+BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack
 benches: $(BENCHES:%=build/benches/%.spice)
 
 # bench-only variants of the cell's schematic netlist
@@ -29,10 +29,17 @@ build/layout/%.gds: layout/%.tcl sizes/%.param $(SIZE_READER)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
+# the column places the bitcell's GDS and reads its abstract
+build/layout/ppn10t_col16.gds: layout/ppn10t_col16.tcl build/layout/ppn10t.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/ppn10t_col16.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/ppn10t_col16.log; echo "$<: no GDS written"; exit 1; }
+
 build/benches/%.spice: xschem/%_tb.sch xschem/ppn10t.sym xschem/bench.tcl xschem/xschem.tcl
 	tclsh xschem/bench.tcl $* $@ $(filter build/netlist/%,$^)
 
 build/benches/snm_open.spice: xschem/ppn10t_open.sym
+build/benches/read.spice build/benches/droop.spice: xschem/ppn10t_col16.sym
 build/benches/node_x.spice build/benches/write_read.spice: xschem/ppn10t_px.sym \
 	build/netlist/ppn10t_px_input.spice build/netlist/ppn10t_px_output.spice
 

@@ -1,0 +1,183 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PPN10T 16-cell column, RBL droop in a read of '1'} -900 -420 0 0 0.5 0.5 {}
+T {rows 0 to 14 written '0' together, row 15 written '1', row 15 read} -900 -370 0 0 0.3 0.3 {}
+T {supply, word lines and write bitlines} -900 420 0 0 0.3 0.3 {}
+T {RBL precharge, a bench switch, fed by Vpch for the ac capacitance} 300 -120 0 0 0.3 0.3 {}
+C {ppn10t_col16.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -80 -310 0 0 {name=pw0 lab=WLR}
+C {devices/lab_pin.sym} -80 -290 0 0 {name=pw1 lab=WLR}
+C {devices/lab_pin.sym} -80 -270 0 0 {name=pw2 lab=WLR}
+C {devices/lab_pin.sym} -80 -250 0 0 {name=pw3 lab=WLR}
+C {devices/lab_pin.sym} -80 -230 0 0 {name=pw4 lab=WLR}
+C {devices/lab_pin.sym} -80 -210 0 0 {name=pw5 lab=WLR}
+C {devices/lab_pin.sym} -80 -190 0 0 {name=pw6 lab=WLR}
+C {devices/lab_pin.sym} -80 -170 0 0 {name=pw7 lab=WLR}
+C {devices/lab_pin.sym} -80 -150 0 0 {name=pw8 lab=WLR}
+C {devices/lab_pin.sym} -80 -130 0 0 {name=pw9 lab=WLR}
+C {devices/lab_pin.sym} -80 -110 0 0 {name=pw10 lab=WLR}
+C {devices/lab_pin.sym} -80 -90 0 0 {name=pw11 lab=WLR}
+C {devices/lab_pin.sym} -80 -70 0 0 {name=pw12 lab=WLR}
+C {devices/lab_pin.sym} -80 -50 0 0 {name=pw13 lab=WLR}
+C {devices/lab_pin.sym} -80 -30 0 0 {name=pw14 lab=WLR}
+C {devices/lab_pin.sym} -80 -10 0 0 {name=pw15 lab=WLA}
+C {devices/lab_pin.sym} -80 10 0 0 {name=pr0 lab=RWLR}
+C {devices/lab_pin.sym} -80 30 0 0 {name=pr1 lab=RWLR}
+C {devices/lab_pin.sym} -80 50 0 0 {name=pr2 lab=RWLR}
+C {devices/lab_pin.sym} -80 70 0 0 {name=pr3 lab=RWLR}
+C {devices/lab_pin.sym} -80 90 0 0 {name=pr4 lab=RWLR}
+C {devices/lab_pin.sym} -80 110 0 0 {name=pr5 lab=RWLR}
+C {devices/lab_pin.sym} -80 130 0 0 {name=pr6 lab=RWLR}
+C {devices/lab_pin.sym} -80 150 0 0 {name=pr7 lab=RWLR}
+C {devices/lab_pin.sym} -80 170 0 0 {name=pr8 lab=RWLR}
+C {devices/lab_pin.sym} -80 190 0 0 {name=pr9 lab=RWLR}
+C {devices/lab_pin.sym} -80 210 0 0 {name=pr10 lab=RWLR}
+C {devices/lab_pin.sym} -80 230 0 0 {name=pr11 lab=RWLR}
+C {devices/lab_pin.sym} -80 250 0 0 {name=pr12 lab=RWLR}
+C {devices/lab_pin.sym} -80 270 0 0 {name=pr13 lab=RWLR}
+C {devices/lab_pin.sym} -80 290 0 0 {name=pr14 lab=RWLR}
+C {devices/lab_pin.sym} -80 310 0 0 {name=pr15 lab=RWLA}
+C {devices/lab_pin.sym} 80 -20 0 1 {name=pb1 lab=RBL}
+C {devices/lab_pin.sym} 80 0 0 1 {name=pb2 lab=WBL}
+C {devices/lab_pin.sym} 80 20 0 1 {name=pb3 lab=WBLB}
+C {devices/lab_pin.sym} 0 -350 3 0 {name=pv1 lab=VDD}
+C {devices/lab_pin.sym} 0 350 1 0 {name=pv2 lab=VSS}
+N -900 460 -900 490 {lab=VDD}
+N -900 550 -900 580 {lab=GND}
+N -800 460 -800 490 {lab=VSS}
+N -800 550 -800 580 {lab=GND}
+N -700 460 -700 490 {lab=WLR}
+N -700 550 -700 580 {lab=GND}
+N -600 460 -600 490 {lab=WLA}
+N -600 550 -600 580 {lab=GND}
+N -500 460 -500 490 {lab=WBL}
+N -500 550 -500 580 {lab=GND}
+N -400 460 -400 490 {lab=WBLB}
+N -400 550 -400 580 {lab=GND}
+N -300 460 -300 490 {lab=RWLR}
+N -300 550 -300 580 {lab=GND}
+N -200 460 -200 490 {lab=RWLA}
+N -200 550 -200 580 {lab=GND}
+N -100 460 -100 490 {lab=PRE}
+N -100 550 -100 580 {lab=GND}
+N 0 460 0 490 {lab=PCH}
+N 0 550 0 580 {lab=GND}
+N 400 -80 400 -50 {lab=PCH}
+N 400 10 400 40 {lab=RBL}
+C {devices/vsource.sym} -900 520 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} -900 460 3 0 {name=ps1 lab=VDD}
+C {devices/gnd.sym} -900 580 0 0 {name=l1 lab=GND}
+C {devices/vsource.sym} -800 520 0 0 {name=Vss value=0 savecurrent=false}
+C {devices/lab_pin.sym} -800 460 3 0 {name=ps2 lab=VSS}
+C {devices/gnd.sym} -800 580 0 0 {name=l2 lab=GND}
+C {devices/vsource.sym} -700 520 0 0 {name=Vwlr value="pwl(0 0 1n 0 1.1n \{vdd\} 3n \{vdd\} 3.1n 0)" savecurrent=false}
+C {devices/lab_pin.sym} -700 460 3 0 {name=ps3 lab=WLR}
+C {devices/gnd.sym} -700 580 0 0 {name=l3 lab=GND}
+C {devices/vsource.sym} -600 520 0 0 {name=Vwla value="pwl(0 0 4n 0 4.1n \{vdd\} 6n \{vdd\} 6.1n 0)" savecurrent=false}
+C {devices/lab_pin.sym} -600 460 3 0 {name=ps4 lab=WLA}
+C {devices/gnd.sym} -600 580 0 0 {name=l4 lab=GND}
+C {devices/vsource.sym} -500 520 0 0 {name=Vwbl value="pwl(0 \{vdd\} 0.5n \{vdd\} 0.6n 0 3.3n 0 3.4n \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} -500 460 3 0 {name=ps5 lab=WBL}
+C {devices/gnd.sym} -500 580 0 0 {name=l5 lab=GND}
+C {devices/vsource.sym} -400 520 0 0 {name=Vwblb value="pwl(0 \{vdd\} 3.5n \{vdd\} 3.6n 0 6.3n 0 6.4n \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} -400 460 3 0 {name=ps6 lab=WBLB}
+C {devices/gnd.sym} -400 580 0 0 {name=l6 lab=GND}
+C {devices/vsource.sym} -300 520 0 0 {name=Vrwlr value=0 savecurrent=false}
+C {devices/lab_pin.sym} -300 460 3 0 {name=ps7 lab=RWLR}
+C {devices/gnd.sym} -300 580 0 0 {name=l7 lab=GND}
+C {devices/vsource.sym} -200 520 0 0 {name=Vrwla value="pwl(0 0 8n 0 8.01n \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} -200 460 3 0 {name=ps8 lab=RWLA}
+C {devices/gnd.sym} -200 580 0 0 {name=l8 lab=GND}
+C {devices/vsource.sym} -100 520 0 0 {name=Vpre value="pwl(0 \{vdd\} 7.4n \{vdd\} 7.5n 0)" savecurrent=false}
+C {devices/lab_pin.sym} -100 460 3 0 {name=ps9 lab=PRE}
+C {devices/gnd.sym} -100 580 0 0 {name=l9 lab=GND}
+C {devices/vsource.sym} 0 520 0 0 {name=Vpch value="\{vdd\} ac 1" savecurrent=false}
+C {devices/lab_pin.sym} 0 460 3 0 {name=ps14 lab=PCH}
+C {devices/gnd.sym} 0 580 0 0 {name=l10 lab=GND}
+C {devices/switch_ngspice.sym} 400 -20 0 0 {name=spre model=precharge
+device_model="
+.model precharge sw vt=0.3 vh=0.1 ron=10 roff=1e12"}
+C {devices/lab_pin.sym} 400 -80 3 0 {name=ps10 lab=PCH}
+C {devices/lab_pin.sym} 400 40 1 0 {name=ps11 lab=RBL}
+C {devices/lab_pin.sym} 360 -20 0 0 {name=ps12 lab=PRE}
+C {devices/lab_pin.sym} 360 0 0 0 {name=ps13 lab=GND}
+C {devices/code_shown.sym} -900 660 0 0 {name=control
+only_toplevel=true
+value="
+* Times in ns. Rows 0 to 14 are written '0' together (WLR, 1 to 3 ns), row 15
+* '1' (WLA, 4 to 6 ns), the states are checked at 7 ns, the precharge is
+* released at 7.5 ns and RWL15 rises at 8 ns with a 10 ps edge, reaching VDD
+* at 8.01 ns.
+
+.control
+set num_threads=1
+
+* 1.2 V, the corner's own supply, then 0.9 V from the same sample
+set supply = $&@vsupply[dc]
+if abs($supply - 1.2) > 1e-6
+  echo Error: the droop bench starts at $supply V and not at 1.2 V
+  quit 3
+end
+
+* RBL capacitance at 1 MHz through Vpch. An ac analysis takes the switch as
+* open, so both of its resistances are set to ron; reset restores them.
+* The source current is -j w C, so its imaginary part is taken as a magnitude.
+altermod precharge roff=10
+ac lin 1 1meg 1meg
+let crbl = 1e15 * abs(imag(i(vpch))) / (2 * pi * real(frequency))
+print crbl
+reset
+
+foreach volts 1.2 0.9
+  set figure = droop
+  if $volts < 1
+    set figure = droop_0v9
+    alterparam vdd=$volts
+    reset
+  end
+  set supply = $&@vsupply[dc]
+  tran 1p 18.5n 0 20p
+
+  let half = $supply / 2
+  set half = $&half
+
+  * A failed meas leaves its vector as it was, so each starts out of range.
+  set wrong = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let q_at = -1
+    let qb_at = -1
+    meas tran q_at find v(xdut.q$row) at=7n > /dev/null
+    meas tran qb_at find v(xdut.qb$row) at=7n > /dev/null
+    let held = qb_at - q_at
+    if $row = 15
+      let held = q_at - qb_at
+    end
+    if q_at < -0.1 | qb_at < -0.1 | held < 0.8 * $supply
+      echo Error: row $row does not hold its state at 7 ns: Q $&q_at V and QB $&qb_at V
+      set wrong = 1
+    end
+  end
+
+  * RBL when RWL15 reaches VDD, less RBL 10 ns after RWL15 crossed VDD/2
+  if $wrong = 0
+    let t_rwl = -1
+    meas tran t_rwl when v(rwla)=$half rise=1 > /dev/null
+    let t_end = t_rwl + 10n
+    meas tran rbl_top find v(rbl) at=8.01n > /dev/null
+    meas tran rbl_end find v(rbl) at=$&t_end > /dev/null
+    if t_rwl > 0
+      let $figure = 1000 * (rbl_top - rbl_end)
+      print $figure
+    else
+      echo $figure = failed
+      echo droop bench: RWL15 does not cross VDD/2 at $supply V
+    end
+  end
+end
+.endc
+"}

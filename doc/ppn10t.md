@@ -31,7 +31,7 @@ Arrays leave the probe ports unconnected.
 
 ## Layout
 
-`layout/ppn10t.tcl` draws the cell in Magic, 18.796 um² at the present sizes and 21.106 um² at the starting ones (area row, at most 25 um²). The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the present sizes Q and QB both carry 1.608 fF of wiring. Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2).
+`layout/ppn10t.tcl` draws the cell in Magic, 6.835 by 2.760 um, 18.865 um² at the present sizes (area row, at most 25 um²). The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the present sizes and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the present sizes Q and QB both carry 1.608 fF of wiring. Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2).
 
 | Node | Wiring C as drawn (fF) | With the QB strap (fF) |
 |---|---|---|

@@ -127,4 +127,4 @@ The models of each corner come from a file that the tool cuts from the kit's `sk
 
 Sample k (from 0) of seed S runs at `.option seed=S*10000+k+1`, so `-seed 0` gives signoff's seeds 1 to 40, and `-sample K` runs one sample again and prints its figures. The Monte Carlo's statistics are those of signoff: the mean and the sample sigma (n-1) of each figure at each corner. The worst corner of a figure that a row bounds from below is the one with the lowest mean-3σ, and of one bounded from above the one with the highest mean+3σ. A figure that no row bounds (the write trip, the rail marks) has no worst corner. Run mc-1 of `runs/mc.md` gives signoff's own mean-3σ of every mismatch row of the snm bench at the five corners.
 
-A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the committed sizes it is 18.7963 um², the same as the outline that the layout script prints from its own coordinates. A point that the script cannot draw reads "not drawn" in the table. Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
+A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the committed sizes it is 18.8646 um², the same as the outline that the layout script prints from its own coordinates (18.7963 um² before the top edge margin of the column, in runs sweep-1 and mc-1). A point that the script cannot draw reads "not drawn" in the table. Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
