@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, and R12 in the device runs of ``habsize first``. R1 to R11 are described in full in "Design review of the architecture", and R12 only here. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - medium
      - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.
      - Droop is RBL when RWL reaches VDD minus RBL 10 ns after RWL crossed VDD/2. It is compared with a hand calculation from the cells' leakage.
-     - Not built yet. The droop bench with its hand-calculation test, and the rbl_droop row of ``signoff run``.
+     - The droop bench on the extracted 16-cell column measures from RWL15 reaching VDD, and ``signoff run`` judges rbl_droop at ff and 85 °C over 40 samples: 23.43 to 31.13 mV against 50 mV, all positive, with the RWL edge lifting RBL by 10.2 mV before the window (runs c1 and c2 of ``runs/column.md``). The bench lists droop and droop_0v9 in ``as_printed``. ``droop-hand-charge`` of ``tests/sim/droop.test`` holds the figure within 35% of a hand calculation, 23.2 against 26.6 mV (run c3). A hand calculation from the cells' leakage alone gives 0.08 mV and misses the mechanism, which is R18.
    * - R5. An ``.ic`` on a node that does not resolve is ignored
      - medium
      - ngspice 45 only warns about ``.ic v(xdut.x3.q)=1.2`` on a missing node and runs on. A misnamed probe leaves the 15 neighbours in any state, and a droop bench then reads low and passes.
      - The read and droop benches set the column's states with write phases of their own, and fail when a state that they measure is wrong.
-     - Not built yet. A bench test case with a misnamed state node, which must fail.
+     - ``tests/sim/bench_states.test``: the read and droop decks with a Q or QB probe under a name that does not resolve, and with the write data swapped so that every row holds the other state, all fail in ``signoff sim``, and the deck as built passes. The column names each row's Q and QB in its top cell, so that the open_rbl_contact fault, which fails LVS, is judged by its read (run c1 of ``runs/column.md``).
    * - R6. CI copied the lock
      - medium
      - ``.ci/run`` copied the lock just before ``signoff run``. The copy overwrote the committed limits, so the lock check compared a file with itself.
@@ -72,3 +72,8 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
      - Every device type has the least W of 0.42 um, where the kit has no model below. ``habsize first`` rounds each width up to the 5 nm grid and raises it to that limit.
      - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.
+   * - R18. The read-'1' droop is charge sharing, not leakage
+     - medium
+     - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.
+     - None to the cell: the worst of 40 samples is 31.1 mV against 50 mV. The droop's hand calculation counts the charge that one accessed cell draws from an RBL held at VDD (351 aC) with the leakage, over the column's RBL capacitance. A sense stage judged on its read-'1' margin over a cycle has to count this drop rather than the leakage.
+     - ``droop-hand-charge`` and ``droop-hand-leakage`` of ``tests/sim/droop.test`` (run c3 of ``runs/column.md``), the stack bench ``xschem/stack_tb.sch``, and RM's waveform in run c2.

@@ -49,11 +49,13 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 75 ngspice runs). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 80 ngspice runs). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ppn10t.tcl
+
+The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the abstract that the bitcell's script writes beside it, so `make layout` draws the bitcell first.
 
 ## Folders
 
@@ -103,5 +105,10 @@ A layout script can also be run alone.
 | layout/area.py | bounding box of a GDS by KLayout, the sweep's area |
 | runs/ppn10t/sweep-N.csv, runs/ppn10t/mc-N.csv | sweeps and Monte Carlo runs, each with its `.md` |
 | runs/mc.md, runs/mc-speed.md, runs/mc_speed.sh | the Monte Carlo against the sign-off, and the speed benchmark with its script |
+| layout/ppn10t_col16.tcl | the 16-cell column in Magic Tcl, placing the bitcell's GDS with a dummy row above and below |
+| xschem/ppn10t_col16.tcl, xschem/ppn10t_col16.spice, xschem/ppn10t_col16.sym | the column's schematic netlist and symbol, and the script that types them out |
+| xschem/read_tb.sch, xschem/droop_tb.sch | read delay and read-'1' droop on the column, each writing and checking its states |
+| xschem/stack_tb.sch | read stack currents, RM levels and the charge of a read of '1', for the droop hand check |
+| runs/column.md, runs/column_table.tcl | column runs, and the script of their read and droop tables |
 
-The `habsize` commands pick and sheet, the read, droop, leak and pattern benches, the 16-cell columns, the 8x8 array and the 6T cell are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The `habsize` commands pick and sheet, the leak and pattern benches, the 8x8 array, the 6T cell and its column are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

@@ -234,3 +234,59 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
 The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it reads 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` is a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less.
+
+## 16-cell column
+
+`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline contacts of the two rows face each other 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (run c1 of `runs/column.md`).
+
+| Port | Direction | Where | Function |
+|---|---|---|---|
+| WL0 to WL15 | in | met1, left edge | write word line of row N |
+| RWL0 to RWL15 | in | met1, left edge | read word line of row N |
+| RBL | inout | met2, bottom edge | read bitline of the 18 read stacks |
+| WBL, WBLB | inout | met2, bottom edge | write bitlines |
+| VDD | supply | met1 strap, right edge | 1.2 V |
+| VSS | supply | met2 strap, bottom edge | ground |
+
+Each row's Q and QB are also named in the top cell, as q0 to q15 and qb0 to qb15, without being ports. The benches check them, and a name in the top cell survives in the extraction of a layout that fails LVS, as the opened RBL contact does, so that fault is judged by its read and not by a probe that no longer resolves.
+
+The column is extracted with `parasitics = "c"`. The RBL wire is 191 squares of met2, 24 to 28 Ω, about 0.2 ps on its 15.2 fF. An extraction with `"rc"` reads 4 to 8% slower (2.0 to 2.4 ps) at the five corners, through the contacts of the read stack rather than the wire, and costs ten times the run time, which the CI budget cannot carry for 205 read runs (run c4).
+
+### Read and droop benches
+
+Both testbenches (`xschem/read_tb.sch`, `xschem/droop_tb.sch`) write the column's states with write phases of their own and check them before the read, never with `.ic`, which ngspice ignores on a name that does not resolve (design review R5). Rows 0 to 14 share one write word line source, and row 15, the row farthest from the RBL port, is the accessed row.
+
+| Time (ns) | Read bench | Droop bench |
+|---|---|---|
+| 1.0 to 3.1 | rows 0 to 14 written '1' (WBLB low) | rows 0 to 14 written '0' (WBL low) |
+| 4.0 to 6.1 | row 15 written '0' (WBL low) | row 15 written '1' (WBLB low) |
+| 7.0 | each row's Q and QB checked | the same |
+| 7.5 | RBL precharge switch opens | the same |
+| 8.0 | RWL15 rises with a 10 ps edge | the same |
+| end | 13.0 | 18.5 |
+
+A row whose Q and QB do not differ by 0.8 VDD the right way, or whose node has no value, prints an `Error:` line and no figure, and signoff fails the run. A probe starts from -1 V, since a failed `meas` leaves its vector as it was. tread is RWL15 crossing VDD/2 to RBL crossing VDD - 50 mV, and an RBL that does not fall within 5 ns prints tread as failed. droop is RBL when RWL15 reaches VDD (8.01 ns) less RBL 10 ns after RWL15 crossed VDD/2 (design review R4), and the droop bench also prints crbl, the RBL capacitance at 1 MHz through the precharge source. Each bench runs again at 0.9 V after `alterparam` and `reset`, from the same sample, for tread_0v9 and droop_0v9. `tests/sim/bench_states.test` runs four broken copies of the two decks: a Q or QB probe under a name that does not resolve, and the write data swapped so that every row holds the other state. All four fail in signoff, and the unchanged deck passes.
+
+### Results
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| read_delay | every sample at most 1 ns | 0.1169 ns | fs, sample 36 | met |
+| read_delay_nominal | at most 1 ns | 0.0605 ns | fs | met |
+| rbl_droop | every sample at most 50 mV | 31.13 mV | ff, 85 °C, sample 12 | met |
+| read_delay_0v9 (stretch) | every sample at most 1 ns | past 5 ns | fs, sample 29 | not met: 8 samples at ss and 20 at fs over 1 ns |
+| rbl_droop_0v9 (stretch) | every sample at most 50 mV | 22.70 mV | ff, 85 °C, sample 19 | met |
+
+Run c1 of `runs/column.md`, extracted column, 40 samples at each corner. The read is slowest at fs and ss, the two corners with the slow NMOS, since RA and RD alone carry it. At 1.2 V the worst sample reads in 12% of the limit. At 0.9 V the read stack, nfet_01v8 at 0.42/0.15 um, runs near its threshold, and mismatch spreads tread_0v9 from 0.23 to past 5 ns at fs; sample 29 is the slowest at tt, ss, ff and fs. With "rc" extraction the nominal reads were 4 to 8% slower (run c4), which would move none of the binding rows.
+
+### Droop: charge sharing with the accessed stack
+
+The droop is not leakage. RBL falls 26.6 mV in 10 ns at ff and 85 °C with nominal devices, while the 15 unaccessed stacks leak 8.1 pA each, which is 0.08 mV in 10 ns on 15.2 fF. In a cell holding '1', RD has XL at 0.23 V and keeps the node RM between RA and RD near ground while RWL is low. When RA turns on, RM climbs toward VDD less RA's threshold, to 0.75 V at the end of the window, and its charge comes from RBL: 14 mV of the droop goes in the first 40 ps (run c2).
+
+The hand check takes that charge from a single cell. The stack bench (`xschem/stack_tb.sch`) holds three extracted cells at DC: one holding '0' with RWL low, whose RBL current is one unaccessed stack's leakage, istack_off, and two holding '1' with RWL low and high, which give RM's levels and the accessed stack's DC current. In a transient it raises RWL of the second with the droop bench's edge while RBL is held at VDD, and integrates the charge that RBL gives over the droop bench's window, qacc. Then
+
+    droop = (qacc + 15 × istack_off × 10 ns) / crbl
+
+with crbl from the droop bench. At ff and 85 °C this is (351.3 aC + 1.2 aC) / 15.18 fF = 23.2 mV against 26.6 mV of the bench, 0.87 of it (run c3). `tests/sim/droop.test` requires the two within 35%, so that a factor of 2 in either fails, and also that leakage alone stays under a tenth of the bench.
+
+The design review's estimate (R13: 0.4 mV in 10 ns, 0.74 nA on 17 fF) counted the accessed stack's DC current (0.66 nA here) and the leakage, but not the charge that RM takes. The worst sample, 31.1 mV, is still 19 mV inside the 50 mV of rbl_droop. A sense stage judged on its read-'1' margin over a cycle has to count this drop, not the 0.4 mV of leakage (design review R18 in `doc/design_review.rst`).

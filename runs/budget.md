@@ -44,6 +44,15 @@ Run b8 (commit `be016bc`, `habsize first` and the sizes it wrote, with `tests/si
 
 Run b9 (commit `d7a236a`, `habsize sweep` and `habsize mc` with their tests, and `tests/sim/models.test` and `tests/sim/sweep.test` in the simulation tests) took 599 s for the whole `.ci/run` on a clean clone with an empty HOME on 2 cores, with spec at 393 s and faults at 20 s. The new simulation tests add 20 runs of a small inverter deck (10 of them load the kit's whole library, 4.5 s each), one sweep point and one `signoff sim` of the write_trip bench. `make mc-full` is not part of CI; it took 27 min 22 s on 8 cores (run mc-2 of `runs/mc.md`).
 
+Run b10 (commit `72c9a86`, 2026-12-25) timed the column's two benches alone, each `signoff sim signoff/ppn10t.toml BENCH -j 2` under `taskset -c 0,1` with the rows' own corners and samples, on the extracted column.
+
+| Part | Processes | Seconds | Core-seconds | Per process |
+|---|---|---|---|---|
+| read: read_delay at 5 corners × 40 samples and read_delay_nominal at 5 corners, two supplies in each run | 205 | 305.6 | 611 | 3.0 |
+| droop: rbl_droop at ff, 85 °C × 40 samples, two supplies and the ac capacitance in each run | 40 | 71.1 | 142 | 3.6 |
+
+An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
+
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
 
 ## Budget (architecture)
@@ -51,10 +60,10 @@ One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 
 | Part | Processes | Core-seconds | Measured |
 |---|---|---|---|
 | PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | 776 with wsnm_nominal (b2); 856 with write_trip as well (b6) |
-| PPN10T read, 5 corners × 40 samples, two supplies in each run | 200 | 1,200 | not built |
-| PPN10T droop (40) and leak (25) | 65 | 370 | not built |
+| PPN10T read, 5 corners × 40 samples, two supplies in each run | 200 | 1,200 | 611 with read_delay_nominal (b10) |
+| PPN10T droop (40) and leak (25) | 65 | 370 | 142 for droop (b10); leak not built |
 | PPN10T pattern, 5 corners, two supplies in each run | 5 | 1,000 | not built |
-| nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | wsnm_nominal in the snm line (b2); read not built |
+| nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | wsnm_nominal in the snm line (b2), read_delay_nominal in the read line (b10) |
 | faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | 42 for larger_lobe and weak_write_access (b2); 48 (b6) |
 | 6T snm and read, 5 corners × 40 samples, and leak | 425 | 1,900 | not built |
 | builds, DRC, LVS and extraction of five cells, project tests | | 700 | 6.0 for ppn10t alone (b1) |
