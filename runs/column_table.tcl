@@ -67,38 +67,49 @@ proc number {value digits} {
     format %.${digits}f $value
 }
 
-# nominal, least and greatest of the samples, and how many pass a limit
+# nominal, least and greatest of the samples, and how many are over a limit
+# or have no figure
 proc summary {nominal values limit digits} {
     set measured [lsearch -all -inline -not -exact $values failed]
     set failed [expr {[llength $values] - [llength $measured]}]
     set over [llength [lmap value $measured {expr {$value > $limit ? 1 : [continue]}}]]
     set sorted [lsort -real $measured]
+    if {$sorted eq {}} {
+        set sorted {failed}
+    }
     list [number $nominal $digits] [number [lindex $sorted 0] $digits] \
         [number [lindex $sorted end] $digits] [expr {$over + $failed}] $failed
 }
 
-puts "| Corner | tread nominal (ns) | tread, 40 samples (ns) | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Samples over 1 ns at 0.9 V |"
-puts "|---|---|---|---|---|---|"
+# the whole table or, on a fault, nothing
+set table {}
+lappend table "| Corner | tread nominal (ns) | tread, 40 samples (ns) | Over 1 ns | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Over 1 ns at 0.9 V |"
+lappend table "|---|---|---|---|---|---|---|"
 foreach corner $corners {
     lassign [runs read $corner] nominal samples
     set n [printed $nominal {tread tread_0v9}]
     set s [lmap run $samples {printed $run {tread tread_0v9}}]
-    lassign [summary [dict get $n tread] [lmap v $s {dict get $v tread}] 1.0 4] t0 tlo thi tover
-    lassign [summary [dict get $n tread_0v9] [lmap v $s {dict get $v tread_0v9}] 1.0 4] u0 ulo uhi uover ufailed
-    if {$tover} {
-        fail "$corner: $tover samples over 1 ns at 1.2 V"
+    set cells {}
+    foreach name {tread tread_0v9} {
+        lassign [summary [dict get $n $name] [lmap v $s {dict get $v $name}] 1.0 4] nominal_value least greatest over failed
+        set note [expr {$failed ? " ($failed with no fall in 5 ns)" : ""}]
+        lappend cells $nominal_value "$least to $greatest" $over$note
     }
-    set note [expr {$ufailed ? " ($ufailed with no fall in 5 ns)" : ""}]
-    puts "| $corner | $t0 | $tlo to $thi | $u0 | $ulo to $uhi | $uover$note |"
+    lappend table "| $corner | [join $cells { | }] |"
 }
+lappend table ""
 
-puts ""
 # the droop rows have samples only
-puts "| Corner | droop, 40 samples (mV) | Samples over 50 mV | droop_0v9, 40 samples (mV) | Samples over 50 mV at 0.9 V | crbl (fF) |"
-puts "|---|---|---|---|---|---|"
+lappend table "| Corner | droop, 40 samples (mV) | Over 50 mV | droop_0v9, 40 samples (mV) | Over 50 mV at 0.9 V | crbl (fF) |"
+lappend table "|---|---|---|---|---|---|"
 lassign [runs droop ff_temp_85 0] nominal samples
 set s [lmap run $samples {printed $run {crbl droop droop_0v9}}]
-lassign [summary failed [lmap v $s {dict get $v droop}] 50 2] - dlo dhi dover
-lassign [summary failed [lmap v $s {dict get $v droop_0v9}] 50 2] - elo ehi eover
-set c [lsort -real [lmap v $s {dict get $v crbl}]]
-puts "| ff, 85 °C | $dlo to $dhi | $dover | $elo to $ehi | $eover | [number [lindex $c 0] 3] to [number [lindex $c end] 3] |"
+set cells {}
+foreach name {droop droop_0v9} {
+    lassign [summary failed [lmap v $s {dict get $v $name}] 50 2] - least greatest over failed
+    set note [expr {$failed ? " ($failed with no figure)" : ""}]
+    lappend cells "$least to $greatest" $over$note
+}
+lassign [summary failed [lmap v $s {dict get $v crbl}] inf 3] - least greatest
+lappend table "| ff, 85 °C | [join $cells { | }] | $least to $greatest |"
+puts [join $table \n]

@@ -67,10 +67,10 @@ proc hand_droops {stack crbl} {
     return [dict create leak $leak hand $hand]
 }
 
-# hand within a fraction of a positive bench droop
+# a figure within a fraction of a positive reference
 proc within {hand bench fraction} {
     if {![string is double -strict $bench] || $bench <= 0} {
-        error "bench droop $bench mV is not positive"
+        error "reference $bench is not positive"
     }
     expr {abs($hand - $bench) <= $fraction * $bench}
 }
@@ -128,7 +128,7 @@ test droop-within-low {just past 35% below} -body {
 
 test droop-within-no-droop {a bench droop that is not positive} -body {
     failure {within 1.0 0 0.35}
-} -result {refused {bench droop 0 mV is not positive}}
+} -result {refused {reference 0 is not positive}}
 
 # parsing
 test droop-log-figures {each figure read once from a run log} -body {
@@ -160,6 +160,7 @@ test droop-log-twice {a figure printed twice} -body {
 set stack [logged_figures [signoff_sim [file join $out stack] stack] \
     {istack_off iacc vrm_lo vrm_hi qacc}]
 set column [logged_figures [signoff_sim [file join $out droop] droop] {crbl droop}]
+set cell [logged_figures [signoff_sim [file join $out levels] levels] crbl]
 set bench [dict get $column droop]
 set hand [hand_droops $stack [dict get $column crbl]]
 
@@ -170,6 +171,13 @@ foreach {label name} {{charge and leakage} hand {leakage only} leak} {
     set value [dict get $hand $name]
     puts [format "  %-18s %8.4f mV, %.3f of the bench" $label $value [expr {$value / $bench}]]
 }
+
+# 16 rows and 2 dummies on one RBL
+test droop-crbl-cells {the column's RBL capacitance within 10% of 18 cells' from the levels bench} -body {
+    set each [dict get $cell crbl]
+    puts [format "crbl: column %.3f fF, 18 cells of %.4f fF %.3f fF" [dict get $column crbl] $each [expr {18 * $each}]]
+    within [dict get $column crbl] [expr {18 * $each}] 0.10
+} -result 1
 
 test droop-hand-charge {charge and leakage within 35% of the droop bench} -body {
     within [dict get $hand hand] $bench 0.35

@@ -51,6 +51,8 @@ Run b10 (commit `72c9a86`, 2026-12-25) timed the column's two benches alone, eac
 | read: read_delay at 5 corners × 40 samples and read_delay_nominal at 5 corners, two supplies in each run | 205 | 305.6 | 611 | 3.0 |
 | droop: rbl_droop at ff, 85 °C × 40 samples, two supplies and the ac capacitance in each run | 40 | 71.1 | 142 | 3.6 |
 
+Run b11 (commit `a48a06f`, the column with its read and droop rows, the open_rbl_contact entries, and `tests/sim/bench_states.test` and `tests/sim/droop.test` in the simulation tests) took 1010 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 748 s (393 s in b9, so the column's rows added 355 s, in line with the 377 s of b10) and faults at 43 s. The next commit adds `tests/column_table.test` and one levels run to `tests/sim/droop.test`, a few seconds; it was not timed on 2 cores.
+
 An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
 
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.

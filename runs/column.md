@@ -6,15 +6,15 @@ The 16-cell column `ppn10t_col16` with its read, droop and stack benches. Each r
 
 `signoff run signoff/ppn10t.toml -v` on 8 cores, 2026-12-25, on the tree of commit `72c9a86` before its three spec rows and two other rows left `signoff/pending`; 4 min 8 s in all, spec 224 s. DRC, LVS and extraction of the column pass (180 devices and 37 ports match, 146.35 fF of wiring). The tables are printed by `tclsh runs/column_table.tcl` from `build/signoff/ppn10t/spec`.
 
-| Corner | tread nominal (ns) | tread, 40 samples (ns) | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Samples over 1 ns at 0.9 V |
-|---|---|---|---|---|---|
-| tt | 0.0359 | 0.0253 to 0.0579 | 0.1922 | 0.0855 to 0.7838 | 0 |
-| ss | 0.0558 | 0.0373 to 0.0987 | 0.4760 | 0.1696 to 3.0752 | 8 |
-| ff | 0.0253 | 0.0186 to 0.0381 | 0.1032 | 0.0526 to 0.3225 | 0 |
-| sf | 0.0240 | 0.0181 to 0.0346 | 0.0761 | 0.0439 to 0.1750 | 0 |
-| fs | 0.0605 | 0.0384 to 0.1169 | 0.8115 | 0.2310 to 4.8779 | 20 (1 with no fall in 5 ns) |
+| Corner | tread nominal (ns) | tread, 40 samples (ns) | Over 1 ns | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Over 1 ns at 0.9 V |
+|---|---|---|---|---|---|---|
+| tt | 0.0359 | 0.0253 to 0.0579 | 0 | 0.1922 | 0.0855 to 0.7838 | 0 |
+| ss | 0.0558 | 0.0373 to 0.0987 | 0 | 0.4760 | 0.1696 to 3.0752 | 8 |
+| ff | 0.0253 | 0.0186 to 0.0381 | 0 | 0.1032 | 0.0526 to 0.3225 | 0 |
+| sf | 0.0240 | 0.0181 to 0.0346 | 0 | 0.0761 | 0.0439 to 0.1750 | 0 |
+| fs | 0.0605 | 0.0384 to 0.1169 | 0 | 0.8115 | 0.2310 to 4.8779 | 20 (1 with no fall in 5 ns) |
 
-| Corner | droop, 40 samples (mV) | Samples over 50 mV | droop_0v9, 40 samples (mV) | Samples over 50 mV at 0.9 V | crbl (fF) |
+| Corner | droop, 40 samples (mV) | Over 50 mV | droop_0v9, 40 samples (mV) | Over 50 mV at 0.9 V | crbl (fF) |
 |---|---|---|---|---|---|
 | ff, 85 °C | 23.43 to 31.13 | 0 | 14.82 to 22.70 | 0 | 15.182 to 15.182 |
 
@@ -50,12 +50,13 @@ RWL15 rises from 8.00 to 8.01 ns and lifts RBL by 10.2 mV. From there RBL loses 
 | RM holding '1', RWL low / high, DC | 1.45 / 800.8 mV |
 | qacc, charge from RBL held at VDD into one accessed cell, from RWL at VDD to 10 ns after RWL at VDD/2 | 351.3 aC |
 | crbl, the column's RBL at 1 MHz | 15.182 fF |
+| crbl of one extracted cell, levels bench, times 18 rows | 18 × 0.8312 = 14.962 fF |
 | leakage only, 15 × istack_off × 10 ns / crbl | 0.080 mV |
 | hand droop, leakage and qacc over crbl | 23.22 mV |
 | droop bench | 26.60 mV |
 | hand / bench | 0.873 |
 
-The leakage of the 15 unaccessed stacks is 0.3% of the droop. The single cell with RBL held at VDD draws 351 aC in the window, which on the column's 15.2 fF is 23.1 mV. The bench droops 13% more than the hand. Its RBL is not held but starts the window 10 mV above VDD, and how much of the difference that explains was not separated.
+The column's RBL capacitance is 1.5% above 18 lone cells' (`droop-crbl-cells`, within 10%). The leakage of the 15 unaccessed stacks is 0.3% of the droop. The single cell with RBL held at VDD draws 351 aC in the window, which on the column's 15.2 fF is 23.1 mV. The bench droops 13% more than the hand. Its RBL is not held but starts the window 10 mV above VDD, and how much of the difference that explains was not separated.
 
 ## Run c4: wire resistance
 
