@@ -237,7 +237,7 @@ The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `h
 
 ## 16-cell column
 
-`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline contacts of the two rows face each other 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (run c1 of `runs/column.md`).
+`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline diffusions of the two rows end 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (run c1 of `runs/column.md`).
 
 | Port | Direction | Where | Function |
 |---|---|---|---|
