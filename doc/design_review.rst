@@ -31,12 +31,12 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - medium
      - At ff and 85 °C the RWL edge lifts RBL by 10.6 mV. With 0.1 fF of RWL to RBL coupling RBL ends 5 to 15 mV above VDD, and the sign changes between samples.
      - Droop is RBL when RWL reaches VDD minus RBL 10 ns after RWL crossed VDD/2. It is compared with a hand calculation from the cells' leakage.
-     - The droop bench on the extracted 16-cell column measures from RWL15 reaching VDD, and ``signoff run`` judges rbl_droop at ff and 85 °C over 40 samples: 23.43 to 31.13 mV against 50 mV, all positive, with the RWL edge lifting RBL by 10.2 mV before the window (runs c1 and c2 of ``runs/column.md``). The bench lists droop and droop_0v9 in ``as_printed``. ``droop-hand-charge`` of ``tests/sim/droop.test`` holds the figure within 35% of a hand calculation, 23.2 against 26.6 mV (run c3). A hand calculation from the cells' leakage alone gives 0.08 mV and misses the mechanism, which is R18.
+     - The droop bench on the extracted 16-cell column measures from RWL15 reaching VDD, and ``signoff run`` judges rbl_droop at ff and 85 °C over 40 samples: 23.43 to 31.13 mV against 50 mV, all positive, with the RWL edge lifting RBL by 10.2 mV before the window (runs c1, c2 and c5 of ``runs/column.md``). The bench lists droop and droop_0v9 in ``as_printed``. ``droop-hand-charge`` of ``tests/sim/droop.test`` holds the figure within 35% of a hand calculation, 23.2 against 26.6 mV (run c3). A hand calculation from the cells' leakage alone gives 0.08 mV and misses the mechanism, which is R18.
    * - R5. An ``.ic`` on a node that does not resolve is ignored
      - medium
      - ngspice 45 only warns about ``.ic v(xdut.x3.q)=1.2`` on a missing node and runs on. A misnamed probe leaves the 15 neighbours in any state, and a droop bench then reads low and passes.
      - The read and droop benches set the column's states with write phases of their own, and fail when a state that they measure is wrong.
-     - ``tests/sim/bench_states.test``: the read and droop decks with a Q or QB probe under a name that does not resolve, and with the write data swapped so that every row holds the other state, all fail in ``signoff sim``, and the deck as built passes. The column names each row's Q and QB in its top cell, so that the open_rbl_contact fault, which fails LVS, is judged by its read (run c1 of ``runs/column.md``).
+     - ``tests/sim/bench_states.test``: the read and droop decks with a Q or QB probe under a name that does not resolve, with the write data swapped so that every row holds the other state, and with a row's last write left out, all fail in ``signoff sim``, and the deck as built passes. Each row's last write flips it, so a write that does not happen is found even where the operating point had put the row in the right state. The column names each row's Q and QB in its top cell, so that the open_rbl_contact fault, which fails LVS, is judged by its read (runs c1 and c5 of ``runs/column.md``).
    * - R6. CI copied the lock
      - medium
      - ``.ci/run`` copied the lock just before ``signoff run``. The copy overwrote the committed limits, so the lock check compared a file with itself.

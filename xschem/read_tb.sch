@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {PPN10T 16-cell column, read of '0'} -900 -420 0 0 0.5 0.5 {}
-T {rows 0 to 14 written '1' together, row 15 written '0', row 15 read} -900 -370 0 0 0.3 0.3 {}
+T {all rows written '0', then '1', then row 15 '0'; row 15 read} -900 -370 0 0 0.3 0.3 {}
 T {supply, word lines and write bitlines} -900 420 0 0 0.3 0.3 {}
 T {RBL precharge, a bench switch} 300 -120 0 0 0.3 0.3 {}
 C {ppn10t_col16.sym} 0 0 0 0 {name=xdut}
@@ -73,25 +73,25 @@ C {devices/gnd.sym} -900 580 0 0 {name=l1 lab=GND}
 C {devices/vsource.sym} -800 520 0 0 {name=Vss value=0 savecurrent=false}
 C {devices/lab_pin.sym} -800 460 3 0 {name=ps2 lab=VSS}
 C {devices/gnd.sym} -800 580 0 0 {name=l2 lab=GND}
-C {devices/vsource.sym} -700 520 0 0 {name=Vwlr value="pwl(0 0 1n 0 1.1n \{vdd\} 3n \{vdd\} 3.1n 0)" savecurrent=false}
+C {devices/vsource.sym} -700 520 0 0 {name=Vwlr value="pwl(0 0 1n 0 1.1n \{vdd\} 3n \{vdd\} 3.1n 0 4n 0 4.1n \{vdd\} 6n \{vdd\} 6.1n 0)" savecurrent=false}
 C {devices/lab_pin.sym} -700 460 3 0 {name=ps3 lab=WLR}
 C {devices/gnd.sym} -700 580 0 0 {name=l3 lab=GND}
-C {devices/vsource.sym} -600 520 0 0 {name=Vwla value="pwl(0 0 4n 0 4.1n \{vdd\} 6n \{vdd\} 6.1n 0)" savecurrent=false}
+C {devices/vsource.sym} -600 520 0 0 {name=Vwla value="pwl(0 0 1n 0 1.1n \{vdd\} 3n \{vdd\} 3.1n 0 4n 0 4.1n \{vdd\} 6n \{vdd\} 6.1n 0 7n 0 7.1n \{vdd\} 9n \{vdd\} 9.1n 0)" savecurrent=false}
 C {devices/lab_pin.sym} -600 460 3 0 {name=ps4 lab=WLA}
 C {devices/gnd.sym} -600 580 0 0 {name=l4 lab=GND}
-C {devices/vsource.sym} -500 520 0 0 {name=Vwbl value="pwl(0 \{vdd\} 3.5n \{vdd\} 3.6n 0 6.3n 0 6.4n \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -500 520 0 0 {name=Vwbl value="pwl(0 \{vdd\} 0.5n \{vdd\} 0.6n 0 3.3n 0 3.4n \{vdd\} 6.5n \{vdd\} 6.6n 0 9.3n 0 9.4n \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -500 460 3 0 {name=ps5 lab=WBL}
 C {devices/gnd.sym} -500 580 0 0 {name=l5 lab=GND}
-C {devices/vsource.sym} -400 520 0 0 {name=Vwblb value="pwl(0 \{vdd\} 0.5n \{vdd\} 0.6n 0 3.3n 0 3.4n \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -400 520 0 0 {name=Vwblb value="pwl(0 \{vdd\} 3.5n \{vdd\} 3.6n 0 6.3n 0 6.4n \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -400 460 3 0 {name=ps6 lab=WBLB}
 C {devices/gnd.sym} -400 580 0 0 {name=l6 lab=GND}
 C {devices/vsource.sym} -300 520 0 0 {name=Vrwlr value=0 savecurrent=false}
 C {devices/lab_pin.sym} -300 460 3 0 {name=ps7 lab=RWLR}
 C {devices/gnd.sym} -300 580 0 0 {name=l7 lab=GND}
-C {devices/vsource.sym} -200 520 0 0 {name=Vrwla value="pwl(0 0 8n 0 8.01n \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -200 520 0 0 {name=Vrwla value="pwl(0 0 11n 0 11.01n \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -200 460 3 0 {name=ps8 lab=RWLA}
 C {devices/gnd.sym} -200 580 0 0 {name=l8 lab=GND}
-C {devices/vsource.sym} -100 520 0 0 {name=Vpre value="pwl(0 \{vdd\} 7.4n \{vdd\} 7.5n 0)" savecurrent=false}
+C {devices/vsource.sym} -100 520 0 0 {name=Vpre value="pwl(0 \{vdd\} 10.4n \{vdd\} 10.5n 0)" savecurrent=false}
 C {devices/lab_pin.sym} -100 460 3 0 {name=ps9 lab=PRE}
 C {devices/gnd.sym} -100 580 0 0 {name=l9 lab=GND}
 C {devices/switch_ngspice.sym} 400 -20 0 0 {name=spre model=precharge
@@ -104,9 +104,11 @@ C {devices/lab_pin.sym} 360 0 0 0 {name=ps13 lab=GND}
 C {devices/code_shown.sym} -900 660 0 0 {name=control
 only_toplevel=true
 value="
-* Times in ns. Rows 0 to 14 are written '1' together (WLR, 1 to 3 ns), row 15
-* '0' (WLA, 4 to 6 ns), the states are checked at 7 ns, the precharge is
-* released at 7.5 ns and RWL15 rises at 8 ns with a 10 ps edge. The run ends
+* Times in ns. Three write phases, WL high from 1, 4 and 7 ns for 2 ns: all
+* rows '0' (WLR and WLA), all rows '1' (WLR and WLA), then row 15 '0' (WLA).
+* Each row's last write flips it, so a write that does not happen leaves a
+* state that the check at 10 ns finds wrong. The precharge is
+* released at 10.5 ns and RWL15 rises at 11 ns with a 10 ps edge. The run ends
 * 5 ns later, so a read slower than that has no figure.
 
 .control
@@ -127,7 +129,7 @@ foreach volts 1.2 0.9
     reset
   end
   set supply = $&@vsupply[dc]
-  tran 1p 13n 0 20p
+  tran 1p 16n 0 20p
 
   let half = $supply / 2
   let level = $supply - 0.05
@@ -139,14 +141,14 @@ foreach volts 1.2 0.9
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let q_at = -1
     let qb_at = -1
-    meas tran q_at find v(xdut.q$row) at=7n > /dev/null
-    meas tran qb_at find v(xdut.qb$row) at=7n > /dev/null
+    meas tran q_at find v(xdut.q$row) at=10n > /dev/null
+    meas tran qb_at find v(xdut.qb$row) at=10n > /dev/null
     let held = q_at - qb_at
     if $row = 15
       let held = qb_at - q_at
     end
     if q_at < -0.1 | qb_at < -0.1 | held < 0.8 * $supply
-      echo Error: row $row does not hold its state at 7 ns: Q $&q_at V and QB $&qb_at V
+      echo Error: row $row does not hold its state at 10 ns: Q $&q_at V and QB $&qb_at V
       set wrong = 1
     end
   end

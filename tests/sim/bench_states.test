@@ -1,6 +1,6 @@
 # The column's read and droop benches check the states that they write
-# (design review R5): a misnamed state node or a wrong stored state must fail
-# the run. Each case is one change to the built deck, run by signoff sim
+# (design review R5): a misnamed state node, a wrong stored state or a write
+# that does not happen must fail the run. Each case is one change to the built deck, run by signoff sim
 # on the schematic at tt through tests/cases/benches/states.toml.
 
 package require tcltest 2.5
@@ -60,12 +60,22 @@ test bench-states-read-swapped {read: the write data swapped, so every row holds
     list [refused $result tread] [regexp {row 0 does not hold} [lindex $result 1]]
 } -result {1 1}
 
+test bench-states-read-unwritten {read: the last write of row 15 left out, so it keeps the '1' before it} -body {
+    set result [mutated read {{^Vwla WLA GND .*$} {Vwla WLA GND pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0)}} read_unwritten]
+    list [refused $result tread] [regexp {row 15 does not hold} [lindex $result 1]]
+} -result {1 1}
+
 test bench-states-droop-misnamed {droop: QB probed under a name that resolves to nothing} -body {
     refused [mutated droop {{v\(xdut\.qb\$row\)} {v(xdut.qbb$row)}} droop_misnamed] droop
 } -result 1
 
 test bench-states-droop-swapped {droop: the write data swapped, so every row holds the other state} -body {
     set result [mutated droop $swap droop_swapped]
+    list [refused $result droop] [regexp {row 0 does not hold} [lindex $result 1]]
+} -result {1 1}
+
+test bench-states-droop-unwritten {droop: the last write of rows 0 to 14 left out, so they keep the '1' before it} -body {
+    set result [mutated droop {{^Vwlr WLR GND .*$} {Vwlr WLR GND pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)}} droop_unwritten]
     list [refused $result droop] [regexp {row 0 does not hold} [lindex $result 1]]
 } -result {1 1}
 

@@ -237,7 +237,7 @@ The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `h
 
 ## 16-cell column
 
-`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline diffusions of the two rows end 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (run c1 of `runs/column.md`).
+`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline diffusions of the two rows end 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (runs c1 and c5 of `runs/column.md`).
 
 | Port | Direction | Where | Function |
 |---|---|---|---|
@@ -258,26 +258,27 @@ Both testbenches (`xschem/read_tb.sch`, `xschem/droop_tb.sch`) write the column'
 
 | Time (ns) | Read bench | Droop bench |
 |---|---|---|
-| 1.0 to 3.1 | rows 0 to 14 written '1' (WBLB low) | rows 0 to 14 written '0' (WBL low) |
-| 4.0 to 6.1 | row 15 written '0' (WBL low) | row 15 written '1' (WBLB low) |
-| 7.0 | each row's Q and QB checked | the same |
-| 7.5 | RBL precharge switch opens | the same |
-| 8.0 | RWL15 rises with a 10 ps edge | the same |
-| end | 13.0 | 18.5 |
+| 1.0 to 3.1 | all rows written '0' (WBL low) | all rows written '1' (WBLB low) |
+| 4.0 to 6.1 | all rows written '1' (WBLB low) | all rows written '0' (WBL low) |
+| 7.0 to 9.1 | row 15 written '0' | row 15 written '1' |
+| 10.0 | each row's Q and QB checked | the same |
+| 10.5 | RBL precharge switch opens | the same |
+| 11.0 | RWL15 rises with a 10 ps edge | the same |
+| end | 16.0 | 21.5 |
 
-A row whose Q and QB do not differ by 0.8 VDD the right way, or whose node has no value, prints an `Error:` line and no figure, and signoff fails the run. A probe starts from -1 V, since a failed `meas` leaves its vector as it was. tread is RWL15 crossing VDD/2 to RBL crossing VDD - 50 mV, and an RBL that does not fall within 5 ns prints tread as failed. droop is RBL when RWL15 reaches VDD (8.01 ns) less RBL 10 ns after RWL15 crossed VDD/2 (design review R4), and the droop bench also prints crbl, the RBL capacitance at 1 MHz through the precharge source. Each bench runs again at 0.9 V after `alterparam` and `reset`, from the same sample, for tread_0v9 and droop_0v9. `tests/sim/bench_states.test` runs four broken copies of the two decks: a Q or QB probe under a name that does not resolve, and the write data swapped so that every row holds the other state. All four fail in signoff, and the unchanged deck passes.
+Each row's last write flips it, so a write that does not happen leaves a state that the check finds wrong, even where the operating point had put the row in the right one. A row whose Q and QB do not differ by 0.8 VDD the right way, or whose node has no value, prints an `Error:` line and no figure, and signoff fails the run. A probe starts from -1 V, since a failed `meas` leaves its vector as it was. tread is RWL15 crossing VDD/2 to RBL crossing VDD - 50 mV, and an RBL that does not fall within 5 ns prints tread as failed. droop is RBL when RWL15 reaches VDD (11.01 ns) less RBL 10 ns after RWL15 crossed VDD/2 (design review R4), and the droop bench also prints crbl, the RBL capacitance at 1 MHz through the precharge source. Each bench runs again at 0.9 V after `alterparam` and `reset`, from the same sample, for tread_0v9 and droop_0v9. `tests/sim/bench_states.test` runs six broken copies of the two decks: a Q or QB probe under a name that does not resolve, the write data swapped so that every row holds the other state, and the last write of row 15 (read) or of rows 0 to 14 (droop) left out. All six fail in signoff, and the unchanged deck passes.
 
 ### Results
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| read_delay | every sample at most 1 ns | 0.1169 ns | fs, sample 36 | met |
+| read_delay | every sample at most 1 ns | 0.11685 ns | fs, sample 36 | met |
 | read_delay_nominal | at most 1 ns | 0.0605 ns | fs | met |
 | rbl_droop | every sample at most 50 mV | 31.13 mV | ff, 85 °C, sample 12 | met |
 | read_delay_0v9 (stretch) | every sample at most 1 ns | past 5 ns | fs, sample 29 | not met: 8 samples at ss and 20 at fs over 1 ns |
 | rbl_droop_0v9 (stretch) | every sample at most 50 mV | 22.70 mV | ff, 85 °C, sample 19 | met |
 
-Run c1 of `runs/column.md`, extracted column, 40 samples at each corner. The read is slowest at fs and ss, the two corners with the slow NMOS, since RA and RD alone carry it. At 1.2 V the worst sample reads in 12% of the limit. At 0.9 V the read stack, nfet_01v8 at 0.42/0.15 um, runs near its threshold, and mismatch spreads tread_0v9 from 0.23 to past 5 ns at fs; sample 29 is the slowest at tt, ss, ff and fs. With "rc" extraction the nominal reads were 4 to 8% slower (run c4), which would move none of the binding rows.
+Run c5 of `runs/column.md`, extracted column, 40 samples at each corner; run c1, with one write phase fewer, gave figures within 0.005 ns. The read is slowest at fs and ss, the two corners with the slow NMOS, since RA and RD alone carry it. At 1.2 V the worst sample reads in 12% of the limit. At 0.9 V the read stack, nfet_01v8 at 0.42/0.15 um, runs near its threshold, and mismatch spreads tread_0v9 from 0.23 to past 5 ns at fs; sample 29 is the slowest at tt, ss, ff and fs. With "rc" extraction the nominal reads were 4 to 8% slower (run c4), which would move none of the binding rows.
 
 ### Droop: charge sharing with the accessed stack
 

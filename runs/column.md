@@ -30,7 +30,7 @@ Both open_rbl_contact entries are caught in the same run: lvs finds that RBL lac
 
 ## Run c2: where the droop comes from
 
-`signoff sim signoff/ppn10t.toml droop --corner ff --at temp=85 --samples 0`, extracted column, nominal devices, 2026-12-25: crbl 15.182 fF, droop 26.60 mV, droop_0v9 19.48 mV. The run's deck was then run again in its folder with its control section replaced by `meas ... find ... at=` of RBL and of the accessed row's inner node `x15_rm` at fixed times (1.2 V only).
+`signoff sim signoff/ppn10t.toml droop --corner ff --at temp=85 --samples 0`, extracted column, nominal devices, 2026-12-25, with the droop bench of run c1 (two write phases, RWL15 rising at 8 ns): crbl 15.182 fF, droop 26.60 mV, droop_0v9 19.48 mV. The run's deck was then run again in its folder with its control section replaced by `meas ... find ... at=` of RBL and of the accessed row's inner node `x15_rm` at fixed times (1.2 V only).
 
 | Time (ns) | 7.99 | 8.01 | 8.05 | 8.5 | 10 | 12 | 18 |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ RWL15 rises from 8.00 to 8.01 ns and lifts RBL by 10.2 mV. From there RBL loses 
 
 ## Run c3: the droop hand check
 
-`tclsh tests/sim/droop.test` (both benches by `signoff sim` at ff, 85 °C, nominal, extracted), 2026-12-25.
+`tclsh tests/sim/droop.test` (the stack, droop and levels benches by `signoff sim` at ff, 85 °C, nominal, extracted), 2026-12-25, with the droop bench of run c1 and again with that of run c5, which gave the same figures.
 
 | Figure | Value |
 |---|---|
@@ -73,3 +73,27 @@ To see what the rest of the resistance does, the read bench was run on an extrac
 | fs | 0.0605 | 0.0629 | 1.040 | 0.8115 | 0.8171 |
 
 "c" reads 4 to 8% fast, 2.0 to 2.4 ps, from the contacts of the read stack rather than the wire. The worst read_delay sample (0.117 ns at fs) would stay about 8.5 times inside 1 ns. One "rc" run took 31.9 s on one core against 3.0 s for "c", so 205 read runs would cost about 6,500 core-seconds, more than the whole CI budget on 2 cores beside the rest; "c" stays, and its 4 to 8% is named with the read rows in the design notes.
+
+## Run c5: sign-off with the three-phase write
+
+The read and droop benches now write every row twice before the read (all rows one way, all the other way, then row 15 back), so that each row's last write flips it and a write that does not happen shows as a wrong state. `signoff run signoff/ppn10t.toml -v` on 8 cores, 2026-12-25, at the tree of the commit that made that change; 4 min 21 s in all, spec 233 s (224 s in c1). DRC, LVS and extraction pass, both open_rbl_contact entries are caught, and the figures of c1's tables are repeated within 0.0001 ns at 1.2 V, 0.005 ns at 0.9 V and 0.01 mV of droop. Tables by `tclsh runs/column_table.tcl`.
+
+| Corner | tread nominal (ns) | tread, 40 samples (ns) | Over 1 ns | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Over 1 ns at 0.9 V |
+|---|---|---|---|---|---|---|
+| tt | 0.0359 | 0.0253 to 0.0579 | 0 | 0.1922 | 0.0855 to 0.7840 | 0 |
+| ss | 0.0558 | 0.0373 to 0.0987 | 0 | 0.4767 | 0.1698 to 3.0709 | 8 |
+| ff | 0.0253 | 0.0186 to 0.0381 | 0 | 0.1032 | 0.0526 to 0.3225 | 0 |
+| sf | 0.0240 | 0.0181 to 0.0346 | 0 | 0.0761 | 0.0439 to 0.1750 | 0 |
+| fs | 0.0605 | 0.0384 to 0.1168 | 0 | 0.8116 | 0.2310 to 4.8779 | 20 (1 with no fall in 5 ns) |
+
+| Corner | droop, 40 samples (mV) | Over 50 mV | droop_0v9, 40 samples (mV) | Over 50 mV at 0.9 V | crbl (fF) |
+|---|---|---|---|---|---|
+| ff, 85 °C | 23.43 to 31.13 | 0 | 14.82 to 22.70 | 0 | 15.182 to 15.182 |
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| read_delay | every sample at most 1 ns | 0.11685 ns | fs, sample 36 | met |
+| read_delay_nominal | at most 1 ns | 0.0605 ns | fs | met |
+| rbl_droop | every sample at most 50 mV | 31.134 mV | ff, 85 °C, sample 12 | met |
+| read_delay_0v9 (stretch) | every sample at most 1 ns | 4.878 ns, and sample 29 at fs with no fall in 5 ns | fs | not met |
+| rbl_droop_0v9 (stretch) | every sample at most 50 mV | 22.70 mV | ff, 85 °C, sample 19 | met |
