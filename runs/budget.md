@@ -51,7 +51,7 @@ Run b10 (commit `72c9a86`, 2026-12-25) timed the column's two benches alone, eac
 | read: read_delay at 5 corners × 40 samples and read_delay_nominal at 5 corners, two supplies in each run | 205 | 305.6 | 611 | 3.0 |
 | droop: rbl_droop at ff, 85 °C × 40 samples, two supplies and the ac capacitance in each run | 40 | 71.1 | 142 | 3.6 |
 
-Run b11 (commit `a48a06f`, the column with its read and droop rows, the open_rbl_contact entries, and `tests/sim/bench_states.test` and `tests/sim/droop.test` in the simulation tests) took 1010 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 748 s (393 s in b9, so the column's rows added 355 s, in line with the 377 s of b10) and faults at 43 s. The next commit adds `tests/column_table.test` and one levels run to `tests/sim/droop.test`, a few seconds; it was not timed on 2 cores.
+Run b11 (commit `a48a06f`, the column with its read and droop rows, the open_rbl_contact entries, and `tests/sim/bench_states.test` and `tests/sim/droop.test` in the simulation tests) took 1010 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 748 s (393 s in b9, so the column's rows added 355 s, in line with the 377 s of b10) and faults at 43 s. Run b12 (commit `776f9ed`, the read and droop benches with three write phases, `tests/column_table.test`, one levels run more in `tests/sim/droop.test` and two more bench-state cases) took 1153 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 872 s and faults at 38 s. The third write phase lengthens each read and droop transient by 3 ns, and spec grew by 124 s on 2 cores against b11, though only by 9 s on 8 cores (runs c1 and c5 of `runs/column.md`); the b10 seconds per bench above are of the two-phase benches. The budget's 60 minutes on 2 cores leaves about 2,450 s for the leak, pattern and 6T benches, against about 3,000 core-seconds, 1,500 s on 2 cores, that the architecture's table gives them (leak about 140 of the 370 for droop and leak, pattern 1,000, 6T 1,900).
 
 An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
 
