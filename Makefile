@@ -23,14 +23,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.param $(SIZE_READER) xs
 	tclsh xschem/netlist.tcl $* $@
 
 # Magic exits 0 after a script error, so the GDS itself is the check.
-build/layout/%.gds: layout/%.tcl sizes/%.param $(SIZE_READER)
+build/layout/%.gds: layout/%.tcl layout/rules.tcl sizes/%.param $(SIZE_READER)
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
 # the column places the bitcell's GDS and reads its abstract
-build/layout/ppn10t_col16.gds: layout/ppn10t_col16.tcl build/layout/ppn10t.gds
+build/layout/ppn10t_col16.gds: layout/ppn10t_col16.tcl layout/rules.tcl build/layout/ppn10t.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/ppn10t_col16.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/ppn10t_col16.log; echo "$<: no GDS written"; exit 1; }

@@ -7,6 +7,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root habsize sizes.tcl]
+source [file join $root layout rules.tcl]
 # a sweep point gives its own size file and GDS
 set sizefile [file join $root sizes ppn10t.param]
 set gdsfile [file join $root build layout ppn10t.gds]
@@ -17,35 +18,6 @@ if {[info exists env(HABSIZE_SIZES)]} {
 set size [::habsize::sizes::read $sizefile ppn10t]
 dict with size {}
 
-# kit rules, um
-set cut          0.17 ;# licon and mcon
-set via          0.26 ;# via1 as Magic draws it, enclosure included
-set diff_space   0.27
-set diff_encl    0.04
-set diff_encl_end 0.06
-set gate_cut     0.055
-set poly_width   0.15
-set endcap       0.13
-set sd_ext       0.25
-set poly_space   0.21
-set poly_diff    0.075
-set pc_diff      0.19
-set pc_pdiff     0.235
-set pc_encl      0.05
-set pc_encl_end  0.08
-set li_space     0.17
-set li_end       0.08
-set m1_width     0.14
-set m1_space     0.14
-set m1_encl      0.03
-set m1_encl_end  0.06
-set m2_space     0.14
-set nwell_encl   0.18
-set ndiff_nwell  0.34
-set implant_grow 0.125
-set npc_grow     0.1
-set tap_encl     0.12
-
 # layout choices, um
 set tap_clear [expr {$cut / 2 + $tap_encl + $diff_space - (max($wpu, $wpx) - $wpu)}]
 set centre    [expr {max(2 * $pc_pdiff + $cut, 2 * $tap_clear)}] ;# PX contact, n-well tap beside PU
@@ -54,26 +26,9 @@ set tap_width [expr {$cut + 2 * $diff_encl}]
 set tap_height [expr {$cut + 2 * $tap_encl}]
 set row_cut   0.08 ;# contact to gate where li crosses the gate row
 
-proc grid {value} {
-    format %.3f [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
 # half a width, down to the 5 nm grid, for contacts centred on a strip
 proc half {width} {
     expr {floor($width / 0.01 + 1e-6) * 0.005}
-}
-
-# square contact centred on a point
-proc square {layer x y {size 0.17}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc mirror {x} {
@@ -333,11 +288,6 @@ rect m1 0 [expr {$y_word - $m1_width / 2}] $x_right [expr {$y_word + $m1_width /
 rect m1 [expr {$axis - $cut / 2 - $m1_encl_end}] [expr {$y_word - $track_pad}] [expr {$axis + $cut / 2 + $m1_encl_end}] [expr {$y_word + $track_pad}]
 
 # ports, then probes
-proc pin {name layer x y index} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make $index
-}
 pin WL   m1 [expr {$x_right / 2 + 0.6}] $y_word 1
 pin RWL  m1 [expr {$x_right / 2}] $y_rwl 2
 pin WBL  m2 $x_bl [expr {$y_top / 2}] 3

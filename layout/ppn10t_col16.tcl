@@ -10,6 +10,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cellgds [file join $root build layout ppn10t.gds]
 set gdsfile [file join $root build layout ppn10t_col16.gds]
+source [file join $root layout rules.tcl]
 set rows 16
 
 # the bitcell's outline, rails, tracks and bitlines, as its script drew them
@@ -32,11 +33,6 @@ foreach key {width height vdd_top vss rwl wl track wbl wblb rbl bitline q_x q_y 
 }
 dict with abstract {}
 
-# kit rules, um
-set via      0.26 ;# via1 as Magic draws it, enclosure included
-set m1_encl  0.03
-set m1_space 0.14
-
 # strap columns right of the cell
 set x_vss   [expr {$width + 0.2}]  ;# met2 VSS strap, left edge
 set w_vss   0.4
@@ -48,23 +44,6 @@ set w_vdd   0.5
 set x_edge  [expr {$x_vdd + $w_vdd}]
 set y_edge  [expr {($rows + 2) * $height}]
 set stub    0.3
-
-proc grid {value} {
-    format %.3f [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc pin {name layer x y index} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make $index
-}
 
 drc off
 gds readonly true
@@ -93,9 +72,7 @@ for {set p 0} {$p < $rows + 2} {incr p} {
     set y [Y $p $vss]
     rect m1 $width [expr {$y - $track / 2}] $x_ext [expr {$y + $track / 2}]
     rect m1 [expr {$x_via - $via / 2 - $m1_encl}] [expr {$y - $via / 2}] $x_ext [expr {$y + $via / 2}]
-    box [grid [expr {$x_via - $via / 2}]]um [grid [expr {$y - $via / 2}]]um \
-        [grid [expr {$x_via + $via / 2}]]um [grid [expr {$y + $via / 2}]]um
-    paint via1
+    square via1 $x_via $y $via
 
     # VDD rail to the strap, under the VSS strap
     if {$p % 2} {
@@ -153,7 +130,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set p [expr {$row + 1}]
     foreach {name layer x y} [list q$row m2 $q_x $q_y qb$row m1 $qb_x $qb_y] {
         set y [Y $p $y]
-        rect $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+        square $layer $x $y $m1_width
         box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
         label $name c $layer
     }

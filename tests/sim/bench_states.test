@@ -7,22 +7,16 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root habsize compare.tcl]
 cd $root
 set out [file join $root build bench_states]
 file delete -force $out
 file mkdir $out
 
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the bench's deck with its changes, each made once, run; {exit output}
 proc mutated {bench changes case} {
     global out
-    set deck [slurp build/benches/$bench.spice]
+    set deck [::habsize::compare::slurp build/benches/$bench.spice]
     foreach {pattern replacement} $changes {
         set count [regsub -all -line $pattern $deck $replacement deck]
         if {$count != 1} {

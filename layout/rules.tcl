@@ -1,0 +1,54 @@
+# sky130A rules and drawing procs shared by the layout scripts
+
+# kit rules, um
+set cut          0.17 ;# licon and mcon
+set via          0.26 ;# via1 as Magic draws it, enclosure included
+set diff_space   0.27
+set diff_encl    0.04
+set diff_encl_end 0.06
+set gate_cut     0.055
+set poly_width   0.15
+set endcap       0.13
+set sd_ext       0.25
+set poly_space   0.21
+set poly_diff    0.075
+set pc_diff      0.19
+set pc_pdiff     0.235
+set pc_encl      0.05
+set pc_encl_end  0.08
+set li_space     0.17
+set li_end       0.08
+set m1_width     0.14
+set m1_space     0.14
+set m1_encl      0.03
+set m1_encl_end  0.06
+set m2_space     0.14
+set nwell_encl   0.18
+set ndiff_nwell  0.34
+set implant_grow 0.125
+set npc_grow     0.1
+set tap_encl     0.12
+
+proc grid {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# square contact centred on a point
+proc square {layer x y {size 0.17}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# port label on metal
+proc pin {name layer x y index} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make $index
+}

@@ -106,6 +106,7 @@ The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the 
 | runs/ppn10t/sweep-N.csv, runs/ppn10t/mc-N.csv | sweeps and Monte Carlo runs, each with its `.md` |
 | runs/mc.md, runs/mc-speed.md, runs/mc_speed.sh | the Monte Carlo against the sign-off, and the speed benchmark with its script |
 | layout/ppn10t_col16.tcl | the 16-cell column in Magic Tcl, placing the bitcell's GDS with a dummy row above and below |
+| layout/rules.tcl | the kit's rules and the drawing procs that both layout scripts read |
 | xschem/ppn10t_col16.tcl, xschem/ppn10t_col16.spice, xschem/ppn10t_col16.sym | the column's schematic netlist and symbol, and the script that types them out |
 | xschem/read_tb.sch, xschem/droop_tb.sch | read delay and read-'1' droop on the column, each writing and checking its states |
 | xschem/stack_tb.sch | read stack currents, RM levels and the charge of a read of '1', for the droop hand check |
