@@ -151,12 +151,16 @@ proc ::habsize::mc::main {root arguments} {
         return
     }
 
-    # rows: corner and sample, then every figure
+    # rows: corner and sample, the sizes, then every figure
+    set names [::habsize::sizes::params $cell]
     set rows {}
     set values {}
     foreach corner $corners {
         foreach k $samples {
             set row [list $k [::habsize::run::seed $seed $k] $corner]
+            foreach name $names {
+                lappend row [::habsize::sizes::decimal [dict get $sizes $name]]
+            }
             foreach column $columns {
                 lassign [split $column .] bench name
                 set value [dict get $index $corner,$k,$bench $name]
@@ -190,7 +194,7 @@ proc ::habsize::mc::main {root arguments} {
         {} "    [join [lmap {name value} $sizes {list $name=$value}] { }]" {} \
         "The table is [file tail $csvfile]. Sigma is the sample sigma (n-1). The worst corner of a figure bounded from below has the lowest mean-3σ, of one bounded from above the highest mean+3σ, and a figure that no row bounds has none."]
     set text [join [summary $config $columns $byFigure $head] \n]\n
-    ::habsize::table::write $csvfile [concat sample seed corner $columns] $rows
+    ::habsize::table::write $csvfile [concat sample seed corner $names $columns] $rows
     ::habsize::table::publish [file join $out mc-$number.md] $text
     ::habsize::run::settle $folder
     puts -nonewline $text

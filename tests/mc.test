@@ -163,20 +163,37 @@ test mc-cli-blank-corners {-corners of blanks names no corner} -body {
     lrange [mc good -runs 2 -corners " " -benches write_trip] 0 2
 } -result {1 {habsize mc: -corners names no corner; corners: tt, ss, ff, sf, fs} {}}
 
+# the size columns of each row as the word "sizes", where they are those of the size file
+proc sized {table} {
+    lassign $table header rows
+    set file [file join $::project sizes ppn10t.param]
+    set read [::habsize::sizes::read $file ppn10t]
+    set sizes [lmap name [::habsize::sizes::params ppn10t] {::habsize::sizes::decimal [dict get $read $name]}]
+    set count [llength $sizes]
+    set out {}
+    foreach row $rows {
+        if {[lrange $row 3 [expr {2 + $count}]] eq $sizes} {
+            set row [lreplace $row 3 [expr {2 + $count}] sizes]
+        }
+        lappend out $row
+    }
+    return [list $header $out]
+}
+
 # 611.5 and 612.5: mean 612, sigma sqrt(0.5) = 0.7071068, 612 -/+ 2.1213203
 test mc-cli-good {two samples at two corners: table, summary, run folder kept as mc} -body {
     lassign [mc good -runs 2 -corners "\{tt" "ss\}" -benches write_trip -j 1] status message written output out child
-    set table [::habsize::table::read [file join $out mc-1.csv]]
+    set table [sized [::habsize::table::read [file join $out mc-1.csv]]]
     set summary [lsearch -all -inline [split $output \n] {| write_trip.vtrip |*}]
     set runs [file join $project build runs]
     list $status $message $written [file exists [file join $runs mc ss_seed_2 write_trip run.log]] \
         [file exists [file join $runs mc.$child]] $table $summary
-} -result {0 {habsize mc: wrote mc-1.csv and mc-1.md} {mc-1.csv mc-1.md} 1 0 {{sample seed corner write_trip.vtrip write_trip.vtrip_0v9} {{0 1 tt 611.5 401} {1 2 tt 612.5 402} {0 1 ss 611.5 401} {1 2 ss 612.5 402}}} {{| write_trip.vtrip | tt | 2 | 612.0000 | 0.7071 | 609.8787 | 614.1213 | no bound |} {| write_trip.vtrip | ss | 2 | 612.0000 | 0.7071 | 609.8787 | 614.1213 | no bound |}}}
+} -result {0 {habsize mc: wrote mc-1.csv and mc-1.md} {mc-1.csv mc-1.md} 1 0 {{sample seed corner wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd write_trip.vtrip write_trip.vtrip_0v9} {{0 1 tt sizes 611.5 401} {1 2 tt sizes 612.5 402} {0 1 ss sizes 611.5 401} {1 2 ss sizes 612.5 402}}} {{| write_trip.vtrip | tt | 2 | 612.0000 | 0.7071 | 609.8787 | 614.1213 | no bound |} {| write_trip.vtrip | ss | 2 | 612.0000 | 0.7071 | 609.8787 | 614.1213 | no bound |}}}
 
 test mc-cli-seed {seed 11 runs at 110001 and 110002} -body {
     lassign [mc good -runs 2 -seed 11 -corners tt -benches write_trip -j 1] status message written output out
-    list $status [lindex [::habsize::table::read [file join $out mc-1.csv]] 1]
-} -result {0 {{0 110001 tt 110611.5 110401} {1 110002 tt 110612.5 110402}}}
+    list $status [lindex [sized [::habsize::table::read [file join $out mc-1.csv]]] 1]
+} -result {0 {{0 110001 tt sizes 110611.5 110401} {1 110002 tt sizes 110612.5 110402}}}
 
 test mc-cli-sample {one sample alone prints its figures and writes no table} -body {
     lassign [mc good -runs 2 -sample 1 -corners tt -benches write_trip -j 1] status message written output
