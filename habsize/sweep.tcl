@@ -2,7 +2,8 @@
 #
 # Each point gets a size file, a schematic netlist and a layout of its own in
 # its run folder, and its area from that layout. A point that the layout
-# script cannot draw has its area marked "not drawn".
+# script cannot draw has its area marked "not drawn". With -runs, every point
+# and corner also gets mismatch samples at the seeds that habsize mc uses.
 
 package require Tcl 8.6
 package require cmdline
@@ -13,8 +14,10 @@ package require habsize::pool
 package require habsize::table
 
 namespace eval ::habsize::sweep {
-    variable most 2000  ;# points in one grid
-    variable grid 0.005 ;# um, the size grid
+    variable most 2000     ;# points in one grid
+    variable samples 10000 ;# samples a point and corner
+    variable budget 200000 ;# bench runs of one sweep
+    variable grid 0.005    ;# um, the size grid
 }
 
 proc ::habsize::sweep::fail {message} {
@@ -22,7 +25,14 @@ proc ::habsize::sweep::fail {message} {
 }
 
 proc ::habsize::sweep::usage {} {
-    return "usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?"
+    return "usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?"
+}
+
+proc ::habsize::sweep::whole {option text least} {
+    if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d value] != 1 || $value < $least} {
+        fail "$option $text is not a whole number of at least $least"
+    }
+    return $value
 }
 
 proc ::habsize::sweep::options {arguments} {
@@ -31,13 +41,12 @@ proc ::habsize::sweep::options {arguments} {
         fail [usage]
     }
     set arguments [lassign $arguments cell]
-    set options [dict create cell $cell vary {} corners all benches all j {} out {}]
-    set given 0
-    while {[set status [::cmdline::getopt arguments {vary.arg corners.arg benches.arg j.arg out.arg} option value]] > 0} {
+    set options [dict create cell $cell vary {} runs {} seed 0 corners all benches all j {} out {}]
+    set given {}
+    while {[set status [::cmdline::getopt arguments \
+            {vary.arg runs.arg seed.arg corners.arg benches.arg j.arg out.arg} option value]] > 0} {
         dict set options $option $value
-        if {$option eq "vary"} {
-            set given 1
-        }
+        lappend given $option
     }
     if {$status < 0} {
         fail "$value; [usage]"
@@ -45,8 +54,26 @@ proc ::habsize::sweep::options {arguments} {
     if {$arguments ne {}} {
         fail "unexpected [lindex $arguments 0]; [usage]"
     }
-    if {!$given} {
+    if {"vary" ni $given} {
         fail "-vary is missing; [usage]"
+    }
+
+    # mismatch samples
+    if {"runs" ni $given} {
+        if {"seed" in $given} {
+            fail "-seed [dict get $options seed] needs -runs N; without -runs the sweep has nominal devices only"
+        }
+        return $options
+    }
+    variable samples
+    dict set options runs [whole -runs [dict get $options runs] 2]
+    if {[dict get $options runs] > $samples} {
+        fail "-runs [dict get $options runs] is more than $samples samples a corner"
+    }
+    dict set options seed [whole -seed [dict get $options seed] 0]
+    # ngspice takes a seed of 32 bits
+    if {[::habsize::run::seed [dict get $options seed] [expr {[dict get $options runs] - 1}]] > 2147483647} {
+        fail "-seed [dict get $options seed] gives seeds past 2147483647"
     }
     return $options
 }
@@ -86,6 +113,18 @@ proc ::habsize::sweep::values {cell name text} {
         lappend list [::habsize::sizes::decimal [expr {$low + $k * $step}]]
     }
     return $list
+}
+
+# bench runs of a sweep, nominal and samples; too many fail
+proc ::habsize::sweep::total {points corners benches runs} {
+    variable budget
+    set each [expr {$runs eq {} ? 1 : 1 + $runs}]
+    set count [expr {$points * $corners * $each * $benches}]
+    if {$count > $budget} {
+        set devices [expr {$runs eq {} ? "nominal" : "nominal and $runs samples"}]
+        fail "$count runs, more than $budget in one sweep: $points points at $corners corners, $benches benches, $devices each"
+    }
+    return $count
 }
 
 # the grid: list of dicts of the varied parameters, the first varying slowest
@@ -169,6 +208,7 @@ proc ::habsize::sweep::main {root arguments} {
     # every input checked before a run starts
     set points [grid $cell $vary]
     lassign [::habsize::run::project $root $cell $corners $benches] config corners benches
+    total [llength $points] [llength $corners] [llength $benches] $runs
     set defaults [::habsize::sizes::read [file join $root sizes $cell.param] $cell]
     set out [expr {$out eq {} ? [file join $root runs $cell] : [file normalize $out]}]
     ::habsize::run::tools $root {ngspice magic xschem}
@@ -195,20 +235,35 @@ proc ::habsize::sweep::main {root arguments} {
     }
     set areas [::habsize::pool::run $jobs $width "habsize sweep views"]
 
-    # benches at every point and corner
+    # benches at every point and corner, nominal then the samples
+    set samples [concat nominal [expr {$runs eq {} ? {} : [::habsize::run::range $runs]}]]
     set jobs {}
     set where {}
     set index 0
     foreach point $points {
         incr index
         set place [file join $folder p$index]
+        set words [join [lmap {n v} $point {list $n=$v}] { }]
         foreach corner $corners {
-            foreach bench $benches {
-                set title "habsize sweep: $bench of $cell at $corner, point $index ([join [lmap {n v} $point {list $n=$v}] { }]), nominal"
-                set spec [::habsize::run::spec $config $bench $corner 1 0 [file join $place $cell.spice] $title]
-                set run [file join $place $corner $bench]
-                lappend jobs [::habsize::run::job $root $run $spec]
-                lappend where [list $index $corner $bench $run]
+            foreach k $samples {
+                if {$k eq "nominal"} {
+                    set number 1
+                    set mismatch 0
+                    set name $corner
+                    set label nominal
+                } else {
+                    set number [::habsize::run::seed $seed $k]
+                    set mismatch 1
+                    set name ${corner}_seed_$number
+                    set label "sample $k of seed $seed (seed $number)"
+                }
+                foreach bench $benches {
+                    set title "habsize sweep: $bench of $cell at $corner, point $index ($words), $label"
+                    set spec [::habsize::run::spec $config $bench $corner $number $mismatch [file join $place $cell.spice] $title]
+                    set run [file join $place $name $bench]
+                    lappend jobs [::habsize::run::job $root $run $spec]
+                    lappend where [list $index $corner $k $bench $run]
+                }
             }
         }
     }
@@ -216,13 +271,13 @@ proc ::habsize::sweep::main {root arguments} {
     set found {}
     set figures {}
     foreach place $where result $results {
-        lassign $place index corner bench run
+        lassign $place index corner k bench run
         lappend found [dict create bench $bench folder $run figures $result]
-        dict set figures $index,$corner,$bench $result
+        dict set figures $index,$corner,$k,$bench $result
     }
     set columns [::habsize::run::columns $benches $found]
 
-    # rows: point, all sizes, corner, figures, area
+    # rows: point, all sizes, corner, sample and seed with -runs, figures, area
     set names [::habsize::sizes::params $cell]
     set rows {}
     set index 0
@@ -230,29 +285,43 @@ proc ::habsize::sweep::main {root arguments} {
         incr index
         set sizes [dict merge $defaults $point]
         foreach corner $corners {
-            set row [list $index]
-            foreach name $names {
-                lappend row [::habsize::sizes::decimal [dict get $sizes $name]]
+            foreach k $samples {
+                set row [list $index]
+                foreach name $names {
+                    lappend row [::habsize::sizes::decimal [dict get $sizes $name]]
+                }
+                lappend row $corner
+                if {$runs ne {}} {
+                    lappend row $k [expr {$k eq "nominal" ? "nominal" : [::habsize::run::seed $seed $k]}]
+                }
+                foreach column $columns {
+                    lassign [split $column .] bench name
+                    lappend row [::habsize::run::figure [dict get $figures $index,$corner,$k,$bench $name]]
+                }
+                lappend row $area
+                lappend rows $row
             }
-            lappend row $corner
-            foreach column $columns {
-                lassign [split $column .] bench name
-                lappend row [::habsize::run::figure [dict get $figures $index,$corner,$bench $name]]
-            }
-            lappend row $area
-            lappend rows $row
         }
     }
+    set header [concat point $names corner [expr {$runs eq {} ? {} : {sample seed}}] $columns $cell.area_um2]
     set number [::habsize::table::next_number $out sweep csv]
     set file [file join $out sweep-$number.csv]
-    ::habsize::table::write $file [concat point $names corner $columns $cell.area_um2] $rows
+    ::habsize::table::write $file $header $rows
     set drawn [llength [lsearch -all -not -exact $areas "not drawn"]]
     set typed [::habsize::run::typed [lrange $arguments 1 end]]
+    set devices "nominal devices"
+    set done "[llength $points] points at [llength $corners] corners"
+    if {$runs ne {}} {
+        set first [::habsize::run::seed $seed 0]
+        set last [::habsize::run::seed $seed [expr {$runs - 1}]]
+        append devices " and $runs mismatch samples at each point and corner (sample k from 0 at seed $seed*10000+k+1, seeds $first to $last)"
+        append done ", nominal and $runs samples (seeds $first to $last) each"
+    }
     ::habsize::table::publish [file join $out sweep-$number.md] [join [list \
         "# habsize sweep $cell, run sweep-$number" {} \
-        "Generated by `[join [concat habsize sweep $cell $typed] { }]`: [llength $points] points at [llength $corners] corners ([join $corners {, }]), nominal devices on the schematic netlist, $drawn of [llength $points] points drawn by layout/$cell.tcl. Sizes not varied are those of sizes/$cell.param. The table is [file tail $file]."] \n]\n
+        "Generated by `[join [concat habsize sweep $cell $typed] { }]`: [llength $points] points at [llength $corners] corners ([join $corners {, }]), $devices on the schematic netlist, $drawn of [llength $points] points drawn by layout/$cell.tcl. Sizes not varied are those of sizes/$cell.param. The table is [file tail $file]."] \n]\n
     ::habsize::run::settle $folder
-    puts "habsize sweep: [llength $points] points at [llength $corners] corners, $drawn of [llength $points] drawn; wrote $file"
+    puts "habsize sweep: $done, $drawn of [llength $points] drawn; wrote $file"
 }
 
 package provide habsize::sweep 0.1

@@ -126,13 +126,56 @@ test sweep-grid-most {40 by 50 points pass, 3 by 23 by 29 fail} -body {
 test sweep-options {defaults, and words a shell split} -body {
     list [::habsize::sweep::options {ppn10t -vary {wpg 0.42:0.5:0.005}}] \
         [::habsize::sweep::options [list ppn10t -vary "\{wpg" "0.42:0.5:0.005\}" -corners "\{tt" "ss\}" -j 4]]
-} -result {{cell ppn10t vary {wpg 0.42:0.5:0.005} corners all benches all j {} out {}} {cell ppn10t vary {wpg 0.42:0.5:0.005} corners {tt ss} benches all j 4 out {}}}
+} -result {{cell ppn10t vary {wpg 0.42:0.5:0.005} runs {} seed 0 corners all benches all j {} out {}} {cell ppn10t vary {wpg 0.42:0.5:0.005} runs {} seed 0 corners {tt ss} benches all j 4 out {}}}
 
 test sweep-options-refused {no cell, no -vary, an unknown option, a missing value, a stray word} -body {
-    lmap arguments {{} {-vary {wpg 0.42:0.5:0.005}} {ppn10t} {ppn10t -vary {wpg 0.42:0.5:0.005} -runs 2} {ppn10t -vary} {ppn10t -vary {wpg 0.42:0.5:0.005} tt}} {
+    lmap arguments {{} {-vary {wpg 0.42:0.5:0.005}} {ppn10t} {ppn10t -vary {wpg 0.42:0.5:0.005} -sample 2} {ppn10t -vary} {ppn10t -vary {wpg 0.42:0.5:0.005} tt}} {
         lindex [failure {::habsize::sweep::options $arguments}] 1
     }
-} -result {{usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {-vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Illegal option "-runs"; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Option "vary" requires an argument; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {unexpected tt; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?}}
+} -result {{usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {-vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Illegal option "-sample"; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {Option "vary" requires an argument; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {unexpected tt; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?}}
+
+# mismatch samples
+proc option {name arguments} {
+    set result [failure [list ::habsize::sweep::options [list ppn10t -vary {wpg 0.42:0.5:0.005} {*}$arguments]]]
+    if {[lindex $result 0] eq "accepted"} {
+        return [list accepted [dict get [lindex $result 1] $name]]
+    }
+    return $result
+}
+
+test sweep-options-samples {-runs and -seed in the options} -body {
+    ::habsize::sweep::options {ppn10t -vary {wpg 0.42:0.5:0.005} -runs 40 -seed 11 -corners tt}
+} -result {cell ppn10t vary {wpg 0.42:0.5:0.005} runs 40 seed 11 corners tt benches all j {} out {}}
+
+test sweep-options-runs-limit {-runs 1 fails, 2 passes, and -seed is 0 by default} -body {
+    list [option runs {-runs 1}] [option runs {-runs 2}] [option seed {-runs 2}]
+} -result {{{HABSIZE SWEEP} {-runs 1 is not a whole number of at least 2}} {accepted 2} {accepted 0}}
+
+test sweep-options-runs-garbled {-runs that are not whole numbers, and a leading zero} -body {
+    lmap text {0 -2 2.0 2e1 x {} { 2} +2 010} {lindex [option runs [list -runs $text]] 1}
+} -result {{-runs 0 is not a whole number of at least 2} {-runs -2 is not a whole number of at least 2} {-runs 2.0 is not a whole number of at least 2} {-runs 2e1 is not a whole number of at least 2} {-runs x is not a whole number of at least 2} {-runs  is not a whole number of at least 2} {-runs  2 is not a whole number of at least 2} {-runs +2 is not a whole number of at least 2} 10}
+
+test sweep-options-runs-most {10000 samples pass, 10001 fail} -body {
+    list [option runs {-runs 10000}] [option runs {-runs 10001}]
+} -result {{accepted 10000} {{HABSIZE SWEEP} {-runs 10001 is more than 10000 samples a corner}}}
+
+test sweep-options-seed-garbled {-seed -1, 1.5 and a word fail, 0 passes} -body {
+    list [option seed {-runs 2 -seed -1}] [option seed {-runs 2 -seed 1.5}] [option seed {-runs 2 -seed one}] [option seed {-seed 0 -runs 2}]
+} -result {{{HABSIZE SWEEP} {-seed -1 is not a whole number of at least 0}} {{HABSIZE SWEEP} {-seed 1.5 is not a whole number of at least 0}} {{HABSIZE SWEEP} {-seed one is not a whole number of at least 0}} {accepted 0}}
+
+test sweep-options-seed-alone {-seed without -runs, even -seed 0} -body {
+    list [option seed {-seed 11}] [option seed {-seed 0}]
+} -result {{{HABSIZE SWEEP} {-seed 11 needs -runs N; without -runs the sweep has nominal devices only}} {{HABSIZE SWEEP} {-seed 0 needs -runs N; without -runs the sweep has nominal devices only}}}
+
+test sweep-options-seed-bits {the last seed 2147483647 passes, one past fails} -body {
+    list [option seed {-seed 214748 -runs 3647}] [option seed {-seed 214748 -runs 3648}] [option seed {-seed 999999999 -runs 2}]
+} -result {{accepted 214748} {{HABSIZE SWEEP} {-seed 214748 gives seeds past 2147483647}} {{HABSIZE SWEEP} {-seed 999999999 gives seeds past 2147483647}}}
+
+# 2000 points at 5 corners on 2 benches: nominal and 9 samples is the most
+test sweep-total {200000 runs pass, 220000 fail, nominal only counts one a bench} -body {
+    list [::habsize::sweep::total 2000 5 2 9] [failure {::habsize::sweep::total 2000 5 2 10}] \
+        [::habsize::sweep::total 2000 5 2 {}] [failure {::habsize::sweep::total 2000 5 21 {}}]
+} -result {200000 {{HABSIZE SWEEP} {220000 runs, more than 200000 in one sweep: 2000 points at 5 corners, 2 benches, nominal and 10 samples each}} 20000 {{HABSIZE SWEEP} {210000 runs, more than 200000 in one sweep: 2000 points at 5 corners, 21 benches, nominal each}}}
 
 # The command runs on a copy of the project with nothing on PATH, so an
 # input that gets through stops at the tool check and no run can start.
@@ -215,7 +258,7 @@ test sweep-cli-empty-grid {-vary {}} -body {
 
 test sweep-cli-no-vary {-vary missing} -body {
     sweep -corners tt
-} -result {1 {habsize sweep: -vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {} 0}
+} -result {1 {habsize sweep: -vary is missing; usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?} {} 0}
 
 test sweep-cli-unknown-corner {a corner the configuration lacks} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -corners {tt xx}
@@ -240,6 +283,22 @@ test sweep-cli-unbalanced {a brace that is never closed} -body {
 test sweep-cli-unknown-bench {a bench of no bitcell row} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -benches snm_open
 } -result {1 {habsize sweep: unknown bench snm_open of ppn10t; benches: snm, write_trip} {} 0}
+
+test sweep-cli-runs-one {-runs 1} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -runs 1
+} -result {1 {habsize sweep: -runs 1 is not a whole number of at least 2} {} 0}
+
+test sweep-cli-seed-alone {-seed without -runs} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -seed 3
+} -result {1 {habsize sweep: -seed 3 needs -runs N; without -runs the sweep has nominal devices only} {} 0}
+
+test sweep-cli-too-many-runs {2000 points at every corner and bench with 10 samples, before the tool check} -body {
+    sweep -vary {wpg 0.42:10.415:0.005} -runs 10
+} -result {1 {habsize sweep: 220000 runs, more than 200000 in one sweep: 2000 points at 5 corners, 2 benches, nominal and 10 samples each} {} 0}
+
+test sweep-cli-samples-pass {-runs 2 -seed 11 reach the tool check} -body {
+    sweep -vary {wpg 0.42:0.5:0.005} -runs 2 -seed 11
+} -result {1 {habsize sweep: ngspice is not on PATH} {} 0}
 
 file delete -force $scratch
 cleanupTests
