@@ -36,13 +36,24 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
 
-`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted.
+`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted.
 
     habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}
     habsize mc ppn10t -runs 40 -seed 11
     habsize mc ppn10t -runs 40 -seed 0 -extracted
 
-Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` and `-benches` narrow what is run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples at every corner on the extracted cell, and CI does not run it.
+Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` and `-benches` narrow what is run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples at every corner on the extracted cell, and CI does not run it. The Monte Carlo table carries the sizes it was run at, so that `habsize pick` can scale it.
+
+`habsize pick` chooses the sizes from the last sweep and the last Monte Carlo in `runs/CELL/` (or `-from FOLDER`) and simulates nothing. Among the points that meet every binding row that the sweep measures, at every corner, and that lie within `-max-area`, it takes the one with the best worst-corner figure of the goal. A goal is a figure's name with `_3s` (mean-3σ, such as `rsnm_3s`) or `area` (the smallest point). Mean-3σ comes from a point's own samples where the sweep has them, and otherwise from its nominal figure and the Monte Carlo's sigma scaled by Pelgrom's law (`doc/sizing.md`). Equal goals go to the smaller area. A binding row of another cell (the column, the array) is printed as not judged by the pick. It writes `sizes/CELL.param`, whose head names the sweep and Monte Carlo, and `runs/CELL/pick-N.txt` with the ranking of the best ten points and why the chosen one won, or with `-out FOLDER` both into that folder. A sweep or Monte Carlo that lacks the goal, a binding row or a corner is refused, as is a bound that no point meets, and nothing is written.
+
+    habsize pick ppn10t -goal rsnm_3s -max-area 25
+
+A full sizing runs the four commands in turn, then `make netlists layout` and `make signoff` on the new sizes.
+
+    habsize first ppn10t -vdd 1.2
+    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10}
+    habsize mc ppn10t -runs 100 -seed 0 -extracted
+    habsize pick ppn10t -goal rsnm_3s -max-area 25
 
     make signoff    build every view and run signoff run signoff/ppn10t.toml
     make test       run the project's Tcl tests
