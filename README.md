@@ -87,7 +87,7 @@ The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the 
 
 | File | Contents |
 |---|---|
-| sizes/ppn10t.param | sizes of the PPN10T cell, written by `habsize first` |
+| sizes/ppn10t.param | sizes of the PPN10T cell, written by `habsize pick` |
 | habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L, rounds new sizes to the grid and writes size files |
 | bin/habsize, habsize/first.tcl | `habsize` and its first command, hand sizing from one device run per type |
 | benches/ppn10t_*.spice | device constants of the three device types at the cell's sizes |
@@ -122,5 +122,7 @@ The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the 
 | xschem/read_tb.sch, xschem/droop_tb.sch | read delay and read-'1' droop on the column, each writing and checking its states |
 | xschem/stack_tb.sch | read stack currents, RM levels and the charge of a read of '1', for the droop hand check |
 | runs/column.md, runs/column_table.tcl | column runs, and the script of their read and droop tables |
+| habsize/pick.tcl | `habsize pick`, the choice of sizes from the last sweep and Monte Carlo |
+| runs/ppn10t/pick-N.txt, runs/pick.md, runs/pick_table.tcl | pick records, the pick runs with the check of its estimate, and the script of that check |
 
-The `habsize` commands pick and sheet, the leak and pattern benches, the 8x8 array, the 6T cell and its column are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The `habsize` command sheet, the leak and pattern benches, the 8x8 array, the 6T cell and its column are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

@@ -13,7 +13,35 @@ The cell is the one of "An improved read-assist energy efficient single ended P-
 | RA | read access | nfet_01v8 | RWL | RBL / RM | wra/lra |
 | RD | read driver | nfet_01v8 | XL | RM / VSS | wrd/lrd |
 
-The sizes are in `sizes/ppn10t.param`, written by `habsize first` from the hand equations of `doc/sizing.md`: every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD). The starting sizes, from which the studies below began, had PD at 0.84/0.35 and PG at 0.63/0.35.
+The sizes are in `sizes/ppn10t.param`, written by `habsize pick` under the goal rsnm_3s and an area of at most 25 um² (run pk1 of `runs/pick.md`). `habsize first` had set every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD), from the hand equations of `doc/sizing.md`, and the pick widened PD to 1.26 um. The studies below began from earlier sizes still, with PD at 0.84/0.35 and PG at 0.63/0.35, and each names the sizes it ran at.
+
+## Sizes
+
+| Device | First (W/L, um) | Picked (W/L, um) |
+|---|---|---|
+| PD | 0.42/0.35 | 1.26/0.35 |
+| PU | 0.42/0.35 | 0.42/0.35 |
+| PX | 0.84/0.35 | 0.84/0.35 |
+| PG | 0.42/0.35 | 0.42/0.35 |
+| RA, RD | 0.42/0.15 | 0.42/0.15 |
+
+At the sizes of `habsize first` the hold and read margin is lowest at fs, where the slow NMOS and the fast PMOS put the switching point of each inverter high. A wider PD pulls it down, and the sweep of run pk1 found the best worst-corner mean-3σ at 1.26 um, where sf and ff become the limiting corners. The write margin loses 8 mV at sf, far above its limit, and the read stack is untouched.
+
+| Row | Limit | First | Run | Picked | Run |
+|---|---|---|---|---|---|
+| hsnm, rsnm (mean-3σ) | ≥ 150 mV | 403.9 mV at fs | s6 | 450.8 mV at sf | pk3 |
+| wsnm (mean-3σ) | ≥ 150 mV | 462.5 mV at sf | s6 | 454.4 mV at sf | pk3 |
+| wsnm_nominal | ≥ 150 mV | 496.37 mV at sf | s6 | 479.30 mV at sf | pk3 |
+| read_delay | ≤ 1 ns | 0.11685 ns at fs | c5 | 0.11134 ns at fs | pk3 |
+| read_delay_nominal | ≤ 1 ns | 0.0605 ns at fs | c5 | 0.0591 ns at fs | pk3 |
+| rbl_droop | ≤ 50 mV | 31.13 mV | c5 | 30.34 mV | pk3 |
+| area | ≤ 25 um² | 18.865 um² | c5 | 23.501 um² | pk3 |
+| retention_0v6 (stretch, mean-3σ) | ≥ 0 mV | 21.3 mV at fs | s6 | 53.4 mV at fs | pk3 |
+| hsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 210.3 mV at fs | s6 | 263.5 mV at fs | pk3 |
+| wsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 366.0 mV at sf | s6 | 368.2 mV at sf | pk3 |
+| read_delay_0v9 (stretch) | ≤ 1 ns | 4.878 ns, one fs sample with no fall | c5 | 4.846 ns, two fs samples with no fall | pk3 |
+
+Runs s6 in `runs/snm.md` (18.796 um² cell, before the column's top margin), c5 in `runs/column.md` and pk3 in `runs/pick.md`. The weak write access fault is still not caught at the picked sizes (run pk4).
 
 ## Ports
 
@@ -31,7 +59,7 @@ Arrays leave the probe ports unconnected.
 
 ## Layout
 
-`layout/ppn10t.tcl` draws the cell in Magic, 6.835 by 2.760 um, 18.865 um² at the present sizes (area row, at most 25 um²). The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the present sizes and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the present sizes Q and QB both carry 1.608 fF of wiring. Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2).
+`layout/ppn10t.tcl` draws the cell in Magic, 8.515 by 2.760 um, 23.501 um² at the picked sizes (area row, at most 25 um²), and 6.835 um wide at those of `habsize first`. The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the sizes of `habsize first` and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the sizes of `habsize first` Q and QB both carried 1.608 fF of wiring, and at the picked ones they carry 1.638 and 1.641 fF (the extracted netlist of run pk3). Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2).
 
 | Node | Wiring C as drawn (fF) | With the QB strap (fF) |
 |---|---|---|

@@ -127,4 +127,23 @@ The models of each corner come from a file that the tool cuts from the kit's `sk
 
 Sample k (from 0) of seed S runs at `.option seed=S*10000+k+1`, so `-seed 0` gives signoff's seeds 1 to 40, and `-sample K` runs one sample again and prints its figures. The Monte Carlo's statistics are those of signoff: the mean and the sample sigma (n-1) of each figure at each corner. The worst corner of a figure that a row bounds from below is the one with the lowest mean-3σ, and of one bounded from above the one with the highest mean+3σ. A figure that no row bounds (the write trip, the rail marks) has no worst corner. Run mc-1 of `runs/mc.md` gives signoff's own mean-3σ of every mismatch row of the snm bench at the five corners.
 
-A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the committed sizes it is 18.8646 um², the same as the outline that the layout script prints from its own coordinates (18.7963 um² before the top edge margin of the column, in runs sweep-1 and mc-1). A point that the script cannot draw reads "not drawn" in the table. Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
+A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the sizes of `habsize first` it is 18.8646 um², the same as the outline that the layout script prints from its own coordinates (18.7963 um² before the top edge margin of the column, in runs sweep-1 and mc-1), and at the picked sizes 23.5014 um². A point that the script cannot draw reads "not drawn" in the table. Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
+
+## Choice of sizes
+
+`habsize pick` turns the last sweep and the last Monte Carlo into the cell's sizes. It judges each point on every binding row of the cell that the sweep measures (hsnm, rsnm and wsnm at mean-3σ, wsnm_nominal and the area), at every corner of the row, and drops the points outside `-max-area`. Of the rest it takes the point with the best worst-corner figure of the goal, and between equal goals the smaller area. The rows of the column and the array (read_delay, read_delay_nominal, rbl_droop, pattern) are not simulated by the sweep, so the pick names them as not judged, and the full sign-off of the chosen sizes judges them.
+
+A sweep point has nominal devices only, unless the sweep ran with `-runs`. Its mean-3σ is then its nominal figure less three times a sigma scaled from the Monte Carlo at the same corner. By Pelgrom's law, the threshold mismatch of a device has a sigma in proportion to 1/sqrt(W L), so its share of the figure's variance goes as 1/(W L). The tool does not split the variance among the devices, so it takes equal shares at the Monte Carlo's sizes:
+
+    sigma_point = sigma_mc · sqrt( (1/n) Σ_d (W_d L_d)_mc / (W_d L_d)_point )
+
+The sum runs over the n device pairs that set the figure. The two halves of a pair are the same size.
+
+| Figures | Devices |
+|---|---|
+| hsnm, rsnm and their 0.9 and 0.6 V forms | PD, PU, PX |
+| wsnm, vtrip | PD, PU, PX, PG |
+
+RA and RD are left out because they hang off node XL and never load Q or QB. For example, PD three times as wide gives sqrt((1/3 + 1 + 1) / 3) = 0.882 of the hold and read sigma, and PD twice as wide gives 0.913 (the `pick-pelgrom` test).
+
+Run pk1 of `runs/pick.md` swept the PD width and length and the PU length and chose PD 1.26/0.35 under rsnm_3s and 25 um². Run pk2 held the estimate against 40 extracted samples at those sizes. The sigma of rsnm is within 2% at four corners and 37% high at fs, and that of wsnm is 26 to 40% high, so the equal shares err toward a smaller margin. The mean-3σ of rsnm reads up to 6.1 mV high, almost all of it from the nominal schematic figure against the extracted mean. `runs/pick_table.tcl` fails a sigma that is off by 1.5 or more either way.

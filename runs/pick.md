@@ -1,0 +1,88 @@
+# Pick runs
+
+## Run pk1: the pick under rsnm_3s and 25 um²
+
+On 8 cores, 2026-12-25, at the sizes of `habsize first` (run f1 of `runs/first.md`), three commands in turn:
+
+    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10} -corners {tt ss ff sf fs} -j 6
+    habsize mc ppn10t -runs 100 -seed 0 -extracted -j 4
+    habsize pick ppn10t -goal rsnm_3s -max-area 25
+
+The sweep (`runs/ppn10t/sweep-2.csv`, 30 points, 300 bench runs, 2 min 4 s) varies the devices that set the hold and read margins: the PD width and length, which move the switching point down, and the PU length, which weakens the pull-up. All 30 points were drawn, from 18.86 to 26.06 um². The PD length does not change the area, since PD lies beside the taller PG and PU stack. The Monte Carlo (`runs/ppn10t/mc-3.csv`, 100 samples a corner, extracted, 8 min 10 s) is of the starting sizes. The pick (`runs/ppn10t/pick-1.txt`) chose point 25:
+
+| Point | wpd | lpd | lpu | Area (um²) | rsnm nominal, worst corner (mV) | rsnm_3s estimate (mV) |
+|---|---|---|---|---|---|---|
+| 1 (start) | 0.42 | 0.35 | 0.35 | 18.86 | 432.07 (fs) | 411.3 (fs) |
+| 19 | 1.05 | 0.35 | 0.35 | 22.34 | 471.48 (fs) | 452.88 (fs) |
+| 25 (picked) | 1.26 | 0.35 | 0.35 | 23.50 | 473.16 (ff) | 456.57 (sf) |
+| 26 | 1.26 | 0.45 | 0.35 | 23.50 | 469.64 (ff) | 455.48 (ff) |
+| 29 | 1.26 | 0.35 | 0.65 | 26.06 | 451.22 (sf) | over 25 um² |
+
+At the starting sizes the worst corner is fs, where the slow NMOS and the fast PMOS put the switching point high. A wider PD lowers it, and by 1.26 um the worst corner has moved to sf and ff, where a wider PD lowers the margin again. So the best width lies between 1.05 and 1.26 um, near the edge of the grid but not past it. A longer PU does the same as a wider PD at less area, but it also weakens the '1' node at sf, and no point with lpu above 0.35 comes within 4 mV of point 25. Point 1's estimate follows the same rule, and mc-3 itself gave 404.60 mV at fs.
+
+## Run pk2: the estimate against the extracted cell at the picked sizes
+
+`habsize mc ppn10t -runs 40 -extracted -j 6` at the sizes of pk1 (`runs/ppn10t/mc-4.csv`, 2 min 9 s), the seeds that signoff uses, then `tclsh runs/pick_table.tcl ppn10t runs/ppn10t/sweep-2.csv runs/ppn10t/mc-3.csv 25 runs/ppn10t/mc-4.csv snm.rsnm snm.wsnm`. hsnm is the same as rsnm at every sample, because the read stack hangs off node XL and not off Q or QB.
+
+| figure | corner | factor | estimate mean | estimate sigma | estimate mean-3σ | run mean | run sigma | run mean-3σ | sigma ratio | mean-3σ error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| snm.rsnm | tt | 0.8819 | 491.75 | 4.93 | 476.96 | 486.98 | 4.86 | 472.38 | 1.013 | +4.58 |
+| snm.rsnm | ss | 0.8819 | 508.23 | 5.07 | 493.01 | 502.64 | 5.24 | 486.93 | 0.969 | +6.09 |
+| snm.rsnm | ff | 0.8819 | 473.16 | 4.80 | 458.77 | 469.07 | 4.71 | 454.94 | 1.019 | +3.83 |
+| snm.rsnm | sf | 0.8819 | 475.04 | 6.16 | 456.57 | 469.12 | 6.11 | 450.78 | 1.007 | +5.78 |
+| snm.rsnm | fs | 0.8819 | 477.28 | 6.11 | 458.94 | 472.80 | 4.48 | 459.37 | 1.366 | -0.43 |
+| snm.wsnm | tt | 0.9129 | 508.58 | 10.54 | 476.96 | 510.37 | 7.82 | 486.91 | 1.348 | -9.96 |
+| snm.wsnm | ss | 0.9129 | 513.10 | 10.85 | 480.55 | 514.67 | 8.51 | 489.14 | 1.275 | -8.59 |
+| snm.wsnm | ff | 0.9129 | 500.92 | 10.23 | 470.24 | 503.36 | 7.30 | 481.48 | 1.402 | -11.23 |
+| snm.wsnm | sf | 0.9129 | 477.27 | 10.61 | 445.44 | 479.74 | 8.46 | 454.37 | 1.255 | -8.93 |
+| snm.wsnm | fs | 0.9129 | 519.00 | 11.88 | 483.37 | 517.76 | 8.50 | 492.25 | 1.397 | -8.88 |
+
+Every sigma ratio lies within the script's bound of 1.5 either way, so a factor of 2 would have shown. The read margin's sigma is within 2% at four corners. At fs it is 37% high. The scaling follows the devices' areas only, not a change in how far each device's mismatch moves the figure, and fs is where the wider PD moved the nominal rsnm most (from 432 to 477 mV, against a rise of 8 to 22 mV at tt, ss and ff and a fall of 1 mV at sf). The write margin's sigma is 26 to 40% high, so in the write butterfly the wider PD removes more of the spread than an equal share would. Both err toward a smaller margin. The mean-3σ of rsnm reads 3.8 to 6.1 mV high at four corners, nearly all of it the mean: the estimate starts from the nominal figure on the schematic, and the extracted cell's mean lies 4 to 6 mV lower.
+
+## Run pk3: sign-off at the picked sizes
+
+`make netlists layout`, then `signoff run signoff/ppn10t.toml -v` on 8 cores, 2026-12-25, 3 min 12 s. DRC, LVS and extraction pass on the bitcell (23.501 um², 9.40 fF of wiring) and the column (482.64 um², 159.98 fF). Tables by `tclsh runs/snm_table.tcl` and `tclsh runs/column_table.tcl`. A write figure marked ≤ lies on the rail line and is an upper bound.
+
+| Corner | hsnm | rsnm | wsnm | hsnm_0v9 | rsnm_0v9 | wsnm_0v9 | hsnm_0v6 |
+|---|---|---|---|---|---|---|---|
+| tt | 492.41 | 492.41 | 510.38 | 360.88 | 360.88 | ≤ 445.38 | 185.15 |
+| ss | 508.61 | 508.61 | 514.38 | 381.77 | 381.77 | ≤ 437.04 | 221.24 |
+| ff | 474.16 | 474.16 | 503.61 | 344.66 | 344.66 | ≤ 445.64 | 154.34 |
+| sf | 475.56 | 475.56 | 479.30 | 377.93 | 377.93 | 397.20 | 249.24 |
+| fs | 477.58 | 477.58 | ≤ 518.15 | 288.47 | 288.47 | ≤ 444.31 | 83.64 |
+
+| Corner | hsnm mean-3σ | wsnm mean-3σ | hsnm_0v9 mean-3σ | wsnm_0v9 mean-3σ | hsnm_0v6 mean-3σ | samples with a wsnm | wsnm / wsnm_0v9 on the rail line | wsnm range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 472.4 | 486.9 | 335.5 | 415.5 | 151.1 | 40 of 40 | 0 / 40 | 498.49 to 525.93 |
+| ss | 486.9 | 489.1 | 354.1 | 404.0 | 185.5 | 40 of 40 | 0 / 40 | 501.46 to 532.47 |
+| ff | 454.9 | 481.5 | 322.3 | 419.0 | 123.4 | 40 of 40 | 0 / 40 | 492.71 to 518.24 |
+| sf | 450.8 | 454.4 | 348.4 | 368.2 | 217.1 | 40 of 40 | 0 / 0 | 467.15 to 496.85 |
+| fs | 459.4 | 492.3 | 263.5 | 381.3 | 53.4 | 40 of 40 | 36 / 40 | 502.14 to 535.38 |
+
+| Corner | tread nominal (ns) | tread, 40 samples (ns) | Over 1 ns | tread_0v9 nominal (ns) | tread_0v9, 40 samples (ns) | Over 1 ns at 0.9 V |
+|---|---|---|---|---|---|---|
+| tt | 0.0351 | 0.0266 to 0.0558 | 0 | 0.1881 | 0.0953 to 0.7742 | 0 |
+| ss | 0.0545 | 0.0393 to 0.0945 | 0 | 0.4838 | 0.2001 to 3.1378 | 10 |
+| ff | 0.0247 | 0.0194 to 0.0365 | 0 | 0.1006 | 0.0573 to 0.3147 | 0 |
+| sf | 0.0234 | 0.0188 to 0.0336 | 0 | 0.0749 | 0.0476 to 0.1695 | 0 |
+| fs | 0.0591 | 0.0408 to 0.1113 | 0 | 0.7917 | 0.2687 to 4.8458 | 21 (2 with no fall in 5 ns) |
+
+| Corner | droop, 40 samples (mV) | Over 50 mV | droop_0v9, 40 samples (mV) | Over 50 mV at 0.9 V | crbl (fF) |
+|---|---|---|---|---|---|
+| ff, 85 °C | 23.28 to 30.34 | 0 | 14.14 to 24.62 | 0 | 14.612 to 14.612 |
+
+Every binding row that the starting sizes met is still met (the table of `doc/ppn10t.md`). The mean-3σ of hsnm at each corner equals that of run pk2, which ran the same seeds through `habsize mc`. The read stack is unchanged, so read_delay and the droop move by less than 5%. The stretch row read_delay_0v9 stays unmet: fs samples 30 and 34 do not fall within 5 ns at 0.9 V.
+
+## Run pk4: the weak write access fault at the picked sizes
+
+The weak_write_access entry of run pk3, with `tests/faults/weak_write_access.patch` moved to the picked size file (PG 0.42/0.70). Figures from the post logs of `build/signoff/ppn10t/faults/weak_write_access/run`.
+
+| Corner | wsnm, run pk3 | wsnm, PG 0.42/0.70 | wsnm_0v9, PG 0.42/0.70 |
+|---|---|---|---|
+| tt | 510.38 | 441.31 | ≤ 386.02 |
+| ss | 514.38 | 460.39 | ≤ 398.27 |
+| ff | 503.61 | 423.16 | ≤ 368.04 |
+| sf | 479.30 | 446.64 | 378.97 |
+| fs | ≤ 518.15 | ≤ 398.56 | ≤ 255.46 |
+
+wsnm_nominal stays met by 249 mV with the fault, so it is not caught and stays in `signoff/pending` with these figures.
