@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, R17 so far with ``habsize pick``. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - high
      - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
      - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
-     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV at the starting sizes (run s5 of ``runs/snm.md``), and at 460 to 494 mV at the sizes of ``habsize first``, where the patch only doubles the length of PG (run s7), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
+     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV at the starting sizes (run s5 of ``runs/snm.md``), at 460 to 494 mV at the sizes of ``habsize first``, where the patch only doubles the length of PG (run s7), and at 399 to 460 mV at the sizes of ``habsize pick`` (run pk4 of ``runs/pick.md``), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
    * - R2. A written '1' is restored only in subthreshold
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
@@ -66,12 +66,17 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - low
      - In three model shapes whose separation still narrows at the rail, noise sources flip the cell 8 to 10 mV below the rail square, because noise pushes the inputs past the rail where the curves keep closing.
      - The design notes call a marked figure an upper bound and give the count of marked samples. The snm_open comparison gets a rail-bounded case, a listed miss if the two methods are more than 10 mV apart.
-     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs. No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``).
+     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs at the sizes of ``habsize first``, and in 6 of 11 at the picked sizes (run pk5 of ``runs/pick.md``). No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``).
    * - R12. The size reader took widths that the kit cannot simulate
      - medium
      - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
      - Every device type has the least W of 0.42 um, where the kit has no model below. ``habsize first`` rounds each width up to the 5 nm grid and raises it to that limit.
      - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.
+   * - R17. A study overwrote what pick and the sheet read
+     - medium
+     - The node X study as planned runs ``habsize sweep`` and ``habsize mc`` on the schematic at tt and prints vx alone, so it becomes the last sweep and the last Monte Carlo, and a following ``pick -goal rsnm_3s`` finds no rsnm and no binding rows.
+     - Studies write under ``runs/CELL/studies/``. ``habsize pick`` names the sweep and Monte Carlo that it read and refuses one that lacks the goal, a binding row of the cell or one of the row's corners. A point that the layout script cannot draw reads "not drawn" and is never chosen.
+     - ``pick-sweep-no-row``, ``pick-sweep-no-corner``, ``pick-mc-short``, ``pick-unknown-goal`` and ``pick-not-drawn`` of ``tests/pick.test``, and the head of ``runs/ppn10t/pick-1.txt``, which names sweep-2 and mc-3. The node X study and the crossings are not built yet and stand in ``signoff/pending``.
    * - R18. The read-'1' droop is charge sharing, not leakage
      - medium
      - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.

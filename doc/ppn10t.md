@@ -261,7 +261,7 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 2. With Q at VM and QB still low (0.2 V), PUR and PXR in series source about 12 uA into Q. Both are in the linear region, and the node XR between them settles where their currents match.
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
-The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it reads 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` is a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less.
+The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it read 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` was a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less. At the picked sizes, with PD three times as wide as PG, it reads 347.3 against 373.6 mV, 7.0% low, and the test passes again (run pk5 of `runs/pick.md`).
 
 ## 16-cell column
 

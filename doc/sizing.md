@@ -117,7 +117,16 @@ Run f2 of `runs/first.md`, repeated by `tests/sim/first.test` on every landing: 
 
 The transient is slower than the hand because RWL couples about 10 mV into RBL through RA before the stack conducts (kick of the read_cell bench), and RA reaches full drive only at the end of its edge. V1 reads high because the series pull-up takes PU's constants, and Iread because body effect is left out. C_cell is not a hand figure but the stated input of the delay, and its row catches a layout change that leaves it stale.
 
-At the present sizes PD and PG are the same device, so the bench comparison cannot tell an equation with the two swapped. The tests `first-v0-sides` and `first-v1-sides` of `tests/first.test` can, on unequal sizes in both directions, and run f0 of `runs/first.md` held the equations against the benches at the starting sizes, where PD is 0.84 um and PG 0.63 um (V0 -1.3%, V1 +12.7%).
+At the sizes of `habsize first` PD and PG are the same device, so run f2 cannot tell an equation with the two swapped. The tests `first-v0-sides` and `first-v1-sides` of `tests/first.test` can, on unequal sizes in both directions, and run f0 of `runs/first.md` held the equations against the benches at the starting sizes, where PD is 0.84 um and PG 0.63 um (V0 -1.3%, V1 +12.7%). The committed sizes are now those of `habsize pick`, with PD three times as wide as PG, and `tests/sim/first.test` gives the rows below there (run pk5 of `runs/pick.md`). V1 and Iread do not depend on PD and read as in run f2. C_cell is still the stated 0.864 fF of run f2, and the wider cell's RBL has 0.833 fF a cell, so tread keeps its f2 hand figure.
+
+| Figure | Hand | Bench | Error | Tolerance |
+|---|---|---|---|---|
+| VM (mV) | 595.9 | 595 | +0.1% | 10% |
+| V0 (mV) | 73.59 | 74.56 | -1.3% | 15% |
+| V1 (mV) | 112.9 | 101 | +11.7% | 25% |
+| Iread (uA) | 32.39 | 29.87 | +8.4% | 15% |
+| C_cell (fF) | 0.864 | 0.833 | +3.7% | 10% |
+| tread (ps) | 28.33 | 39.28 | -27.9% | 35% |
 
 ## Sweep and Monte Carlo
 

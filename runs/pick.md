@@ -86,3 +86,14 @@ The weak_write_access entry of run pk3, with `tests/faults/weak_write_access.pat
 | fs | ≤ 518.15 | ≤ 398.56 | ≤ 255.46 |
 
 wsnm_nominal stays met by 249 mV with the fault, so it is not caught and stays in `signoff/pending` with these figures.
+
+## Run pk5: the project tests at the picked sizes
+
+`make test` on 8 cores, 2026-12-25, 1 min 36 s, at the sizes of run pk1. The unit tests gave 491 passed and one listed miss, as before. Of the simulation tests, `hand-against-bench`, a listed miss at the sizes of `habsize first`, now passes and was taken off `tests/sim/misses.txt`. The five wsnm comparisons of `tests/sim/snm_methods.test` stay listed misses with the figures below.
+
+| Test | Figures at the picked sizes |
+|---|---|
+| first.test | VM 595.9 against 595 mV, V0 73.59 against 74.56 mV, V1 112.9 against 101 mV, Iread 32.39 against 29.87 uA, C_cell 0.864 against 0.833 fF, tread 28.33 against 39.28 ps (the table of `doc/sizing.md`) |
+| hand.test | vtrip at tt, hand 347.3 mV against 373.6 mV of the write_trip bench, 7.0% low |
+| droop.test | droop 27.43 mV on crbl 14.612 fF at ff, 85 °C, nominal; charge and leakage 24.06 mV (0.877 of the bench), leakage alone 0.083 mV |
+| snm_methods.test | hsnm and rsnm within 0.80 mV at every corner; wsnm squares 493.00 to 518.82 (tt), 495.56 to 522.90 (ss), 486.99 to 511.44 (ff), 459.78 to 486.97 (sf) and 503.96 to 529.34 mV (fs, 6 of 11 on the rail line), with no noise up to 1.2 V bringing the old '1' back |
