@@ -97,3 +97,14 @@ wsnm_nominal stays met by 249 mV with the fault, so it is not caught and stays i
 | hand.test | vtrip at tt, hand 347.3 mV against 373.6 mV of the write_trip bench, 7.0% low |
 | droop.test | droop 27.43 mV on crbl 14.612 fF at ff, 85 °C, nominal; charge and leakage 24.06 mV (0.877 of the bench), leakage alone 0.083 mV |
 | snm_methods.test | hsnm and rsnm within 0.80 mV at every corner; wsnm squares 493.00 to 518.82 (tt), 495.56 to 522.90 (ss), 486.99 to 511.44 (ff), 459.78 to 486.97 (sf) and 503.96 to 529.34 mV (fs, 6 of 11 on the rail line), with no noise up to 1.2 V bringing the old '1' back |
+
+## Run pk6: the README's sequence on a fresh clone
+
+A clone of the commit after run pk5 in `/tmp`, with an empty HOME but for `.xschem`, on 8 cores, 2026-12-25, 40 s in all:
+
+    habsize first ppn10t -vdd 1.2
+    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.84} -j 8
+    habsize mc ppn10t -runs 10 -seed 0 -extracted -j 8
+    habsize pick ppn10t -goal rsnm_3s -max-area 25
+
+`habsize first` wrote the sizes of run f1 again, the sweep wrote sweep-3 (PD 0.42 and 1.26 um), the Monte Carlo mc-5 (10 samples of the first sizes, extracted) and the pick chose PD 1.26 um, rsnm_3s 450.46 mV at 23.50 um², and wrote pick-2. Each command ended with status 0. None of these files was kept, since the sweep has two points and the Monte Carlo ten samples.
