@@ -237,30 +237,29 @@ proc ::habsize::pick::column {columns name} {
     return {}
 }
 
-# goal: dict of name, kind (area or 3s), column and sense
+# goal: dict of name, kind (area or 3s) and column
 proc ::habsize::pick::goal {config cell sweep text} {
     set columns [dict get $sweep columns]
     set known {area}
     foreach column $columns {
-        if {[::habsize::config::sense $config $column] ne {}} {
+        if {[::habsize::config::sense $config $column] eq "min"} {
             lappend known [lindex [split $column .] end]_3s
         }
     }
     if {$text eq "area"} {
-        return [dict create name area kind area column $cell.area_um2 sense max]
+        return [dict create name area kind area column $cell.area_um2]
     }
     if {![regexp {^(.+)_3s$} $text -> name] || [set column [column $columns $name]] eq {}} {
         fail "unknown goal $text; goals of [file tail [dict get $sweep file]]: [join $known {, }]"
     }
-    set sense [::habsize::config::sense $config $column]
-    if {$sense eq {}} {
-        fail "goal $text: no row bounds $column, so its better side is not known; goals: [join $known {, }]"
+    if {[::habsize::config::sense $config $column] ne "min"} {
+        fail "goal $text: no row bounds $column from below, so mean-3σ does not rank it; goals: [join $known {, }]"
     }
-    return [dict create name $text kind 3s column $column sense $sense]
+    return [dict create name $text kind 3s column $column]
 }
 
 # binding rows of the cell: {judged notjudged}, each row a dict of the spec
-# entry with its kind: area, nominal, 3sigma or every
+# entry with its kind: area, nominal or 3sigma
 proc ::habsize::pick::rows {config cell sweep} {
     set judged {}
     set skipped {}
@@ -294,14 +293,15 @@ proc ::habsize::pick::rows {config cell sweep} {
             }
         }
         dict set row corners $corners
+        if {![dict exists $row min]} {
+            fail "binding row $name is not bounded from below, which the pick does not judge"
+        }
         if {![dict exists $row samples]} {
             dict set row kind nominal
         } elseif {[dict exists $row statistic] && [dict get $row statistic] eq "3sigma"} {
             dict set row kind 3sigma
-        } elseif {![dict exists $row statistic]} {
-            dict set row kind every
         } else {
-            fail "binding row $name: statistic [dict get $row statistic] is not one that the pick judges"
+            fail "binding row $name judges its samples other than by mean-3σ, which the pick does not estimate"
         }
         lappend judged $row
     }
@@ -354,28 +354,13 @@ proc ::habsize::pick::estimate {cell sweep mc point corner column} {
         high [expr {$mean + 3 * $sigma}] source pelgrom factor $factor]
 }
 
-# the figure of a row at a point and corner, by the row's sense
+# the figure of a row at a point and corner
 proc ::habsize::pick::figure {cell sweep mc point corner row} {
     set column [dict get $row figure]
-    set high [dict exists $row max]
-    switch -- [dict get $row kind] {
-        nominal {
-            return [dict get $sweep points $point nominal $corner $column]
-        }
-        3sigma {
-            set stats [estimate $cell $sweep $mc $point $corner $column]
-            return [dict get $stats [expr {$high ? "high" : "low"}]]
-        }
-        every {
-            set entry [dict get $sweep points $point]
-            if {[dict exists $entry samples $corner,$column]} {
-                set list [dict get $entry samples $corner,$column]
-                return [expr {$high ? [::tcl::mathfunc::max {*}$list] : [::tcl::mathfunc::min {*}$list]}]
-            }
-            set stats [estimate $cell $sweep $mc $point $corner $column]
-            return [dict get $stats [expr {$high ? "high" : "low"}]]
-        }
+    if {[dict get $row kind] eq "nominal"} {
+        return [dict get $sweep points $point nominal $corner $column]
     }
+    return [dict get [estimate $cell $sweep $mc $point $corner $column] low]
 }
 
 # a row at a point: {met worst-value worst-corner}
@@ -387,17 +372,15 @@ proc ::habsize::pick::judge {cell sweep mc point row} {
         }
         return [list [expr {$area <= [dict get $row max] + 1e-9}] $area {}]
     }
-    set high [dict exists $row max]
     set worst {}
     foreach corner [dict get $row corners] {
         set value [figure $cell $sweep $mc $point $corner $row]
-        if {$worst eq {} || ($high ? $value > $worst : $value < $worst)} {
+        if {$worst eq {} || $value < $worst} {
             set worst $value
             set at $corner
         }
     }
-    set met [expr {$high ? $worst <= [dict get $row max] : $worst >= [dict get $row min]}]
-    return [list $met $worst $at]
+    return [list [expr {$worst >= [dict get $row min]}] $worst $at]
 }
 
 # the goal's score at a point: {value corner}, the worst over the sweep's corners
@@ -405,12 +388,10 @@ proc ::habsize::pick::score {cell sweep mc point goal} {
     if {[dict get $goal kind] eq "area"} {
         return [list [dict get $sweep points $point area] {}]
     }
-    set high [expr {[dict get $goal sense] eq "max"}]
     set worst {}
     foreach corner [dict get $sweep corners] {
-        set stats [estimate $cell $sweep $mc $point $corner [dict get $goal column]]
-        set value [dict get $stats [expr {$high ? "high" : "low"}]]
-        if {$worst eq {} || ($high ? $value > $worst : $value < $worst)} {
+        set value [dict get [estimate $cell $sweep $mc $point $corner [dict get $goal column]] low]
+        if {$worst eq {} || $value < $worst} {
             set worst $value
             set at $corner
         }
@@ -420,15 +401,14 @@ proc ::habsize::pick::score {cell sweep mc point goal} {
 
 # is a better than b: goal first, then the smaller area, then the lower point
 proc ::habsize::pick::better {goal a b} {
-    set high [expr {[dict get $goal sense] eq "max"}]
     foreach key {score area point} {
         set x [dict get $a $key]
         set y [dict get $b $key]
         if {$x == $y} {
             continue
         }
-        if {$key eq "score"} {
-            return [expr {$high ? $x < $y : $x > $y}]
+        if {$key eq "score" && [dict get $goal kind] eq "3s"} {
+            return [expr {$x > $y}]
         }
         return [expr {$x < $y}]
     }
@@ -511,7 +491,7 @@ proc ::habsize::pick::main {root arguments} {
     lassign [rows $config $cell $sweep] judged skipped
     set needed [expr {[dict get $goal kind] eq "3s"}]
     foreach row $judged {
-        if {[dict get $row kind] in {3sigma every}} {
+        if {[dict get $row kind] eq "3sigma"} {
             set needed 1
         }
     }
@@ -523,7 +503,7 @@ proc ::habsize::pick::main {root arguments} {
         }
         set mc [mc $mcfile $cell]
         set columns [lmap row $judged {
-            expr {[dict get $row kind] in {3sigma every} ? [dict get $row figure] : [continue]}
+            expr {[dict get $row kind] eq "3sigma" ? [dict get $row figure] : [continue]}
         }]
         if {[dict get $goal kind] eq "3s"} {
             lappend columns [dict get $goal column]

@@ -182,6 +182,18 @@ test pick-unknown-goal {a goal of no figure, an unbounded figure, no _3s} -body 
     lmap goal {snr_3s rsnm area_3s} {lindex [pick area -goal $goal] 1}
 } -result {{habsize pick: unknown goal snr_3s; goals of sweep-1.csv: area, hsnm_3s, rsnm_3s, wsnm_3s} {habsize pick: unknown goal rsnm; goals of sweep-1.csv: area, hsnm_3s, rsnm_3s, wsnm_3s} {habsize pick: unknown goal area_3s; goals of sweep-1.csv: area, hsnm_3s, rsnm_3s, wsnm_3s}}
 
+test pick-goal-unbounded {a goal whose figure no row bounds from below} -body {
+    lrange [pick unbounded -goal wsnm_at_rail_3s] 0 2
+} -result {1 {habsize pick: goal wsnm_at_rail_3s: no row bounds snm.wsnm_at_rail from below, so mean-3σ does not rank it; goals: area, hsnm_3s, rsnm_3s, wsnm_3s} {}}
+
+test pick-ranking-ten {twelve points, ten ranked, the best first} -body {
+    lassign [pick twelve -goal rsnm_3s] status output files out
+    set text [read [set channel [open [file join $out pick-1.txt]]]][close $channel]
+    set rows [lsearch -all -inline -glob [split $text \n] {| [0-9]*}]
+    list [llength $rows] [lindex [split [lindex $rows 0] |] 2] [lindex [split [lindex $rows end] |] 2] \
+        [lsearch -inline [split $text \n] {The best*}]
+} -result {10 { 12 } { 3 } {The best 10 of 12 points by rsnm_3s, worst corner in parentheses.}}
+
 test pick-sweep-missing {no sweep in the folder} -body {
     lrange [pick no_sweep -goal rsnm_3s] 0 2
 } -result {1 {habsize pick: no sweep-N.csv in CASE} {}}

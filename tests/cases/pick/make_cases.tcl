@@ -209,3 +209,18 @@ foreach sigma {9 6.08 6.09 13.69 13.70 18.3} {
 }
 mc check {wpd 0.63} {} 9 check-other-sizes.csv
 mc check {wpd 0.84} {tt ss ff sf} 9 check-no-fs.csv
+
+# a figure that no row bounds from below, as a goal
+file mkdir [file join $here unbounded]
+::habsize::table::write [file join $here unbounded sweep-1.csv] \
+    [concat point $names corner $figures snm.wsnm_at_rail ppn10t.area_um2] \
+    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 0 20}]
+mc unbounded
+
+# twelve points, of which the record ranks ten
+set points {}
+for {set k 0} {$k < 12} {incr k} {
+    lappend points [list [list wra [format %.3f [expr {0.42 + 0.005 * $k}]]] 20 [expr {400 + $k}]]
+}
+sweep twelve $points
+mc twelve
