@@ -155,4 +155,14 @@ The sum runs over the n device pairs that set the figure. The two halves of a pa
 
 RA and RD are left out because they hang off node XL and never load Q or QB. For example, PD three times as wide gives sqrt((1/3 + 1 + 1) / 3) = 0.882 of the hold and read sigma, and PD twice as wide gives 0.913 (the `pick-pelgrom` test).
 
-Run pk1 of `runs/pick.md` swept the PD width and length and the PU length and chose PD 1.26/0.35 under rsnm_3s and 25 um². Run pk2 held the estimate against 40 extracted samples at those sizes. The sigma of rsnm is within 2% at four corners and 37% high at fs, and that of wsnm is 26 to 40% high, so the equal shares err toward a smaller margin. The mean-3σ of rsnm reads up to 6.1 mV high, almost all of it from the nominal schematic figure against the extracted mean. `runs/pick_table.tcl` fails a sigma that is off by 1.5 or more either way.
+Run pk1 of `runs/pick.md` swept the PD width and length and the PU length and chose PD 1.26/0.35 under rsnm_3s and 25 um². Run pk2 held the estimate against 40 extracted samples at those sizes (mV):
+
+| Corner | rsnm sigma, estimate / run | rsnm mean-3σ, estimate / run | wsnm sigma, estimate / run | wsnm mean-3σ, estimate / run |
+|---|---|---|---|---|
+| tt | 4.93 / 4.86 | 476.96 / 472.38 | 10.54 / 7.82 | 476.96 / 486.91 |
+| ss | 5.07 / 5.24 | 493.01 / 486.93 | 10.85 / 8.51 | 480.55 / 489.14 |
+| ff | 4.80 / 4.71 | 458.77 / 454.94 | 10.23 / 7.30 | 470.24 / 481.48 |
+| sf | 6.16 / 6.11 | 456.57 / 450.78 | 10.61 / 8.46 | 445.44 / 454.37 |
+| fs | 6.11 / 4.48 | 458.94 / 459.37 | 11.88 / 8.50 | 483.37 / 492.25 |
+
+The sigma of rsnm is within 2% at four corners and 37% high at fs, and that of wsnm is 26 to 40% high, so the equal shares err toward a smaller margin. The mean-3σ of rsnm reads up to 6.1 mV high, almost all of it from the nominal schematic figure against the extracted mean. `runs/pick_table.tcl` fails a sigma that is off by 1.5 or more either way.
