@@ -115,8 +115,6 @@ proc ::habsize::config::parse {file} {
     return $entries
 }
 
-# whole configuration with its includes:
-# dict of corners (name -> entry), benches (name -> entry), specs (list), cells (name -> entry)
 # whole configuration, included files first:
 # dict of corners, benches and cells (name -> entry), specs and faults (lists)
 proc ::habsize::config::read {root file} {

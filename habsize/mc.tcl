@@ -20,13 +20,6 @@ proc ::habsize::mc::usage {} {
     return "usage: habsize mc CELL ?-runs N? ?-seed S? ?-sample K? ?-extracted? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?"
 }
 
-proc ::habsize::mc::whole {option text least} {
-    if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d value] != 1 || $value < $least} {
-        fail "$option $text is not a whole number of at least $least"
-    }
-    return $value
-}
-
 # options as a dict
 proc ::habsize::mc::options {arguments} {
     set arguments [::habsize::run::rejoin $arguments]
@@ -46,19 +39,18 @@ proc ::habsize::mc::options {arguments} {
     if {$arguments ne {}} {
         fail "unexpected [lindex $arguments 0]; [usage]"
     }
-    dict set options runs [whole -runs [dict get $options runs] 2]
-    if {[dict get $options runs] > $::habsize::mc::most} {
-        fail "-runs [dict get $options runs] is more than $::habsize::mc::most samples a corner"
+    if {[catch {::habsize::run::samples [dict get $options runs] [dict get $options seed] $::habsize::mc::most} checked]} {
+        fail $checked
     }
-    dict set options seed [whole -seed [dict get $options seed] 0]
-    # ngspice takes a seed of 32 bits
-    if {[::habsize::run::seed [dict get $options seed] [expr {[dict get $options runs] - 1}]] > 2147483647} {
-        fail "-seed [dict get $options seed] gives seeds past 2147483647"
-    }
+    lassign $checked runs seed
+    dict set options runs $runs
+    dict set options seed $seed
     if {[dict get $options sample] ne {}} {
-        set sample [whole -sample [dict get $options sample] 0]
-        if {$sample >= [dict get $options runs]} {
-            fail "-sample $sample is past the last sample of -runs [dict get $options runs], which count from 0"
+        if {[catch {::habsize::run::whole -sample [dict get $options sample] 0} sample]} {
+            fail $sample
+        }
+        if {$sample >= $runs} {
+            fail "-sample $sample is past the last sample of -runs $runs, which count from 0"
         }
         dict set options sample $sample
     }

@@ -87,6 +87,15 @@ proc ::habsize::pick::number {file row column value} {
     return $parsed
 }
 
+# a table row as column -> value
+proc ::habsize::pick::fields {header row} {
+    set fields [dict create]
+    foreach name $header value $row {
+        dict set fields $name $value
+    }
+    return $fields
+}
+
 # sweep: dict of corners, columns (figures), points (number -> sizes area
 # nominal samples), samples (1 where the sweep has mismatch samples)
 proc ::habsize::pick::sweep {file cell} {
@@ -114,10 +123,7 @@ proc ::habsize::pick::sweep {file cell} {
     set line 1
     foreach row $rows {
         incr line
-        set fields [dict create]
-        foreach name $header value $row {
-            dict set fields $name $value
-        }
+        set fields [fields $header $row]
         set point [dict get $fields point]
         if {![regexp {^[1-9][0-9]*$} $point]} {
             fail "$file: row $line, point \"$point\" is not a point number"
@@ -194,10 +200,7 @@ proc ::habsize::pick::mc {file cell} {
     set line 1
     foreach row $rows {
         incr line
-        set fields [dict create]
-        foreach name $header value $row {
-            dict set fields $name $value
-        }
+        set fields [fields $header $row]
         set own [dict create]
         foreach name $names {
             dict set own $name [number $file $line $name [dict get $fields $name]]
@@ -502,19 +505,6 @@ proc ::habsize::pick::main {root arguments} {
             fail "no mc-N.csv in $from, and [file tail $sweepfile] has no mismatch samples"
         }
         set mc [mc $mcfile $cell]
-        set columns [lmap row $judged {
-            expr {[dict get $row kind] eq "3sigma" ? [dict get $row figure] : [continue]}
-        }]
-        if {[dict get $goal kind] eq "3s"} {
-            lappend columns [dict get $goal column]
-        }
-        foreach column [lsort -unique $columns] {
-            foreach corner [dict get $sweep corners] {
-                if {![dict exists $mc stats $corner,$column]} {
-                    fail "[file tail $mcfile] lacks $column at $corner"
-                }
-            }
-        }
     }
 
     # judge and rank

@@ -52,6 +52,28 @@ proc ::habsize::run::spit {file text} {
     close $channel
 }
 
+# a whole number of at least LEAST, typed in digits
+proc ::habsize::run::whole {option text least} {
+    if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d value] != 1 || $value < $least} {
+        fail "$option $text is not a whole number of at least $least"
+    }
+    return $value
+}
+
+# -runs and -seed of mismatch samples: {runs seed}
+proc ::habsize::run::samples {runs seed most} {
+    set runs [whole -runs $runs 2]
+    if {$runs > $most} {
+        fail "-runs $runs is more than $most samples a corner"
+    }
+    set seed [whole -seed $seed 0]
+    # ngspice takes a seed of 32 bits
+    if {[::habsize::run::seed $seed [expr {$runs - 1}]] > 2147483647} {
+        fail "-seed $seed gives seeds past 2147483647"
+    }
+    return [list $runs $seed]
+}
+
 # seed of sample k (from 0) of seed S
 proc ::habsize::run::seed {base sample} {
     expr {$base * 10000 + $sample + 1}

@@ -28,13 +28,6 @@ proc ::habsize::sweep::usage {} {
     return "usage: habsize sweep CELL -vary {PARAM LO:HI:STEP ...} ?-runs N? ?-seed S? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?"
 }
 
-proc ::habsize::sweep::whole {option text least} {
-    if {![regexp {^[0-9]{1,9}$} $text] || [scan $text %d value] != 1 || $value < $least} {
-        fail "$option $text is not a whole number of at least $least"
-    }
-    return $value
-}
-
 proc ::habsize::sweep::options {arguments} {
     set arguments [::habsize::run::rejoin $arguments]
     if {[llength $arguments] < 1 || [string index [lindex $arguments 0] 0] eq "-"} {
@@ -66,15 +59,12 @@ proc ::habsize::sweep::options {arguments} {
         return $options
     }
     variable samples
-    dict set options runs [whole -runs [dict get $options runs] 2]
-    if {[dict get $options runs] > $samples} {
-        fail "-runs [dict get $options runs] is more than $samples samples a corner"
+    if {[catch {::habsize::run::samples [dict get $options runs] [dict get $options seed] $samples} checked]} {
+        fail $checked
     }
-    dict set options seed [whole -seed [dict get $options seed] 0]
-    # ngspice takes a seed of 32 bits
-    if {[::habsize::run::seed [dict get $options seed] [expr {[dict get $options runs] - 1}]] > 2147483647} {
-        fail "-seed [dict get $options seed] gives seeds past 2147483647"
-    }
+    lassign $checked runs seed
+    dict set options runs $runs
+    dict set options seed $seed
     return $options
 }
 

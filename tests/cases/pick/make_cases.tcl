@@ -31,6 +31,16 @@ proc spread {value} {
     lmap corner $::corners {expr {[dict exists $value $corner] ? [dict get $value $corner] : $default}}
 }
 
+# a written file with the first match of a pattern replaced
+proc spoil {file pattern replacement} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts -nonewline $channel [regsub $pattern $text $replacement]
+    close $channel
+}
+
 # point: {changes area rsnm ?wsnm?}
 proc sweep {folder points {sampled {}}} {
     file mkdir [file join $::here $folder]
@@ -156,13 +166,7 @@ sweep mc_two_sizes {
     {{wra 0.42} 20 400}
 }
 mc mc_two_sizes
-set file [file join $here mc_two_sizes mc-1.csv]
-set channel [open $file r]
-set text [read $channel]
-close $channel
-set channel [open $file w]
-puts -nonewline $channel [regsub {\n2,3,fs,0.42,} $text "\n2,3,fs,0.84,"]
-close $channel
+spoil [file join $here mc_two_sizes mc-1.csv] {\n2,3,fs,0.42,} "\n2,3,fs,0.84,"
 sweep mc_short {
     {{wra 0.42} 20 400}
 }
@@ -184,21 +188,9 @@ foreach folder {cut_short empty garbled} {
     }
     mc $folder
 }
-set file [file join $here cut_short sweep-1.csv]
-set channel [open $file r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-set channel [open $file w]
-puts $channel [join [lrange $lines 0 end-3] \n]
-close $channel
+spoil [file join $here cut_short sweep-1.csv] {(?:\n[^\n]*){2}\n#end,10\n$} "\n"
 close [open [file join $here empty sweep-1.csv] w]
-set file [file join $here garbled sweep-1.csv]
-set channel [open $file r]
-set text [read $channel]
-close $channel
-set channel [open $file w]
-puts -nonewline $channel [regsub {,430,430,} $text {,43O,430,}]
-close $channel
+spoil [file join $here garbled sweep-1.csv] {,430,430,} {,43O,430,}
 file mkdir [file join $here no_sweep]
 mc no_sweep
 
