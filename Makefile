@@ -9,7 +9,7 @@ all: netlists layout benches
 
 netlists: build/netlist/ppn10t.spice
 
-layout: build/layout/ppn10t.gds build/layout/ppn10t_col16.gds
+layout: build/layout/ppn10t.gds build/layout/ppn10t_col16.gds build/layout/ppn10t_array8x8.gds
 
 BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack
 benches: $(BENCHES:%=build/benches/%.spice)
@@ -29,11 +29,12 @@ build/layout/%.gds: layout/%.tcl layout/rules.tcl sizes/%.param $(SIZE_READER)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
-# the column places the bitcell's GDS and reads its abstract
-build/layout/ppn10t_col16.gds: layout/ppn10t_col16.tcl layout/rules.tcl build/layout/ppn10t.gds
+# the column and the array place the bitcell's GDS and read its abstract
+ARRAYS = ppn10t_col16 ppn10t_array8x8
+$(ARRAYS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/rules.tcl build/layout/ppn10t.gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/ppn10t_col16.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/layout/ppn10t_col16.log; echo "$<: no GDS written"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
 build/benches/%.spice: xschem/%_tb.sch xschem/ppn10t.sym xschem/bench.tcl xschem/xschem.tcl
 	tclsh xschem/bench.tcl $* $@ $(filter build/netlist/%,$^)
