@@ -11,7 +11,7 @@ netlists: build/netlist/ppn10t.spice
 
 layout: build/layout/ppn10t.gds build/layout/ppn10t_col16.gds build/layout/ppn10t_array8x8.gds
 
-BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack
+BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack pattern
 benches: $(BENCHES:%=build/benches/%.spice)
 
 # bench-only variants of the cell's schematic netlist
@@ -41,6 +41,7 @@ build/benches/%.spice: xschem/%_tb.sch xschem/ppn10t.sym xschem/bench.tcl xschem
 
 build/benches/snm_open.spice: xschem/ppn10t_open.sym
 build/benches/read.spice build/benches/droop.spice: xschem/ppn10t_col16.sym
+build/benches/pattern.spice: xschem/ppn10t_array8x8.sym
 build/benches/node_x.spice build/benches/write_read.spice: xschem/ppn10t_px.sym \
 	build/netlist/ppn10t_px_input.spice build/netlist/ppn10t_px_output.spice
 

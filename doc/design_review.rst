@@ -21,7 +21,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
      - PX is gated by VSS, which keeps XL at 0.23 V in a held '1' and raises HSNM at sf from 308 to 482 mV. The pattern bench reads each row in the cycle after it is written.
-     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row is not built yet.
+     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row reads each row of the extracted 8x8 array in the cycle after its write, with RWL rising 1.25 ns after that row's WL has fallen and while the next row is written, and ``signoff run`` finds 0 wrong bits at the five corners at 1.2 V (run a2 of ``runs/array.md``). The pattern bench is described in ``doc/ppn10t.md``.
    * - R3. The write butterfly has no flip point
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.

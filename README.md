@@ -60,13 +60,13 @@ A full sizing runs the four commands in turn, then `make netlists layout` and `m
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 85 ngspice runs). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 90 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ppn10t.tcl
 
-The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the abstract that the bitcell's script writes beside it, so `make layout` draws the bitcell first.
+The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn10t_array8x8.tcl`, read the bitcell's GDS and the abstract that the bitcell's script writes beside it, so `make layout` draws the bitcell first.
 
 ## Folders
 
@@ -124,5 +124,11 @@ The column's script, `layout/ppn10t_col16.tcl`, reads the bitcell's GDS and the 
 | runs/column.md, runs/column_table.tcl | column runs, and the script of their read and droop tables |
 | habsize/pick.tcl | `habsize pick`, the choice of sizes from the last sweep and Monte Carlo |
 | runs/ppn10t/pick-N.txt, runs/pick.md, runs/pick_table.tcl | pick records, the pick runs with the check of its estimate, and the script of that check |
+| layout/ppn10t_array8x8.tcl | the 8x8 array in Magic Tcl, placing the bitcell's GDS in a ring of dummies |
+| xschem/ppn10t_array8x8.tcl, xschem/ppn10t_array8x8.spice, xschem/ppn10t_array8x8.sym | the array's schematic netlist and symbol, and the script that types them out |
+| xschem/pattern_tb.tcl, xschem/pattern_tb.sch | the pattern testbench of the array and the script that types it out |
+| runs/array.md, runs/pattern.md, runs/pattern_timing.tcl | array and pattern bench runs, and the script of the read and write times |
+| doc/pattern_cycle.tcl, doc/pattern_cycle.svg | one cycle of the pattern bench, the plot and its generator |
+| tests/faults/*.patch | the planted faults of `signoff/ppn10t.toml` |
 
-The `habsize` command sheet, the leak and pattern benches, the 8x8 array, the 6T cell and its column are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The `habsize` command sheet, the leak bench, the 6T cell and its column, and the periphery and 16x16 arrays of the release are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.

@@ -319,3 +319,54 @@ The hand check takes that charge from a single cell. The stack bench (`xschem/st
 with crbl from the droop bench. At ff and 85 °C this is (351.3 aC + 1.2 aC) / 15.18 fF = 23.2 mV against 26.6 mV of the bench, 0.87 of it (run c3). `tests/sim/droop.test` requires the two within 35%, so that a factor of 2 in either fails, and also that leakage alone stays under a tenth of the bench.
 
 The design review's estimate (R13: 0.4 mV in 10 ns, 0.74 nA on 17 fF) counted the accessed stack's DC current (0.66 nA here) and the leakage, but not the charge that RM takes. The worst sample, 31.1 mV, is still 19 mV inside the 50 mV of rbl_droop. A sense stage judged on its read-'1' margin over a cycle has to count this drop, not the 0.4 mV of leakage (design review R18 in `doc/design_review.rst`).
+
+## 8x8 array
+
+`layout/ppn10t_array8x8.tcl` places the bitcell's GDS 100 times, in ten rows of ten: rows 0 to 7 and columns 0 to 7 inside a ring of dummies whose WL and RWL are tied to VSS. Rows are flipped every other place as in the column, so they meet top to top and VDD to VDD, and each column's WBL, WBLB and RBL run through on met2 by abutment, the dummy rows included. Columns sit side by side without mirroring. The substrate tap at a cell's left edge then faces the RWL poly contact at its neighbour's right edge, and the two are far enough apart for every rule, so the word line, VDD and VSS tracks run through the row by abutment and no cell is drawn again for the array.
+
+The dummy columns cannot share the rows' tracks, because their word lines must sit on VSS. They stand apart, 1.1 um on the left and 0.3 um on the right, and the gaps cut WL and RWL while met1 bridges VDD and VSS across. On the left, each row's WL and RWL drop in the gap from met1 through via1 and via2 to two met3 lines that run over the left dummy column to the array's edge. The met3 lines lie 0.66 um apart within a row (1.86 and 1.20 um above the row's VDD rail), since two met3 lines need 0.6 um, and WL and RWL are only 0.37 um apart on met1. A met1 block at each dummy's outer edge joins its WL, RWL and VSS tracks. The dummy columns' bitlines are tied to the top VDD rail by via1. VSS and VDD reach the same straps on the right as in the column. The script reads the bitcell's outline, rails, tracks and bitlines from `build/layout/ppn10t.abstract`, as the column does.
+
+| Port | Direction | Where | Function |
+|---|---|---|---|
+| WL0 to WL7 | in | met3, left edge | write word line of row N |
+| RWL0 to RWL7 | in | met3, left edge | read word line of row N |
+| RBL0 to RBL7 | inout | met2, bottom edge | read bitline of column N |
+| WBL0 to WBL7, WBLB0 to WBLB7 | inout | met2, bottom edge | write bitlines of column N |
+| VDD | supply | met1 strap, right edge | 1.2 V |
+| VSS | supply | met2 strap, bottom edge | ground |
+
+Each cell's Q and QB are named in the top cell as qR_C and qbR_C (row R, column C), as in the column. The schematic, `xschem/ppn10t_array8x8.spice`, and its symbol are typed out by `xschem/ppn10t_array8x8.tcl`. The array is 88.19 by 27.60 um (2434 um²), of which the 64 cells take 1504 um². It is clean in DRC and LVS (1000 devices, 42 ports) and its extraction carries 785.9 fF of wiring (run a1 of `runs/array.md`).
+
+### Pattern bench
+
+The pattern bench (`xschem/pattern_tb.sch`, typed out by `xschem/pattern_tb.tcl`) writes the checkerboard and its inverse into the extracted array and reads every bit back. Ideal pwl sources drive each WL, RWL, WBL and WBLB, a bench switch precharges each RBL, and each column's RBL feeds a comparator, a behavioural source whose output swings from 0 to VDD as RBL crosses VDD/2. A cell holding '0' discharges RBL, so a bit reads '1' when RBL is above VDD/2. Nothing of this is in the array.
+
+Each cycle has two halves. In the first the precharge switches are on, every WL and RWL is low, and the write data changes. In the second the WL of the row being written and the RWL of the row being read are high. Cycle k (0 to 15) writes row k mod 8, with the checkerboard (bit (r,c) = (r+c) mod 2) up to cycle 7 and with its inverse after it, and cycle k (1 to 16) reads row k-1 mod 8. So each row is read in the cycle after its write, while the next row is written, and 17 cycles hold the 16 writes and 16 reads of 8 bits that the pattern row asks for. Each comparator is sampled as its RWL starts to fall, 50 ps before the end of the cycle, and compared with the bit written. The bench prints errors, the number of wrong bits at 1.2 V, then runs again after `alterparam vdd=0.9` and prints errors_0v9 from the same sample, and it names each wrong bit in its log by row, column, cycle and supply. Every sample starts from an out-of-range value, and a sample that cannot be taken (a run that ends early) makes the bench print the figure as failed with the number of bits it missed, never a count.
+
+The operating point leaves every cell near its metastable point (Q at 0.59 V at tt), so the checkerboard pass writes each cell from no state, and only the inverse pass is sure to flip every cell. A write that did not happen in the first pass would leave the cell to fall either way and would be counted only where it fell wrong.
+
+The cycle is 2.5 ns with 50 ps edges, which leaves 1.175 ns from WL or RWL crossing VDD/2 to the sample. We chose it from the slowest read of '0' (RWL at VDD/2 to RBL at VDD/2) and the slowest write (WL at VDD/2 to the flipping Q at VDD/2) among the 64 of each at the five corners (runs pt2 to pt4 of `runs/pattern.md`).
+
+| Slowest | Schematic | Extracted |
+|---|---|---|
+| read at 1.2 V | 0.160 ns (fs) | 0.337 ns (fs) |
+| write at 1.2 V | 0.472 ns (ss) | 0.566 ns (ss) |
+| read at 0.9 V | 1.589 ns (fs) | 3.617 ns (fs) |
+| write at 0.9 V | 0.970 ns (ss) | 1.207 ns (ss) |
+
+At 1.2 V the slowest write takes 48% of the access phase and the slowest read 29%, so the cycle keeps a factor of two on the write, as the release's write_time row does (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.6 times. At 0.9 V the read stack alone needs 3.6 ns at fs, and a cycle with the same margin there would be about 15 ns and cost three times the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls.
+
+The transient's 100 ps step limit gives the same figures as 20 ps at every corner and supply in half the time (runs pt2 and pt7), and the comparators add no time point (run pt8). `doc/pattern_cycle.svg` shows cycle 11 of a tt run on the extracted array, drawn by `doc/pattern_cycle.tcl` from the waveforms that the bench writes into its run folder: row 3 is written while row 2 is read, and column 5 of row 2 reads '0'.
+
+![Cycle 11 of the pattern bench](pattern_cycle.svg)
+
+`tests/sim/pattern.test` runs the bench on the schematic at tt as built (no error), with cell (6,1)'s Q tied to VSS in a copy of the array's netlist (one error, in cycle 7 of the checkerboard, at both supplies), and with the transient cut short before the last read (no figure). It also runs the bench's comparator alone with RBL 10 mV either side of VDD/2 at both supplies.
+
+### Array results
+
+| Row | Limit | tt | ss | ff | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| pattern | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
+| pattern_0v9 (stretch) | 0 bits | 0 | 64 | 0 | 0 | 64 | not met at ss and fs, every read of '0' still above VDD/2 at the sample |
+
+Run a2 of `runs/array.md`, extracted array, nominal devices. A run of the bench on the extracted array takes about 40 s of one core for both supplies (run pt6 of `runs/pattern.md`).
