@@ -17,23 +17,7 @@ source [file join $root layout rules.tcl]
 set size 8
 
 # the bitcell's outline, rails, tracks and bitlines, as its script drew them
-set abstract {}
-set channel [open [file rootname $cellgds].abstract r]
-foreach line [split [read $channel] \n] {
-    if {[string match #* $line] || [string trim $line] eq {}} {
-        continue
-    }
-    if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-        error "[file rootname $cellgds].abstract: cannot read '$line'"
-    }
-    dict set abstract {*}$line
-}
-close $channel
-foreach key {width height vdd_top vss rwl wl track wbl wblb rbl bitline q_x q_y qb_x qb_y} {
-    if {![dict exists $abstract $key]} {
-        error "[file rootname $cellgds].abstract: no $key"
-    }
-}
+set abstract [read_abstract [file rootname $cellgds].abstract]
 dict with abstract {}
 
 # met2 and met3 of the word line drops, um

@@ -52,3 +52,25 @@ proc pin {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# the bitcell's abstract that layout/ppn10t.tcl writes beside its GDS
+proc read_abstract {path} {
+    set abstract {}
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[string match #* $line] || [string trim $line] eq {}} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set abstract {*}$line
+    }
+    close $channel
+    foreach key {width height vdd_top vss rwl wl track wbl wblb rbl bitline q_x q_y qb_x qb_y} {
+        if {![dict exists $abstract $key]} {
+            error "$path: no $key"
+        }
+    }
+    return $abstract
+}

@@ -354,7 +354,7 @@ The cycle is 2.5 ns with 50 ps edges, which leaves 1.175 ns from WL or RWL cross
 | read at 0.9 V | 1.589 ns (fs) | 3.617 ns (fs) |
 | write at 0.9 V | 0.970 ns (ss) | 1.207 ns (ss) |
 
-At 1.2 V the slowest write takes 48% of the access phase and the slowest read 29%, so the cycle keeps a factor of two on the write, as the release's write_time row does (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.6 times. At 0.9 V the read stack alone needs 3.6 ns at fs, and a cycle with the same margin there would be about 15 ns and cost three times the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls.
+At 1.2 V the slowest write takes 48% of the access phase and the slowest read 29%, so the cycle keeps a factor of two on the write, as the release's write_time row does (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.6 times. At 0.9 V the read stack alone needs 3.6 ns at fs, and a cycle with the same margin there would be about 15 ns and cost three times the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls. The read time agrees with a hand figure: ten read stacks on an array column's RBL give 8.33 fF, which the stack's 29.87 uA takes to VDD/2 in 0.167 ns at tt, against 0.195 ns measured (run pt10).
 
 The transient's 100 ps step limit gives the same figures as 20 ps at every corner and supply in half the time (runs pt2 and pt7), and the comparators add no time point (run pt8). `doc/pattern_cycle.svg` shows cycle 11 of a tt run on the extracted array, drawn by `doc/pattern_cycle.tcl` from the waveforms that the bench writes into its run folder: row 3 is written while row 2 is read, and column 5 of row 2 reads '0'.
 

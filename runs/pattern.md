@@ -120,3 +120,11 @@ The deck of pt5 at tt (`run.sp` in its run folder) was run again by ngspice with
 | pattern-built | `signoff/ppn10t.toml`, deck and array as built | errors=0, errors_0v9=0 |
 | pattern-stuck-cell | cell (6,1) with Q tied to VSS | "row 6 column 1 read wrong in cycle 7" at 1.2 V and at 0.9 V, errors = 1 and errors_0v9 = 1 |
 | pattern-cut-short | transient ending at 41.25 ns, at the end of the last cycle's precharge phase | the eight samples of cycle 16 fail, "errors = failed" and "8 of 128 bits not sampled at 1.2 V"; signoff reports that the measure level found nothing and prints no figure |
+
+## Run pt10: the read time against a hand figure
+
+`signoff sim signoff/ppn10t.toml levels --corner tt --samples 0` on the extracted cell, 2026-12-25, at commit `2def9af`: iread = 29.867 uA (RWL high, Q held at 0, RBL at VDD) and crbl = 0.83299 fF (one cell's RBL, RA off, 1 MHz). An array column's RBL carries ten read stacks, the eight rows and the two dummy rows, so C_RBL = 10 × 0.833 = 8.33 fF, and a read of '0' takes RBL from VDD to VDD/2 in
+
+    tread = C_RBL (VDD / 2) / iread = 8.33 fF × 0.6 V / 29.867 uA = 0.167 ns
+
+against 0.195 ns at tt in run pt4, 0.86 of it. The hand is faster for the reasons given for the column in `doc/sizing.md`: RWL couples a kick into RBL before the stack conducts, and RA reaches full drive only at the end of its edge. A factor of 2, or a read timed from the wrong edge of RWL, would stand far outside that. The write times of `runs/pattern_timing.tcl` have no such hand figure.
