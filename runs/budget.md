@@ -53,6 +53,8 @@ Run b10 (commit `72c9a86`, 2026-12-25) timed the column's two benches alone, eac
 
 Run b11 (commit `a48a06f`, the column with its read and droop rows, the open_rbl_contact entries, and `tests/sim/bench_states.test` and `tests/sim/droop.test` in the simulation tests) took 1010 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 748 s (393 s in b9, so the column's rows added 355 s, in line with the 377 s of b10) and faults at 43 s. Run b12 (commit `776f9ed`, the read and droop benches with three write phases, `tests/column_table.test`, one levels run more in `tests/sim/droop.test` and two more bench-state cases) took 1153 s for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 872 s and faults at 38 s. The third write phase lengthens each read and droop transient by 3 ns, and spec grew by 124 s on 2 cores against b11, though only by 9 s on 8 cores (runs c1 and c5 of `runs/column.md`); the b10 seconds per bench above are of the two-phase benches. The budget's 60 minutes on 2 cores leaves about 2,450 s for the leak, pattern and 6T benches, against about 3,000 core-seconds, 1,500 s on 2 cores, that the architecture's table gives them (leak about 140 of the 370 for droop and leak, pattern 1,000, 6T 1,900).
 
+Run b13 (commit `2def9af`, the 8x8 array with its drawn checks, the pattern row at the five corners, the spacing_cut entry and `tests/sim/pattern.test`) timed the pattern bench alone, `signoff sim signoff/ppn10t.toml pattern -j 2` under `taskset -c 0,1` on the extracted array at the row's five corners, two supplies in each run: 109.6 s, of which 179.7 s of user time over both cores, about 36 core-seconds a run. The whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` then took 1234 s (20 min 34 s), with spec at 892 s, faults at 44 s and drc, lvs and pex at 20 s for the three cells, and ended SIGNOFF OPEN. That is within the 60 minutes on 2 cores, so `ci:two_core_time` left `signoff/pending`. The leak and 6T benches and the 16x16 release are still to come, and the architecture's table gives them about 2,000 core-seconds beside the release's own.
+
 An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
 
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
@@ -64,7 +66,7 @@ One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 
 | PPN10T snm, 5 corners × 40 samples, three supplies in each run | 200 | 1,000 | 776 with wsnm_nominal (b2); 856 with write_trip as well (b6) |
 | PPN10T read, 5 corners × 40 samples, two supplies in each run | 200 | 1,200 | 611 with read_delay_nominal (b10) |
 | PPN10T droop (40) and leak (25) | 65 | 370 | 142 for droop (b10); leak not built |
-| PPN10T pattern, 5 corners, two supplies in each run | 5 | 1,000 | not built |
+| PPN10T pattern, 5 corners, two supplies in each run | 5 | 1,000 | 180 (b13) |
 | nominal rows (wsnm_nominal, read_delay_nominal) | 10 | 60 | wsnm_nominal in the snm line (b2), read_delay_nominal in the read line (b10) |
 | faults, aimed at the nominal rows, plus lvs, drc and the routine's test | about 15 | 200 | 42 for larger_lobe and weak_write_access (b2); 48 (b6) |
 | 6T snm and read, 5 corners × 40 samples, and leak | 425 | 1,900 | not built |
