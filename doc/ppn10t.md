@@ -324,7 +324,7 @@ The design review's estimate (R13: 0.4 mV in 10 ns, 0.74 nA on 17 fF) counted th
 
 `layout/ppn10t_array8x8.tcl` places the bitcell's GDS 100 times, in ten rows of ten: rows 0 to 7 and columns 0 to 7 inside a ring of dummies whose WL and RWL are tied to VSS. Rows are flipped every other place as in the column, so they meet top to top and VDD to VDD, and each column's WBL, WBLB and RBL run through on met2 by abutment, the dummy rows included. Columns sit side by side without mirroring. The substrate tap at a cell's left edge then faces the RWL poly contact at its neighbour's right edge, and the two are far enough apart for every rule, so the word line, VDD and VSS tracks run through the row by abutment and no cell is drawn again for the array.
 
-The dummy columns cannot share the rows' tracks, because their word lines must sit on VSS. They stand apart, 1.1 um on the left and 0.3 um on the right, and the gaps cut WL and RWL while met1 bridges VDD and VSS across. On the left, each row's WL and RWL drop in the gap from met1 through via1 and via2 to two met3 lines that run over the left dummy column to the array's edge. The met3 lines lie 0.66 um apart within a row (1.86 and 1.20 um above the row's VDD rail), since two met3 lines need 0.6 um, and WL and RWL are only 0.37 um apart on met1. A met1 block at each dummy's outer edge joins its WL, RWL and VSS tracks. The dummy columns' bitlines are tied to the top VDD rail by via1. VSS and VDD reach the same straps on the right as in the column. The script reads the bitcell's outline, rails, tracks and bitlines from `build/layout/ppn10t.abstract`, as the column does.
+The dummy columns cannot share the rows' tracks, because their word lines must sit on VSS. They stand apart, 1.1 um on the left and 0.3 um on the right, and the gaps cut WL and RWL while met1 bridges VDD and VSS across. On the left, each row's WL and RWL drop in the gap from met1 through via1 and via2 to two met3 lines that run over the left dummy column to the array's edge. The two met3 lines of a row lie 1.86 and 1.20 um from its VDD edge, 0.66 um apart, because met3 needs 0.3 um of width and 0.3 um of space while WL and RWL are only 0.37 um apart on met1. A met1 block at each dummy's outer edge joins its WL, RWL and VSS tracks. The dummy columns' bitlines are tied to the top VDD rail by via1. VSS and VDD reach the same straps on the right as in the column. The script reads the bitcell's outline, rails, tracks and bitlines from `build/layout/ppn10t.abstract`, as the column does.
 
 | Port | Direction | Where | Function |
 |---|---|---|---|
