@@ -42,14 +42,8 @@ set wl3     [expr {$wl - 0.3}]
 set rwl3    [expr {$wl3 - $m3_line - 0.33}]
 
 # strap columns right of the cells
-set x_vss   [expr {$x_cells + 0.2}]  ;# met2 VSS strap, left edge
-set w_vss   0.4
-set x_via   [expr {$x_vss + $w_vss / 2}]
-set x_ext   [expr {$x_via + $via / 2 + $m1_encl}]
-set x_tie   [expr {$x_cells + $m1_space}] ;# right dummies' tie block, left edge
-set x_vdd   [expr {$x_ext + $m1_space}]  ;# met1 VDD strap, left edge
-set w_vdd   0.5
-set x_edge  [expr {$x_vdd + $w_vdd}]
+set straps [strap_columns $x_cells]
+dict with straps {}
 set y_edge  [expr {($size + 2) * $height}]
 set stub    0.3
 
@@ -60,14 +54,7 @@ load ppn10t_array8x8
 box 0 0 0 0
 
 # Place p = 0 to 9 bottom up: p = 0 and 9 the dummy rows, p = 1 to 8 rows 0
-# to 7. Odd places are flipped, so rows meet top to top, then VDD to VDD.
-# Y gives a cell's own y in the array.
-proc Y {p y} {
-    if {$p % 2} {
-        return [expr {($p + 1) * $::height - $y}]
-    }
-    expr {$p * $::height + $y}
-}
+# to 7, odd places flipped.
 
 # a met1 track of a cell row from x1 to x2
 proc track {p y x1 x2 {half 0.07}} {
@@ -185,11 +172,7 @@ for {set row 0} {$row < $size} {incr row} {
     for {set col 0} {$col < $size} {incr col} {
         set x0 [expr {$x_arr + $col * $width}]
         foreach {name layer x y} [list q${row}_$col m2 $q_x $q_y qb${row}_$col m1 $qb_x $qb_y] {
-            set x [expr {$x0 + $x}]
-            set y [Y $p $y]
-            square $layer $x $y $m1_width
-            box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-            label $name c $layer
+            probe $name $layer [expr {$x0 + $x}] [Y $p $y]
         }
     }
 }

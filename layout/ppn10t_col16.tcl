@@ -18,14 +18,8 @@ set abstract [read_abstract [file rootname $cellgds].abstract]
 dict with abstract {}
 
 # strap columns right of the cell
-set x_vss   [expr {$width + 0.2}]  ;# met2 VSS strap, left edge
-set w_vss   0.4
-set x_via   [expr {$x_vss + $w_vss / 2}]
-set x_ext   [expr {$x_via + $via / 2 + $m1_encl}]
-set x_tie   [expr {$width + $m1_space}] ;# dummies' tie block, left edge
-set x_vdd   [expr {$x_ext + $m1_space}] ;# met1 VDD strap, left edge
-set w_vdd   0.5
-set x_edge  [expr {$x_vdd + $w_vdd}]
+set straps [strap_columns $width]
+dict with straps {}
 set y_edge  [expr {($rows + 2) * $height}]
 set stub    0.3
 
@@ -36,14 +30,7 @@ load ppn10t_col16
 box 0 0 0 0
 
 # Place p = 0 to 17 bottom up: p = 0 and 17 the dummies, p = 1 to 16 rows 0
-# to 15. Odd places are flipped, so rows meet top to top, then VDD to VDD.
-# Y gives a cell's own y in the column.
-proc Y {p y} {
-    if {$p % 2} {
-        return [expr {($p + 1) * $::height - $y}]
-    }
-    expr {$p * $::height + $y}
-}
+# to 15, odd places flipped.
 
 for {set p 0} {$p < $rows + 2} {incr p} {
     if {$p % 2} {
@@ -113,10 +100,7 @@ pin VSS  m2 [expr {$x_vss + $w_vss / 2}] [expr {$stub / 2}] [incr index]
 for {set row 0} {$row < $rows} {incr row} {
     set p [expr {$row + 1}]
     foreach {name layer x y} [list q$row m2 $q_x $q_y qb$row m1 $qb_x $qb_y] {
-        set y [Y $p $y]
-        square $layer $x $y $m1_width
-        box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-        label $name c $layer
+        probe $name $layer $x [Y $p $y]
     }
 }
 

@@ -46,6 +46,13 @@ proc square {layer x y {size 0.17}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# net named on metal in the top cell, not a port
+proc probe {name layer x y} {
+    square $layer $x $y $::m1_width
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
 # port label on metal
 proc pin {name layer x y index} {
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
@@ -73,4 +80,28 @@ proc read_abstract {path} {
         }
     }
     return $abstract
+}
+
+# Y of a cell's own y at place p of a column, p = 0 bottom up. Odd places
+# are flipped, so rows meet top to top, then VDD to VDD.
+proc Y {p y} {
+    if {$p % 2} {
+        return [expr {($p + 1) * $::height - $y}]
+    }
+    expr {$p * $::height + $y}
+}
+
+# Strap columns right of the cells, whose right edge is at x: a met2 VSS
+# strap reached by via1 from each VSS track, the dummies' tie blocks left of
+# it and a met1 VDD strap beyond it reached by the rails under the met2 strap.
+proc strap_columns {x} {
+    global via m1_encl m1_space
+    set x_vss [expr {$x + 0.2}]
+    set w_vss 0.4
+    set x_via [expr {$x_vss + $w_vss / 2}]
+    set x_ext [expr {$x_via + $via / 2 + $m1_encl}]
+    set x_vdd [expr {$x_ext + $m1_space}]
+    set w_vdd 0.5
+    dict create x_vss $x_vss w_vss $w_vss x_via $x_via x_ext $x_ext \
+        x_tie [expr {$x + $m1_space}] x_vdd $x_vdd w_vdd $w_vdd x_edge [expr {$x_vdd + $w_vdd}]
 }

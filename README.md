@@ -124,6 +124,7 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 | runs/column.md, runs/column_table.tcl | column runs, and the script of their read and droop tables |
 | habsize/pick.tcl | `habsize pick`, the choice of sizes from the last sweep and Monte Carlo |
 | runs/ppn10t/pick-N.txt, runs/pick.md, runs/pick_table.tcl | pick records, the pick runs with the check of its estimate, and the script of that check |
+| xschem/symbol.tcl | the file writer and box symbol that the column's and the array's scripts share |
 | layout/ppn10t_array8x8.tcl | the 8x8 array in Magic Tcl, placing the bitcell's GDS in a ring of dummies |
 | xschem/ppn10t_array8x8.tcl, xschem/ppn10t_array8x8.spice, xschem/ppn10t_array8x8.sym | the array's schematic netlist and symbol, and the script that types them out |
 | xschem/pattern_tb.tcl, xschem/pattern_tb.sch | the pattern testbench of the array and the script that types it out |
