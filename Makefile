@@ -3,7 +3,7 @@
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZE_READER = habsize/sizes.tcl
 
-.PHONY: all netlists layout benches test signoff mc-full clean
+.PHONY: all netlists layout benches test signoff sheet mc-full clean
 
 all: netlists layout benches
 
@@ -51,6 +51,10 @@ test: netlists layout benches
 
 signoff: netlists layout benches
 	signoff run signoff/ppn10t.toml
+
+# datasheet of the last sign-off run
+sheet:
+	tclsh bin/habsize sheet ppn10t
 
 # 500 samples a corner on the extracted cell, not run in CI
 mc-full: netlists layout benches

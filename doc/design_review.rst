@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, R17 so far with ``habsize pick``. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R16 with ``habsize sheet`` and R17 with ``habsize pick``. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - ``runs/budget.md``, which holds the measured build and check times and CI's own time on 2 cores at each landing: 1153 s with the snm, write_trip, read and droop rows (run b12), where the read and droop rows of the two-phase benches cost 611 and 142 core-seconds (run b10) against the plan's 1,200 and 370. With the 8x8 array and its pattern row as well the whole CI took 1234 s on 2 cores (run b13), within the 60 minutes, so ci:two_core_time has left ``signoff/pending``. The leak and 6T benches and the 16x16 release are not in yet.
    * - R8. A strong write gave no WSNM
      - high
-     - On the extracted cell at fs, nominal and all 40 samples, the write access holds Q at 0.04 to 0.09 V over the whole sweep of QB, so the separation across the gap still narrows where the curve Q(QB) ends. The definition of R3 gave no figure where the write is strongest.
+     - On the extracted cell at fs, nominal and all 40 samples, the write access holds Q at 0.04 to 0.09 V over the whole sweep of QB, so the separation across the gap still narrows where the curve Q(QB) ends. The definition of R3 gave no figure there. R8 called fs the corner where the write is strongest, but in this kit fs has the slow NMOS and the fast PMOS, and the write trip is lowest there (the correction to R8). The rail-line figure comes from the fast PMOS lifting curve A away from the held-down Q.
      - WSNM is the side of the smallest square in the gap up to the last line that meets both curves. Where the smallest is on that line, it is the figure and is marked (``wsnm_at_rail = 1``). Every figure of the R3 definition is unchanged.
      - ``snm-write-narrowing`` and ``snm-write-no-gap`` now expect the rail square, ``snm-write-crosses-again`` fails a write whose curves cross again, and ``snm-write-recorded-unchanged`` repeats five figures of the R3 definition on recorded curves of run w1. Run w1 of ``runs/snm.md`` found all 195 figures of the R3 definition unchanged over 410 butterflies of the extracted cell, and a figure for the other 215.
    * - R9. A stronger write made the routine fail
@@ -66,12 +66,17 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - low
      - In three model shapes whose separation still narrows at the rail, noise sources flip the cell 8 to 10 mV below the rail square, because noise pushes the inputs past the rail where the curves keep closing.
      - The design notes call a marked figure an upper bound and give the count of marked samples. The snm_open comparison gets a rail-bounded case, a listed miss if the two methods are more than 10 mV apart.
-     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs at the sizes of ``habsize first``, and in 6 of 11 at the picked sizes (run pk5 of ``runs/pick.md``). No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``).
+     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs at the sizes of ``habsize first``, and in 6 of 11 at the picked sizes (run pk5 of ``runs/pick.md``). No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``). The datasheet, ``doc/datasheet/ppn10t.md``, calls each marked figure an upper bound and counts the marked samples at each corner from the project row wsnm_at_rail: 36 of 40 at fs and none elsewhere at 1.2 V in the sign-off run that it names.
    * - R12. The size reader took widths that the kit cannot simulate
      - medium
      - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
      - Every device type has the least W of 0.42 um, where the kit has no model below. ``habsize first`` rounds each width up to the 5 nm grid and raises it to that limit.
      - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.
+   * - R16. The datasheet would report what signoff did not measure
+     - medium
+     - ``report.json`` holds the verdict, the figures and the sha256 of each input, but no commit and no date, so a sheet would stamp the current commit on another commit's figures. A ``--only`` report would be taken with its faults, DRC and LVS missing. ``values.csv`` holds row figures only, so the rail-bounded samples had no count, and the noise sources, which find no write flip at any corner, would have been offered as evidence for a marked figure.
+     - ``habsize sheet`` compares the report's input hashes with the checked-out files, names the commit only when all match and otherwise names each input that differs and marks the table stale. It refuses a report with anything in ``not_run``. The project stretch rows wsnm_at_rail and wsnm_0v9_at_rail (statistic "mean", from the same runs as the wsnm rows) give the share of samples on the rail line, and the sheet prints the same corner's write trip beside it. The noise method's missing write flip stays a listed miss.
+     - ``sheet-stale``, ``sheet-stale-missing``, ``sheet-refused-partial`` and the other ``sheet-refused-*`` cases of ``tests/sheet.test``, and ``sheet-rail-second-way``, which counts the marked samples again from each run folder.
    * - R17. A study overwrote what pick and the sheet read
      - medium
      - The node X study as planned runs ``habsize sweep`` and ``habsize mc`` on the schematic at tt and prints vx alone, so it becomes the last sweep and the last Monte Carlo, and a following ``pick -goal rsnm_3s`` finds no rsnm and no binding rows.

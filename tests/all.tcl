@@ -11,6 +11,13 @@ package require Tcl 8.6
 proc run_file {file results} {
     set ::argv {}
     package require tcltest 2.5
+
+    # own scratch folder, so that runs side by side never share files
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set scratch [file join $base habsize-test-[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    ::tcltest::configure -tmpdir $scratch
     set ::results [open $results w]
     fconfigure $::results -buffering line
 
@@ -28,7 +35,9 @@ proc run_file {file results} {
         }
     }
 
-    if {[catch {uplevel #0 [list source $file]} message]} {
+    set status [catch {uplevel #0 [list source $file]} message]
+    file delete -force $scratch
+    if {$status} {
         puts $::results [list {} error $message]
         exit 1
     }

@@ -29,7 +29,7 @@ test config-committed-corners {five corners from the include, at 1.2 V and 27 C}
 test config-committed-specs {rows of the include ahead of the file's own} -body {
     set names [lmap row [dict get $committed specs] {dict get $row name}]
     list [llength $names] [lindex $names 0] [lrange $names end-1 end]
-} -result {26 hsnm {write_trip write_trip_0v9}}
+} -result {28 hsnm {wsnm_at_rail wsnm_0v9_at_rail}}
 
 test config-committed-values {arrays, inline tables, booleans and numbers} -body {
     set rows {}

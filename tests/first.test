@@ -294,11 +294,11 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 test first-cli-unknown-command {unknown command} -body {
     untouched {size ppn10t -vdd 1.2}
-} -result {1 {habsize: unknown command size; commands: first, sweep, mc, pick} 1}
+} -result {1 {habsize: unknown command size; commands: first, sweep, mc, pick, sheet} 1}
 
 test first-cli-no-command {no command} -body {
     untouched {}
-} -result {1 {usage: habsize COMMAND CELL ?options?; commands: first, sweep, mc, pick} 1}
+} -result {1 {usage: habsize COMMAND CELL ?options?; commands: first, sweep, mc, pick, sheet} 1}
 
 test first-cli-unknown-cell {unknown cell, known cells named} -body {
     untouched {first ppn12t -vdd 1.2}

@@ -97,7 +97,7 @@ The routine gives no figure in three cases:
 - the single crossing is not on the side of the state being written (for the bench's write of '0', a crossing at Q - QB >= 0), which is a wrong bench;
 - a curve file is broken (below).
 
-The definition was changed once. At first WSNM was the narrowest turning point of the gap, and the routine failed where the gap still narrowed at the end of a curve. On this cell that left no figure at fs, where the write is strongest, and a model with a stronger PG failed where a weaker one passed (design review R8 and R9). Every figure that the first definition gave is unchanged, since there the narrowest turning point is already the smallest square up to the last line. Run w1 of `runs/snm.md` checked this on all 410 write butterflies of the extracted cell, 195 of which had a figure under the first definition.
+The definition was changed once. At first WSNM was the narrowest turning point of the gap, and the routine failed where the gap still narrowed at the end of a curve. On this cell that left no figure at fs, where the fast PMOS lifts curve A away from the held-down Q (fs is the slow-NMOS, fast-PMOS corner and the write trip is lowest there, as the write trip section shows), and a model with a stronger PG failed where a weaker one passed (design review R8 and R9). Every figure that the first definition gave is unchanged, since there the narrowest turning point is already the smallest square up to the last line. Run w1 of `runs/snm.md` checked this on all 410 write butterflies of the extracted cell, 195 of which had a figure under the first definition.
 
 Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises by more than 0.1 mV between two points or leaves the supply by more than a tenth of VDD (below -0.12 V or above 1.32 V at 1.2 V), and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
 
@@ -185,6 +185,8 @@ RSNM equals HSNM in every run, as the paper expects of a read-decoupled cell (se
 | fs | ≤ 599.15 | ≤ 573.4 | 40 / 40 |
 
 The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again before the end of B, and WSNM is an interior neck of 479 to 575 mV. At fs it still narrows where B ends, so every figure there is the square on the rail line and counts as an upper bound. The worst corner, sf, has no marked sample at 1.2 V, so the row's figure rests on interior necks alone. The weak write access fault (PG at 0.42/0.70) leaves 422 to 476 mV at the five corners (run s5), as R1 foresaw, so it is not caught.
+
+At the picked sizes the project rows wsnm_at_rail and wsnm_0v9_at_rail count the marked samples of the sign-off's own runs, and the datasheet, `doc/datasheet/ppn10t.md`, prints them beside each corner's write trip. In the sign-off run that the datasheet names, 36 of 40 samples at fs are on the rail line at 1.2 V and none at the other corners, so wsnm at fs is an upper bound and the row's worst corner, sf, again rests on interior necks. At 0.9 V every sample is marked at tt, ss, ff and fs, and none at sf.
 
 ### Second check of hsnm
 

@@ -109,7 +109,7 @@ All 195 figures of the first definition are unchanged to 0.01 mV, and the other 
 | sf | 455.3 | 476.4 | 353.1 | 385.8 | 222.0 | 40 of 40 | 0 / 9 | 479.30 to 519.02 |
 | fs | 444.8 | 573.4 | 244.7 | 498.0 | 41.1 | 40 of 40 | 40 / 40 | 577.20 to 612.26 |
 
-The wsnm row is met with 476.4 mV at sf against 150 mV, and wsnm_nominal with 503.82 mV at sf. At fs, where the write is strongest, every sample's figure is on the rail line, and at 0.9 V so is every figure except 32 at sf.
+The wsnm row is met with 476.4 mV at sf against 150 mV, and wsnm_nominal with 503.82 mV at sf. At fs, the slow-NMOS, fast-PMOS corner, where the write trip is lowest and the fast PMOS lift curve A away from the held-down Q, every sample's figure is on the rail line, and at 0.9 V so is every figure except 32 at sf.
 
 ## Run s5: the weak write access fault with the present definition
 
