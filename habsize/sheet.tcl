@@ -386,6 +386,10 @@ proc ::habsize::sheet::row {row report values pending cell} {
     dict set result corner $corner
     dict set result condition $condition
     dict set result status [judge $row $value]
+    if {[dict get $entry kind] eq "item" && [dict get $entry status] in {pass fail}
+            && ([dict get $entry status] eq "pass") != ([dict get $result status] eq "met")} {
+        fail "row $name: report.json says [dict get $entry status], the sheet finds it [dict get $result status] at [number $value]"
+    }
     if {[dict get $result status] eq "unmet"} {
         set text [reason $pending $cell spec $name]
         if {$text eq {} && $stretch} {
@@ -600,7 +604,6 @@ proc ::habsize::sheet::at {found corner} {
 
 # every line of the datasheet; plots are drawn into OUT/CELL
 proc ::habsize::sheet::document {root cell reportfile report values config rows byname results own pending sizes sizefile differ commit out} {
-    variable corners
     variable speeds
     variable roles
     variable width
@@ -897,10 +900,7 @@ proc ::habsize::sheet::document {root cell reportfile report values config rows 
 }
 
 proc ::habsize::sheet::main {root arguments} {
-    variable corners
-    variable speeds
     variable roles
-    variable width
 
     set options [options $arguments]
     set cell [dict get $options cell]

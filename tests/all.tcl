@@ -7,6 +7,9 @@
 
 package require Tcl 8.6
 
+# the test files and what they read are UTF-8 whatever the locale
+encoding system utf-8
+
 # one test file, in the child
 proc run_file {file results} {
     set ::argv {}

@@ -55,6 +55,8 @@ Run b11 (commit `a48a06f`, the column with its read and droop rows, the open_rbl
 
 Run b13 (commit `2def9af`, the 8x8 array with its drawn checks, the pattern row at the five corners, the spacing_cut entry and `tests/sim/pattern.test`) timed the pattern bench alone, `signoff sim signoff/ppn10t.toml pattern -j 2` under `taskset -c 0,1` on the extracted array at the row's five corners, two supplies in each run: 109.6 s, of which 179.7 s of user time over both cores, about 36 core-seconds a run. The whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` then took 1234 s (20 min 34 s), with spec at 892 s, faults at 44 s and drc, lvs and pex at 20 s for the three cells, and ended SIGNOFF OPEN. That is within the 60 minutes on 2 cores, so `ci:two_core_time` left `signoff/pending`. The leak and 6T benches and the 16x16 release are still to come, and the architecture's table gives them about 2,000 core-seconds beside the release's own.
 
+Run b14 (commit `c1e5fba`, `habsize sheet` with its unit tests, the project rows wsnm_at_rail and wsnm_0v9_at_rail and `make sheet` after the sign-off in `.ci/run`) took 1302 s (21 min 42 s) for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 888 s and faults at 49 s, and ended SIGNOFF OPEN. The two rows take their figures from the snm runs that the wsnm rows already make, 205 run folders as before, and the sheet itself takes 1.4 s on 2 cores.
+
 An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
 
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
