@@ -466,6 +466,17 @@ proc ::habsize::pick::judge_all {cell sweep mc goal judged bound} {
     return $results
 }
 
+# size names whose value differs between the points' sizes
+proc ::habsize::pick::varied {cell sizes} {
+    set varied {}
+    foreach name [::habsize::sizes::params $cell] {
+        if {[llength [lsort -unique -real [lmap entry $sizes {dict get $entry $name}]]] > 1} {
+            lappend varied $name
+        }
+    }
+    return $varied
+}
+
 # words of a point's sizes that differ from another's
 proc ::habsize::pick::differ {a b} {
     set words {}
@@ -550,13 +561,7 @@ proc ::habsize::pick::main {root arguments} {
         "The best [expr {min($::habsize::pick::shown, [llength $ranked])}] of [llength $ranked] points by [dict get $goal name], worst corner in parentheses." {} \
         "| rank | point | sizes varied | area (um2) | [dict get $goal name] | rows met | rows missed | chosen |" \
         "|---|---|---|---|---|---|---|---|"
-    set varied {}
-    foreach name [::habsize::sizes::params $cell] {
-        set values [lsort -unique -real [lmap result $results {dict get $result sizes $name}]]
-        if {[llength $values] > 1} {
-            lappend varied $name
-        }
-    }
+    set varied [varied $cell [lmap result $results {dict get $result sizes}]]
     set rank 0
     foreach result [lrange $ranked 0 [expr {$::habsize::pick::shown - 1}]] {
         incr rank

@@ -400,25 +400,20 @@ proc ::habsize::sheet::row {row report values pending cell} {
     return $result
 }
 
-# the worst value of a row at each corner, corner -> value
+# the worst value of a row at each corner, corner -> value; the
+# greatest where no bound gives a sense
 proc ::habsize::sheet::by_corner {values name sense} {
-    set found [dict create]
-    if {![dict exists $values $name]} {
-        return $found
-    }
-    foreach entry [dict get $values $name] {
-        lassign $entry where value
-        set corner [lindex [place $where] 0]
-        if {$corner eq {}} {
-            continue
-        }
-        if {![dict exists $found $corner]
-                || ($sense eq "min" && $value < [dict get $found $corner])
-                || ($sense ne "min" && $value > [dict get $found $corner])} {
-            dict set found $corner $value
+    set groups [dict create]
+    if {[dict exists $values $name]} {
+        foreach entry [dict get $values $name] {
+            set corner [lindex [place [lindex $entry 0]] 0]
+            if {$corner ne {}} {
+                dict lappend groups $corner $entry
+            }
         }
     }
-    return $found
+    set sense [expr {$sense eq "min" ? "min" : "max"}]
+    return [dict map {corner entries} $groups {lindex [worst $entries $sense] 0}]
 }
 
 # samples marked on the rail line at each corner, from the share row
@@ -556,13 +551,7 @@ proc ::habsize::sheet::sweep_map {root cell config pick} {
     }
     set goal [::habsize::pick::goal $config $cell $sweep [dict get $pick goal]]
     set points [dict get $sweep points]
-    set varied {}
-    foreach name [::habsize::sizes::params $cell] {
-        set seen [lsort -unique -real [lmap point [dict keys $points] {dict get $points $point sizes $name}]]
-        if {[llength $seen] > 1} {
-            lappend varied $name
-        }
-    }
+    set varied [::habsize::pick::varied $cell [lmap {point entry} $points {dict get $entry sizes}]]
     if {![llength $varied]} {
         fail "[dict get $pick sweep]: no size varies"
     }
