@@ -11,7 +11,7 @@ netlists: build/netlist/ppn10t.spice
 
 layout: build/layout/ppn10t.gds build/layout/ppn10t_col16.gds build/layout/ppn10t_array8x8.gds
 
-BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack pattern
+BENCHES = snm snm_check snm_open write_trip node_x write_read levels read_cell read droop stack pattern leak
 benches: $(BENCHES:%=build/benches/%.spice)
 
 # bench-only variants of the cell's schematic netlist

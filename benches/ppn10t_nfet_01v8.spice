@@ -3,6 +3,7 @@
 * vt    extrapolated from sqrt(Id) at its steepest, Vgs swept to 1.8 V, Vds = VDD (mV)
 * isat  Id at Vgs = Vds = VDD (uA)
 * glin  Id / Vds at Vgs = VDD, Vds = 10 mV (uS)
+* ioff  Id at Vgs = 0, Vds = VDD (pA)
 *
 * The caller supplies the models, the temperature, vdd and the sizes.
 
@@ -12,11 +13,23 @@ vdrd drd 0 {vdd}
 xra dra g 0 0 sky130_fd_pr__nfet_01v8 w={wra} l={lra}
 xrd drd g 0 0 sky130_fd_pr__nfet_01v8 w={wrd} l={lrd}
 
+* 1 pS of gmin across each junction would add 1.2 pA to ioff
+.option gmin=1e-15
+
 .control
 set num_threads=1
 let supply = @vg[dc]
 set supply = "$&supply"
 set roles = ( ra rd )
+
+* off state
+alter vg dc = 0
+op
+foreach role $roles
+  let value = 1e12 * abs(vd{$role}#branch)
+  echo ioff_$role = $&value
+end
+alter vg dc = $supply
 
 * saturation
 op

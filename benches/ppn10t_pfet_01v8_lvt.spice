@@ -3,6 +3,7 @@
 * vt    |Vgs| extrapolated from sqrt(|Id|) at its steepest, |Vgs| swept to 1.8 V, |Vds| = VDD (mV)
 * isat  |Id| at |Vgs| = |Vds| = VDD (uA)
 * glin  |Id| / |Vds| at |Vgs| = VDD, |Vds| = 10 mV (uS)
+* ioff  |Id| at Vgs = 0, |Vds| = VDD (pA)
 *
 * Source and bulk at ground, gate and drain below it.
 * The caller supplies the models, the temperature, vdd and the sizes.
@@ -13,11 +14,23 @@ vdpx dpx 0 {-vdd}
 xpu dpu g 0 0 sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu}
 xpx dpx g 0 0 sky130_fd_pr__pfet_01v8_lvt w={wpx} l={lpx}
 
+* 1 pS of gmin across each junction would add 1.2 pA to ioff
+.option gmin=1e-15
+
 .control
 set num_threads=1
 let supply = -@vg[dc]
 set supply = "$&supply"
 set roles = ( pu px )
+
+* off state
+alter vg dc = 0
+op
+foreach role $roles
+  let value = 1e12 * abs(vd{$role}#branch)
+  echo ioff_$role = $&value
+end
+alter vg dc = -$supply
 
 * saturation
 op

@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R16 with ``habsize sheet`` and R17 with ``habsize pick``. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - high
      - With PG cut to 0.42/0.70 um and PX gated by its own output, WSNM stayed at 449 to 476 mV at the five corners. The mean-3σ over 40 sf samples was still 389 to 440 mV against 150 mV.
      - The entry aims at ``spec:wsnm_nominal`` with ``make netlists layout`` as its build, and the figure is measured again with PX gated by VSS. If the fault is still not caught, its miss is listed with the figure and no size is changed.
-     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV at the starting sizes (run s5 of ``runs/snm.md``), at 460 to 494 mV at the sizes of ``habsize first``, where the patch only doubles the length of PG (run s7), and at 399 to 460 mV at the sizes of ``habsize pick`` (run pk4 of ``runs/pick.md``), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``.
+     - The snm bench and the weak_write_access entry of the faults check in ``signoff run``. With PX gated by VSS and the present write definition, the fault still leaves WSNM at 422 to 476 mV at the five corners against 150 mV at the starting sizes (run s5 of ``runs/snm.md``), at 460 to 494 mV at the sizes of ``habsize first``, where the patch only doubles the length of PG (run s7), and at 399 to 460 mV at the sizes of ``habsize pick`` (run pk4 of ``runs/pick.md``), so ``spec:wsnm_nominal`` stays met and the fault is not caught. The miss is listed as ``ppn10t:faults:weak_write_access`` in ``signoff/pending``. The weak write access study (R15) finds the PG length at which the figure would reach 150 mV.
    * - R2. A written '1' is restored only in subthreshold
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
      - PX is gated by VSS, which keeps XL at 0.23 V in a held '1' and raises HSNM at sf from 308 to 482 mV. The pattern bench reads each row in the cycle after it is written.
-     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row reads each row of the extracted 8x8 array in the cycle after its write, with RWL rising 1.25 ns after that row's WL has fallen and while the next row is written, and ``signoff run`` finds 0 wrong bits at the five corners at 1.2 V (run a2 of ``runs/array.md``). The pattern bench is described in ``doc/ppn10t.md``.
+     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row reads each row of the extracted 8x8 array in the cycle after its write, with RWL rising 1.25 ns after that row's WL has fallen and while the next row is written, and ``signoff run`` finds 0 wrong bits at the five corners at 1.2 V (run a2 of ``runs/array.md``). The pattern bench is described in ``doc/ppn10t.md``. The crossings study runs write_read at the five corners and at 27 and 85 °C: a read 1 ns after the write droops RBL by 38.5 mV at sf and 27 °C and by 12 to 28 mV elsewhere. The droop bench, which reads row 15 1.9 ns after writing it, gives 51.8 mV at sf and 27 °C with nominal devices, past the 50 mV of rbl_droop at a crossing that the row does not judge, because XL is still at 472 mV there when the read starts (runs cr1 and cr3 of ``runs/crossings.md``).
    * - R3. The write butterfly has no flip point
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
@@ -72,6 +72,11 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
      - Every device type has the least W of 0.42 um, where the kit has no model below. ``habsize first`` rounds each width up to the 5 nm grid and raises it to that limit.
      - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.
+   * - R15. No release can pass while the weak write access fault is not caught
+     - high
+     - Under ``signoff run --release`` only a specification row recorded as out of reach may stand open, never a planted fault, and weak_write_access leaves wsnm_nominal at 399 to 460 mV. A binding nominal wsnm_0v9 row would not catch it either (294 to 418 mV).
+     - No release is cut while the fault stands. A study finds the PG strength at which WSNM falls to 150 mV, by the square-law model and by a length sweep, as the third recorded attempt, and the pending row states the analysis. No size is changed to make the fault catchable.
+     - The weak write access study of ``doc/ppn10t.md`` (runs s8 to s10 of ``runs/snm.md``, with s5 and s7 the third recorded attempt). The length sweep on the schematic at sf and fs reaches 150 mV at PG 0.42/1.33 um at fs and 0.42/2.40 um at sf, and the extracted cell at 0.42/1.25 and 0.42/2.32 um, 3.6 times the committed length at fs where the fault only doubles it. The square-law model (``::habsize::hand::weakest``, tested in ``tests/sim/hand.test``) puts the length at 0.79 um at fs by W/L, 59% of the sweep's, because the device loses strength more slowly than W/L. The fault's pending row says that it is out of reach of this cell without weakening its write, with 398.56 mV at fs as its lowest figure.
    * - R16. The datasheet would report what signoff did not measure
      - medium
      - ``report.json`` holds the verdict, the figures and the sha256 of each input, but no commit and no date, so a sheet would stamp the current commit on another commit's figures. A ``--only`` report would be taken with its faults, DRC and LVS missing. ``values.csv`` holds row figures only, so the rail-bounded samples had no count, and the noise sources, which find no write flip at any corner, would have been offered as evidence for a marked figure.
@@ -81,7 +86,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - medium
      - The node X study as planned runs ``habsize sweep`` and ``habsize mc`` on the schematic at tt and prints vx alone, so it becomes the last sweep and the last Monte Carlo, and a following ``pick -goal rsnm_3s`` finds no rsnm and no binding rows.
      - Studies write under ``runs/CELL/studies/``. ``habsize pick`` names the sweep and Monte Carlo that it read and refuses one that lacks the goal, a binding row of the cell or one of the row's corners. A point that the layout script cannot draw reads "not drawn" and is never chosen.
-     - ``pick-sweep-no-row``, ``pick-sweep-no-corner``, ``pick-mc-short``, ``pick-unknown-goal`` and ``pick-not-drawn`` of ``tests/pick.test``, and the head of ``runs/ppn10t/pick-1.txt``, which names sweep-2 and mc-3. The node X study and the crossings are not built yet and stand in ``signoff/pending``.
+     - ``pick-sweep-no-row``, ``pick-sweep-no-corner``, ``pick-mc-short``, ``pick-unknown-goal`` and ``pick-not-drawn`` of ``tests/pick.test``, and the head of ``runs/ppn10t/pick-1.txt``, which names sweep-2 and mc-3. The node X, crossings and weak write access studies write under ``runs/ppn10t/studies/``. node_x prints vx and vx0 at 1.2 and 1.0 V from the same run, and its spread is taken at PU 0.42 and PX 0.84 um (runs x1 to x3 of ``runs/node_x.md``). The project row node_x_read1 makes node_x a bench of the bitcell, so that ``habsize sweep`` runs it. write_read is in the crossings (run cr1 of ``runs/crossings.md``). Every grid point of the node X study is drawn, PU 1.26 with PX 2.10 among them, but PU 0.42 with PX 0.42 breaks met1.2 at the QB strap (run x4). The sweep gives that point an area like any drawn point, since it checks no rule.
    * - R18. The read-'1' droop is charge sharing, not leakage
      - medium
      - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.

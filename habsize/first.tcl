@@ -59,9 +59,8 @@ proc ::habsize::first::supply {text range} {
 # ----- device constants
 
 # run deck: title, models, temperature, supply, sizes, then the bench deck
-proc ::habsize::first::deck {root cell type sizes vdd} {
+proc ::habsize::first::deck {root cell type sizes vdd temperature} {
     variable corner
-    variable temperature
     global env
     set file [file join $root benches ${cell}_$type.spice]
     if {[catch {open $file r} channel]} {
@@ -79,11 +78,11 @@ proc ::habsize::first::deck {root cell type sizes vdd} {
     return [join [concat $header $lines] \n]
 }
 
-# figures of one device run: role -> {vt isat glin} in V, A, S
+# figures of one device run: role -> {vt isat glin ioff} in V, A, S, A
 proc ::habsize::first::parse {log roles where} {
     set constants [dict create]
     foreach role $roles {
-        foreach {name scale} {vt 1e-3 isat 1e-6 glin 1e-6} {
+        foreach {name scale} {vt 1e-3 isat 1e-6 glin 1e-6 ioff 1e-12} {
             set found [regexp -all -inline -line "^${name}_$role = (\\S+)\\s*\$" $log]
             if {[llength $found] != 2} {
                 fail "$where: no single ${name}_$role in the run's log"
@@ -98,8 +97,11 @@ proc ::habsize::first::parse {log roles where} {
     return $constants
 }
 
-# one run a device type, all at once; role -> {vt isat glin w l}
-proc ::habsize::first::constants {root cell sizes vdd folder} {
+# one run a device type, all at once; role -> {vt isat glin ioff w l}
+proc ::habsize::first::constants {root cell sizes vdd folder {temperature {}}} {
+    if {$temperature eq {}} {
+        set temperature $::habsize::first::temperature
+    }
     set types [dict get [cell $cell] types]
     file delete -force $folder
     set runs {}
@@ -107,7 +109,7 @@ proc ::habsize::first::constants {root cell sizes vdd folder} {
         set where [file join $folder $type]
         file mkdir $where
         set channel [open [file join $where deck.spice] w]
-        puts $channel [deck $root $cell $type $sizes $vdd]
+        puts $channel [deck $root $cell $type $sizes $vdd $temperature]
         close $channel
         set pipe [open |[list ngspice -b -o [file join $where run.log] \
             [file join $where deck.spice] < /dev/null 2>@1] r]
@@ -366,7 +368,8 @@ proc ::habsize::first::report {cell vdd history sizes notes solved figures} {
             dict with values {}
             lappend lines [format "vt_%s = %.1f mV" $role [expr {1e3 * $vt}]] \
                 [format "isat_%s = %.3f uA" $role [expr {1e6 * $isat}]] \
-                [format "glin_%s = %.3f uS" $role [expr {1e6 * $glin}]]
+                [format "glin_%s = %.3f uS" $role [expr {1e6 * $glin}]] \
+                [format "ioff_%s = %.3f pA" $role [expr {1e12 * $ioff}]]
         }
         lappend lines ""
     }

@@ -314,7 +314,7 @@ proc ::habsize::plot::corners {svg source title ylabel series limit} {
     draw [join $script \n] $svg $source
 }
 
-proc ::habsize::plot::map {svg source title xlabel ylabel series picked} {
+proc ::habsize::plot::map {svg source title xlabel ylabel series picked {scale linear}} {
     if {![llength $series]} {
         fail "$title: no series"
     }
@@ -336,6 +336,12 @@ proc ::habsize::plot::map {svg source title xlabel ylabel series picked} {
         }
         lappend plots "\$series$index using 1:2 with linespoints pt 7 ps 0.6 title [quote $label]"
     }
+    if {$scale ni {linear log}} {
+        fail "$title: scale $scale is neither linear nor log"
+    }
+    if {$scale eq "log" && [tcl::mathfunc::min {*}$ys] <= 0} {
+        fail "$title: a value of [tcl::mathfunc::min {*}$ys] on a log scale"
+    }
 
     # the picked point, labelled to its left
     if {$picked ne {}} {
@@ -353,8 +359,15 @@ proc ::habsize::plot::map {svg source title xlabel ylabel series picked} {
         "set title [quote $title]" \
         "set xlabel [quote $xlabel]" \
         "set ylabel [quote $ylabel]" \
-        "set xrange [span $xs]" \
-        "set yrange [span $ys]" \
+        "set xrange [span $xs]"
+    if {$scale eq "log"} {
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        lappend script "set logscale y" [format {set yrange [%.9g:%.9g]} [expr {$low / 2.0}] [expr {$high * 2.0}]]
+    } else {
+        lappend script "set yrange [span $ys]"
+    }
+    lappend script \
         "set grid" \
         "set key above" \
         "plot [join $plots {, }]"

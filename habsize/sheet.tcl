@@ -859,7 +859,7 @@ proc ::habsize::sheet::document {root cell reportfile report values config rows 
             lappend list [list $corner [lsort -real -index 0 $points]]
         }
         ::habsize::plot::map [file join $plots leakage.svg] $reportfile "hold leakage against temperature" \
-            "temperature (°C)" "ileak (pA)" $list {}
+            "temperature (°C)" "ileak (pA)" $list {} log
         lappend lines {} "!\[hold leakage against temperature]($cell/leakage.svg)"
     } elseif {[dict exists $byname hold_leakage]} {
         lappend missing "leakage.svg: hold_leakage is not measured ([dict get $byname hold_leakage reason])"

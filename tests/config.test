@@ -29,7 +29,7 @@ test config-committed-corners {five corners from the include, at 1.2 V and 27 C}
 test config-committed-specs {rows of the include ahead of the file's own} -body {
     set names [lmap row [dict get $committed specs] {dict get $row name}]
     list [llength $names] [lindex $names 0] [lrange $names end-1 end]
-} -result {28 hsnm {wsnm_at_rail wsnm_0v9_at_rail}}
+} -result {29 hsnm {wsnm_0v9_at_rail node_x_read1}}
 
 test config-committed-values {arrays, inline tables, booleans and numbers} -body {
     set rows {}
@@ -43,11 +43,11 @@ test config-committed-values {arrays, inline tables, booleans and numbers} -body
 test config-committed-benches {bench entries, deck and post} -body {
     list [dict keys [dict get $committed benches]] [dict get $committed benches snm] \
         [dict exists $committed benches hand deck]
-} -result {{snm snm_check snm_open write_trip hand node_x write_read levels read_cell read droop stack pattern} {name snm deck build/benches/snm.spice post {tclsh habsize/snm.tcl bench}} 0}
+} -result {{snm snm_check snm_open write_trip hand node_x write_read levels read_cell read droop stack pattern leak} {name snm deck build/benches/snm.spice post {tclsh habsize/snm.tcl bench}} 0}
 
 test config-committed-cell-benches {benches of the bitcell's rows, in the order of first use} -body {
     list [::habsize::config::cell_benches $committed ppn10t] [::habsize::config::cell_benches $committed ppn10t_col16]
-} -result {{snm write_trip} {read droop}}
+} -result {{snm leak write_trip node_x} {read droop}}
 
 test config-committed-sense {lower bound, upper bound, none, two rows alike, no row} -body {
     lmap figure {snm.hsnm read.tread write_trip.vtrip snm.wsnm snm.nosuch} {

@@ -201,26 +201,34 @@ test first-write-round-trip {written sizes read back as given} -body {
 } -result {{wpd 0.42 lpd 0.35 wpu 0.42 lpu 0.35 wpx 0.84 lpx 0.35 wpg 0.425 lpg 0.35 wra 0.42 lra 0.15 wrd 0.42 lrd 0.15} {{* two} {* lines}}}
 
 # device run logs
-test first-parse {three figures a role} -body {
-    set constants [dict get [::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\n" pd run] pd]
+test first-parse {four figures a role} -body {
+    set constants [dict get [::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\nioff_pd = 0.2388\n" pd run] pd]
     dict map {name value} $constants {format %.4g $value}
-} -result {vt 0.4835 isat 4.655e-05 glin 0.0001656}
+} -result {vt 0.4835 isat 4.655e-05 glin 0.0001656 ioff 2.388e-13}
 
 test first-parse-missing {a figure missing} -body {
-    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\n" pd run}
+    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\nioff_pd = 0.2388\n" pd run}
 } -result {{HABSIZE FIRST} {run: no single glin_pd in the run's log}}
 
+test first-parse-no-ioff {the off current missing} -body {
+    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\n" pd run}
+} -result {{HABSIZE FIRST} {run: no single ioff_pd in the run's log}}
+
 test first-parse-twice {a figure printed twice} -body {
-    failure {::habsize::first::parse "vt_pd = 483.5\nvt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\n" pd run}
+    failure {::habsize::first::parse "vt_pd = 483.5\nvt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\nioff_pd = 0.2388\n" pd run}
 } -result {{HABSIZE FIRST} {run: no single vt_pd in the run's log}}
 
 test first-parse-failed {a measure that failed} -body {
-    failure {::habsize::first::parse "vt_pd = failed\nisat_pd = 46.55\nglin_pd = 165.6\n" pd run}
+    failure {::habsize::first::parse "vt_pd = failed\nisat_pd = 46.55\nglin_pd = 165.6\nioff_pd = 0.2388\n" pd run}
 } -result {{HABSIZE FIRST} {run: vt_pd = failed is not a positive number}}
 
 test first-parse-negative {a negative current} -body {
-    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = -46.55\nglin_pd = 165.6\n" pd run}
+    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = -46.55\nglin_pd = 165.6\nioff_pd = 0.2388\n" pd run}
 } -result {{HABSIZE FIRST} {run: isat_pd = -46.55 is not a positive number}}
+
+test first-parse-ioff-zero {an off current of zero} -body {
+    failure {::habsize::first::parse "vt_pd = 483.5\nisat_pd = 46.55\nglin_pd = 165.6\nioff_pd = 0\n" pd run}
+} -result {{HABSIZE FIRST} {run: ioff_pd = 0 is not a positive number}}
 
 # the command on a copy of the project
 proc project {} {

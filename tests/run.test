@@ -105,7 +105,7 @@ test run-rejoin-unbalanced {a brace that is never closed} -body {
 # corners and benches asked for
 test run-project-all {every corner and every bench of the bitcell} -body {
     lrange [::habsize::run::project $root ppn10t all all] 1 2
-} -result {{tt ss ff sf fs} {snm write_trip}}
+} -result {{tt ss ff sf fs} {snm leak write_trip node_x}}
 
 test run-project-some {corners in the order asked} -body {
     lrange [::habsize::run::project $root ppn10t {ss tt} write_trip] 1 2
@@ -122,7 +122,7 @@ test run-project-blank {a list of blanks names no corner and no bench} -body {
 
 test run-project-bad-benches {a bench of no bitcell row, and none} -body {
     list [failure {::habsize::run::project $root ppn10t tt snm_open}] [failure {::habsize::run::project $root ppn10t tt {}}]
-} -result {{{HABSIZE RUN} {unknown bench snm_open of ppn10t; benches: snm, write_trip}} {{HABSIZE RUN} {no bench to run for ppn10t}}}
+} -result {{{HABSIZE RUN} {unknown bench snm_open of ppn10t; benches: snm, leak, write_trip, node_x}} {{HABSIZE RUN} {no bench to run for ppn10t}}}
 
 test run-project-command-bench {a bench with only a command} -body {
     list [failure {::habsize::run::project [file join $cases project] cellx all all}] \

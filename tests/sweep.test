@@ -282,7 +282,7 @@ test sweep-cli-unbalanced {a brace that is never closed} -body {
 
 test sweep-cli-unknown-bench {a bench of no bitcell row} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -benches snm_open
-} -result {1 {habsize sweep: unknown bench snm_open of ppn10t; benches: snm, write_trip} {} 0}
+} -result {1 {habsize sweep: unknown bench snm_open of ppn10t; benches: snm, leak, write_trip, node_x} {} 0}
 
 test sweep-cli-runs-one {-runs 1} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -runs 1
@@ -294,7 +294,7 @@ test sweep-cli-seed-alone {-seed without -runs} -body {
 
 test sweep-cli-too-many-runs {2000 points at every corner and bench with 10 samples, before the tool check} -body {
     sweep -vary {wpg 0.42:10.415:0.005} -runs 10
-} -result {1 {habsize sweep: 220000 runs, more than 200000 in one sweep: 2000 points at 5 corners, 2 benches, nominal and 10 samples each} {} 0}
+} -result {1 {habsize sweep: 440000 runs, more than 200000 in one sweep: 2000 points at 5 corners, 4 benches, nominal and 10 samples each} {} 0}
 
 test sweep-cli-samples-pass {-runs 2 -seed 11 reach the tool check} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -runs 2 -seed 11

@@ -6,6 +6,7 @@ V {}
 S {}
 E {}
 T {PPN10T PX gate study, node XL and hold SNM of the three readings} -640 -260 0 0 0.5 0.5 {}
+T {the cell again, holding '0', for node XL in a read of '0'} 1960 -260 0 0 0.3 0.3 {}
 T {supply and lines, shared} -640 220 0 0 0.3 0.3 {}
 T {forcing, one side at a time, all three readings at once} 160 420 0 0 0.3 0.3 {}
 N -140 -40 -80 -40 {lab=WL}
@@ -38,6 +39,16 @@ N 1400 100 1400 140 {lab=VSS}
 N 1480 -20 1540 -20 {lab=Q_OUTPUT}
 N 1480 0 1540 0 {lab=QB_OUTPUT}
 N 1480 20 1540 20 {lab=XL_OUTPUT}
+N 1960 -40 2020 -40 {lab=WL}
+N 1960 -20 2020 -20 {lab=RWL}
+N 1960 0 2020 0 {lab=WBL}
+N 1960 20 2020 20 {lab=WBLB}
+N 1960 40 2020 40 {lab=RBL}
+N 2100 -140 2100 -100 {lab=VDD}
+N 2100 100 2100 140 {lab=VSS}
+N 2180 -20 2240 -20 {lab=Q_VSS0}
+N 2180 0 2240 0 {lab=QB_VSS0}
+N 2180 20 2240 20 {lab=XL_VSS0}
 N -600 260 -600 290 {lab=VDD}
 N -600 350 -600 380 {lab=GND}
 N -500 260 -500 290 {lab=VSS}
@@ -101,6 +112,17 @@ C {devices/lab_pin.sym} 1400 140 1 0 {name=p27 lab=VSS}
 C {devices/lab_pin.sym} 1540 -20 0 1 {name=p28 lab=Q_OUTPUT}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=p29 lab=QB_OUTPUT}
 C {devices/lab_pin.sym} 1540 20 0 1 {name=p30 lab=XL_OUTPUT}
+C {ppn10t.sym} 2100 0 0 0 {name=xvss0}
+C {devices/lab_pin.sym} 1960 -40 0 0 {name=p31 lab=WL}
+C {devices/lab_pin.sym} 1960 -20 0 0 {name=p32 lab=RWL}
+C {devices/lab_pin.sym} 1960 0 0 0 {name=p33 lab=WBL}
+C {devices/lab_pin.sym} 1960 20 0 0 {name=p34 lab=WBLB}
+C {devices/lab_pin.sym} 1960 40 0 0 {name=p35 lab=RBL}
+C {devices/lab_pin.sym} 2100 -140 3 0 {name=p36 lab=VDD}
+C {devices/lab_pin.sym} 2100 140 1 0 {name=p37 lab=VSS}
+C {devices/lab_pin.sym} 2240 -20 0 1 {name=p38 lab=Q_VSS0}
+C {devices/lab_pin.sym} 2240 0 0 1 {name=p39 lab=QB_VSS0}
+C {devices/lab_pin.sym} 2240 20 0 1 {name=p40 lab=XL_VSS0}
 C {devices/vsource.sym} -600 320 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -600 260 3 0 {name=p41 lab=VDD}
 C {devices/gnd.sym} -600 380 0 0 {name=l1 lab=GND}
@@ -173,8 +195,10 @@ C {devices/gnd.sym} 900 740 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 820 0 0 {name=control
 only_toplevel=true
 value="
-* Nodesets on the probe ports start every reading in a held '1'.
+* Nodesets on the probe ports start every reading in a held '1', and xvss0,
+* a second copy of the cell, in a held '0'.
 .nodeset v(Q_VSS)=\{vdd\} v(QB_VSS)=0 v(Q_INPUT)=\{vdd\} v(QB_INPUT)=0 v(Q_OUTPUT)=\{vdd\} v(QB_OUTPUT)=0
+.nodeset v(Q_VSS0)=0 v(QB_VSS0)=\{vdd\}
 
 .control
 set num_threads=1
@@ -213,6 +237,63 @@ dc vqb 0 $supply 1e-3
 foreach reading vss input output
   wrdata node_x_\{$reading\}_qb.txt v(q_$reading)
   alter rqb_$reading = 1e12
+end
+
+* XL of the cell in a read of '1' (xvss) and of '0' (xvss0), at 1.2 V and
+* then at the paper's 1.0 V from the same sample. reset restores every
+* altered source, so RWL is raised again after it.
+foreach volts 1.2 1.0
+  set one = vx
+  set zero = vx0
+  if $volts < 1.1
+    set one = vx_1v0
+    set zero = vx0_1v0
+    alterparam vdd=$volts
+    reset
+  end
+  set supply = $&@vsupply[dc]
+  alter vrwl dc = $supply
+  op
+
+  * supply and read lines, then each cell's state
+  let rail = v(vdd)
+  let rwl_level = v(rwl)
+  let rbl_level = v(rbl)
+  let wl_level = v(wl)
+  let wbl_level = v(wbl)
+  let wblb_level = v(wblb)
+  let q1 = v(q_vss)
+  let qb1 = v(qb_vss)
+  let q0 = v(q_vss0)
+  let qb0 = v(qb_vss0)
+  if abs(rail - $volts) > 1e-3
+    echo $one = failed
+    echo $one: the supply is $&rail V and not $volts V
+    echo $zero = failed
+    echo $zero: the supply is $&rail V and not $volts V
+  else
+    if abs(rwl_level - rail) > 1e-3 | abs(rbl_level - rail) > 1e-3 | abs(wl_level) > 1e-3 | abs(wbl_level - rail) > 1e-3 | abs(wblb_level - rail) > 1e-3
+      echo $one = failed
+      echo $one: the lines do not set a read (RWL $&rwl_level V, RBL $&rbl_level V, WL $&wl_level V, WBL $&wbl_level V, WBLB $&wblb_level V)
+      echo $zero = failed
+      echo $zero: the lines do not set a read (RWL $&rwl_level V, RBL $&rbl_level V, WL $&wl_level V, WBL $&wbl_level V, WBLB $&wblb_level V)
+    else
+      if q1 - qb1 < 0.8 * rail
+        echo $one = failed
+        echo $one: xvss does not hold Q high in the read: Q $&q1 V and QB $&qb1 V
+      else
+        let $one = 1000 * v(xl_vss)
+        print $one
+      end
+      if qb0 - q0 < 0.8 * rail
+        echo $zero = failed
+        echo $zero: xvss0 does not hold Q low in the read: Q $&q0 V and QB $&qb0 V
+      else
+        let $zero = 1000 * v(xl_vss0)
+        print $zero
+      end
+    end
+  end
 end
 .endc
 "}

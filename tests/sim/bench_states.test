@@ -1,4 +1,4 @@
-# The column's read and droop benches check the states that they write
+# The column's read and droop benches and the leak bench check the states that they write
 # (design review R5): a misnamed state node, a wrong stored state or a write
 # that does not happen must fail the run. Each case is one change to the built deck, run by signoff sim
 # on the schematic at tt through tests/cases/benches/states.toml.
@@ -71,6 +71,25 @@ test bench-states-droop-swapped {droop: the write data swapped, so every row hol
 test bench-states-droop-unwritten {droop: the last write of rows 0 to 14 left out, so they keep the '1' before it} -body {
     set result [mutated droop {{^Vwlr WLR GND .*$} {Vwlr WLR GND pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)}} droop_unwritten]
     list [refused $result droop] [regexp {row 0 does not hold} [lindex $result 1]]
+} -result {1 1}
+
+test bench-states-leak-unchanged {the leak deck as built passes through the case's configuration} -body {
+    lassign [mutated leak {} leak_unchanged] code output
+    list $code [regexp {ileak=[0-9]} $output]
+} -result {0 1}
+
+test bench-states-leak-misnamed {leak: Q probed under a name that resolves to nothing} -body {
+    refused [mutated leak {{find v\(q\) at=60u} {find v(qq) at=60u}} leak_misnamed] ileak
+} -result 1
+
+test bench-states-leak-swapped {leak: the write data swapped, so each hold has the other state} -body {
+    set result [mutated leak $swap leak_swapped]
+    list [refused $result ileak] [regexp {state '0' not held} [lindex $result 1]]
+} -result {1 1}
+
+test bench-states-leak-unwritten {leak: the second write left out, so the '0' stays} -body {
+    set result [mutated leak {{^Vwl WL GND .*$} {Vwl WL GND pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)}} leak_unwritten]
+    list [refused $result ileak] [regexp {state '1' not held} [lindex $result 1]]
 } -result {1 1}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# The column's read and droop benches on their mutated copies, which
+# The column's read and droop benches and the bitcell's leak bench on their mutated copies, which
 # tests/sim/bench_states.test writes under build/bench_states; schematic runs.
 kind = "analog"
 kit = "sky130"
@@ -33,3 +33,8 @@ may_fail = ["t_fall"]
 [[bench]]
 name = "droop"
 deck = "build/bench_states/droop.spice"
+
+[[bench]]
+name = "leak"
+deck = "build/bench_states/leak.spice"
+post = "tclsh habsize/leak.tcl"

@@ -35,7 +35,7 @@ The locked specification is copied once into `signoff/` from the project's root 
     export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
     habsize first ppn10t -vdd 1.2
 
-`habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
+`habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`, which also print each device's off current), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
 
 `habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted.
 
@@ -49,7 +49,7 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
     habsize pick ppn10t -goal rsnm_3s -max-area 25
 
-`habsize sheet` writes the datasheet, [`doc/datasheet/ppn10t.md`](doc/datasheet/ppn10t.md), and its plots in `doc/datasheet/ppn10t/` from the last sign-off run, and simulates nothing. It reads `build/signoff/ppn10t/report.json` with the `spec/values.csv` and run folders beside it, the locked limits, `signoff/pending` and the sweep and Monte Carlo that the last pick named. The sheet begins with every row of the locked limits, met, unmet or not measured, with an unmet row's pending reason word for word. It then gives the corners with their device speeds, the write figures on the rail line, the sizes with the pick record, the devices, the area with a picture of the layout, the faults and the plots: the butterflies and histograms at the worst corner, the read delay and droop against corner, and the sweep's map of the goal. The report holds the sha256 of each input that signoff read, and the sheet names the commit only when every one matches the checked-out file. Otherwise its first line names each input that differs and the table is marked stale. A report of a partial run (`--only`, `--early`), a missing or garbled report, one without a verdict, a row that the report does not know and an unparsed pending line each stop the command, and the old datasheet stays. The plots are drawn by gnuplot and the layout by KLayout through `$PYTHON_EXE`.
+`habsize sheet` writes the datasheet, [`doc/datasheet/ppn10t.md`](doc/datasheet/ppn10t.md), and its plots in `doc/datasheet/ppn10t/` from the last sign-off run, and simulates nothing. It reads `build/signoff/ppn10t/report.json` with the `spec/values.csv` and run folders beside it, the locked limits, `signoff/pending` and the sweep and Monte Carlo that the last pick named. The sheet begins with every row of the locked limits, met, unmet or not measured, with an unmet row's pending reason word for word. It then gives the corners with their device speeds, the write figures on the rail line, the sizes with the pick record, the devices, the area with a picture of the layout, the faults and the plots: the butterflies and histograms at the worst corner, the read delay and droop against corner, the hold leakage against temperature, and the sweep's map of the goal. The report holds the sha256 of each input that signoff read, and the sheet names the commit only when every one matches the checked-out file. Otherwise its first line names each input that differs and the table is marked stale. A report of a partial run (`--only`, `--early`), a missing or garbled report, one without a verdict, a row that the report does not know and an unparsed pending line each stop the command, and the old datasheet stays. The plots are drawn by gnuplot and the layout by KLayout through `$PYTHON_EXE`.
 
     habsize sheet ppn10t
 
@@ -68,7 +68,7 @@ A full sizing runs the four sizing commands in turn, then `make netlists layout`
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 90 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 90 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
@@ -110,13 +110,13 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 | signoff/ppn10t.toml | sign-off configuration of the PPN10T cell |
 | habsize/snm_open.tcl | noise-source SNM, the snm_open bench's figures |
 | habsize/variant.tcl | bench-only variants of the cell netlist (loop opened, other PX gates) and their runs |
-| habsize/hand.tcl | square-law hand estimate of the write trip, the hand bench |
+| habsize/hand.tcl | square-law hand estimate of the write trip, the hand bench, and the model write butterfly of the weak write access study |
 | habsize/node_x.tcl | hold SNM of the PX gate readings, the node_x bench's post script |
 | habsize/compare.tcl | figures and curves of two runs side by side, for the tests |
 | xschem/snm_open_tb.sch | both SNM methods on the schematic with its loop opened |
 | xschem/write_trip_tb.sch | write trip: WBL swept down until Q flips |
 | xschem/node_x_tb.sch, xschem/write_read_tb.sch | PX gate study: node X, hold SNM, a write of '1' read 1 ns later |
-| doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions, the second method, the PX gate study and the write trip |
+| doc/ppn10t.md | design notes of the PPN10T cell, with the SNM definitions, the second method, the PX gate and node X studies, the write trip, the weak write access study, the hold leakage, the column, the array and the crossings study |
 | runs/snm.md | snm runs on the extracted cell, and the comparison of the two SNM methods |
 | runs/write_trip.md, runs/px_gate.md | write trip and PX gate study runs |
 | habsize/sweep.tcl, habsize/mc.tcl | `habsize sweep` and `habsize mc` |
@@ -142,5 +142,10 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 | runs/array.md, runs/pattern.md, runs/pattern_timing.tcl | array and pattern bench runs, and the script of the read and write times |
 | doc/pattern_cycle.tcl, doc/pattern_cycle.svg | one cycle of the pattern bench, the plot and its generator |
 | tests/faults/*.patch | the planted faults of `signoff/ppn10t.toml` |
+| xschem/leak_tb.sch, habsize/leak.tcl | hold leakage of both written states, and the post script that checks them and gives the larger, with the hand sum of off currents |
+| runs/leak.md | leak bench runs and the hand check |
+| runs/ppn10t/studies/ | the studies' sweeps and tables, apart from the sweep and Monte Carlo that pick and the sheet read |
+| runs/node_x.md, runs/node_x_table.tcl | node X trend study runs, and the script of their tables |
+| runs/crossings.md, runs/crossings_table.tcl | crossings study runs, and the script that collects their figures and writes their table |
 
-The leak bench, the 6T cell and its column, and the periphery and 16x16 arrays of the release are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch.
+The 6T cell and its column, and the periphery and 16x16 arrays of the release are not built yet. Each of them stands in `signoff/pending`, as does the weak write access fault, which the wsnm_nominal row does not catch. The weak write access study of `doc/ppn10t.md` finds it out of reach of this cell without weakening its write.

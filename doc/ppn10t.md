@@ -234,6 +234,60 @@ Runs p1 and p2 of `runs/px_gate.md`. The figures match the plan's table within 1
 
 One finding is new. Right after a write, XL of the VSS-gated cell is still at 464 mV at sf and only falls to its hold level of 229 mV in subthreshold, so a read 1 ns after the write droops RBL by 30 mV in 10 ns. That is inside the 50 mV of rbl_droop, but the droop bench reads a cell that has held its '1' for long, so the pattern bench, which reads each row in the cycle after it is written, is where this shows.
 
+## Node X trend study
+
+The paper ("An improved read-assist energy efficient single ended P-P-N based 10T SRAM cell for wireless sensor network", section 2.1 and Table 2) finds that node X in a read of '1' falls as PM0 and PM3 grow, and that X stays at VDD in a read of '0'. Its PM0 is our PU and its PM3 our PX. We repeated the width grid on our cell, whose PX has its gate on VSS. The study is compared with the paper and printed, not gated.
+
+The node_x bench reads the cell as well as holding it. After the hold butterflies it raises RWL, with RBL, WBL and WBLB at VDD and WL low, and prints XL of the cell holding '1' (vx) and of a second copy of the cell that a nodeset puts in '0' (vx0, instance xvss0), at 1.2 V and then, after `alterparam vdd=1.0` and `reset`, at the paper's 1.0 V from the same sample (vx_1v0, vx0_1v0). Before it prints, it checks the supply, the read lines and both stored states, and where any is wrong it prints the figure as failed with a reason.
+
+### Widths
+
+PU takes 1, 2 and 3 times 0.42 um and PX 1, 3 and 5 times, the multiples of the paper's 120 nm. Figures are in mV, on the schematic at tt and 27 °C with the other sizes of `sizes/ppn10t.param`, and the paper's are at 1 V in 45 nm (run x2 of `runs/node_x.md`, table printed by `runs/node_x_table.tcl`).
+
+| PU (um) | PX (um) | Paper's PM0 / PM3 (nm) | vx 1.2 V | vx 1.0 V | Paper's read '1', 1 V | vx0 1.2 V | vx0 1.0 V | Paper's read '0', 1 V | Area (um²) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 0.42 | 120 / 120 | 236.0 | 204.2 | 38.12 | 1200.0 | 1000.0 | 1000.0 | 22.04 |
+| 0.42 | 1.26 | 120 / 360 | 217.9 | 187.8 | 35.23 | 1200.0 | 1000.0 | 1000.0 | 25.82 |
+| 0.42 | 2.10 | 120 / 600 | 199.9 | 170.3 | 34.32 | 1200.0 | 1000.0 | 1000.0 | 30.46 |
+| 0.84 | 0.42 | 240 / 120 | 232.8 | 201.0 | 36.88 | 1200.0 | 1000.0 | 1000.0 | 23.61 |
+| 0.84 | 1.26 | 240 / 360 | 214.9 | 184.8 | 35.31 | 1200.0 | 1000.0 | 1000.0 | 25.07 |
+| 0.84 | 2.10 | 240 / 600 | 196.8 | 167.3 | 34.48 | 1200.0 | 1000.0 | 1000.0 | 29.71 |
+| 1.26 | 0.42 | 360 / 120 | 245.6 | 213.7 | 36.88 | 1200.0 | 1000.0 | 1000.0 | 25.93 |
+| 1.26 | 1.26 | 360 / 360 | 227.0 | 196.9 | 35.51 | 1200.0 | 1000.0 | 1000.0 | 25.93 |
+| 1.26 | 2.10 | 360 / 600 | 209.0 | 179.4 | 34.73 | 1200.0 | 1000.0 | 1000.0 | 29.71 |
+
+All nine points are drawn by `layout/ppn10t.tcl`, but PU 0.42 with PX 0.42 is not legal. There the met1 pad at the end of the QB strap comes 0.11 to 0.12 um from the met1 of the VDD contacts below it, against 0.14 um (met1.2), in both Magic's and the kit's KLayout rules. The other eight, PU 1.26 with PX 2.10 among them, are clean in both (run x4). LVS was not run on the grid points.
+
+**PX.** vx falls as PX grows, as the paper finds. At PU 0.42 it falls from 236.0 to 199.9 mV at 1.2 V and from 204.2 to 170.3 mV at 1.0 V, where the paper's falls from 38.12 to 34.32 mV. The fall is about ten times the paper's, and it is about 36 mV at every PU.
+
+**PU.** vx does not fall as PU grows. At every PX and both supplies it dips by about 3 mV from 0.42 to 0.84 um and rises by 12 to 13 mV to 1.26 um, so the widest PU gives the highest X. The paper's own table shows X falling with PM0 only at its narrowest PM3 (38.12, 36.88, 36.88 mV), and rising slightly at 360 and 600 nm (35.23 to 35.51 mV, 34.32 to 34.73 mV), so its statement holds for PM3 and, for PM0, only in part.
+
+Both trends follow from how X is held in a read of '1'. Q is high, so PU is off, and QB is low. PX, with its gate on VSS, conducts whenever X is above QB, so X settles where PX's subthreshold current equals PU's off current. X therefore sits about 0.2 V above QB, near the zero-bias threshold of the LVT pfet (0.24 to 0.29 V) but well below PX's own threshold, which the n-well at VDD raises to 0.45 to 0.48 V. In that region PX's current rises a decade for every 70 mV of X, so X moves by 70 mV times the log of the ratio of the two currents:
+
+- A wider PX carries the same leakage at a lower X. From 1.26 to 2.10 um its current grows 1.8 times, and X falls 18 mV. From 0.42 to 1.26 um it grows only 1.8 times too, because the narrow device has a lower threshold, and X again falls 18 mV.
+- A wider PU leaks more and lifts X. The 0.42 um PU, however, has a threshold 42 mV below that of the 0.84 um one and leaks 2.06 nA against 1.86 nA, so X first falls slightly. From 0.84 to 1.26 um the leakage grows 1.5 times and X rises 12 mV.
+
+This reckoning, with the device currents of run x5, gives all nine points of the table within 0.4 mV. At 1.0 V, X is about 30 mV lower, mainly because the n-well is 0.2 V lower, so PX's threshold falls by 33 to 37 mV and it carries 2.2 to 2.3 times the current at the same X. The paper gives its X, 34 to 38 mV, without the bias of its PM3, so we explain only our own level.
+
+In a read of '0' our cell agrees with the paper. X is at VDD within 0.1 uV at every point and both supplies. PU is fully on, and PX joins X to QB, which is at VDD too, so no current flows through either and the widths have nothing to act on.
+
+### Spread
+
+At PU 0.42 and PX 0.84, the paper's 1:2 ratio, 40 mismatch samples with seeds 1 to 40 give the following (run x3, σ with n-1). The paper's Fig. 5 has 1000 samples at 1 V.
+
+| Figure | Supply | Samples | Mean (mV) | σ | ±3σ | Lowest to highest (mV) | Paper's ±3σ, 1 V |
+|---|---|---|---|---|---|---|---|
+| vx | 1.2 V | 40 | 226.47 | 28.16 mV | 84.47 mV | 173.25 to 284.63 | not given |
+| vx_1v0 | 1.0 V | 40 | 196.08 | 27.66 mV | 82.99 mV | 143.95 to 253.30 | 7.628 mV |
+| vx0 | 1.2 V | 40 | 1199.999937 | 3.4 nV | 10.2 nV | 1199.999929 to 1199.999945 | not given |
+| vx0_1v0 | 1.0 V | 40 | 999.999926 | 4.5 nV | 13.5 nV | 999.999916 to 999.999936 | 45.26 nV |
+
+In a read of '0' the spread is a few nanovolts, as in the paper, since no current flows (±3σ of 10 and 14 nV against 45.26 nV). In a read of '1' it is 83 mV at 1.0 V, eleven times the paper's 7.628 mV. X is set by the ratio of two subthreshold currents, each exponential in its own device's threshold, so X follows the difference between the thresholds of PU and PX nearly one for one, and the mismatch of two small devices appears in full. With 40 samples a σ is known to about ±11 %, and the bench prints vx0 to 1 nV, so its σ is resolved only coarsely.
+
+### Not run
+
+The study is at tt and 27 °C on the schematic only, with mismatch at one point. `habsize sweep` runs only benches that a specification row of the cell names, and the sign-off configuration has no row for node_x yet, so runs x2 and x3 were made with such a stretch row added in a copy of the tree (see `runs/node_x.md`). Run x1 is the bench itself through `signoff sim` at tt.
+
 ## Write trip
 
 The write_trip bench (`xschem/write_trip_tb.sch`) holds the cell at '1' with WL high, WBLB and RBL at VDD and RWL low, and sweeps WBL down from VDD in 1 mV steps. vtrip is the WBL voltage at which Q falls through QB, and vtrip_0v9 comes from the same run after `alterparam vdd=0.9`. A nodeset puts Q at '1' at every dc point, because with both bitlines at VDD the cell is bistable and ngspice in HSPICE mode solves each point afresh. The deck checks that Q is high at WBL = VDD and prints `failed` otherwise, and where Q never flips the measure finds no crossing and the figure has no value. A higher vtrip is an easier write. The specification bounds vtrip nowhere, so `signoff/ppn10t.toml` declares it in two stretch rows of its own, write_trip and write_trip_0v9, without a bound: `signoff run` measures and prints them on the extracted cell at the five corners and gates nothing on them.
@@ -264,6 +318,91 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
 The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it read 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` was a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less. At the picked sizes, with PD three times as wide as PG, it reads 347.3 against 373.6 mV, 7.0% low, and the test passes again (run pk5 of `runs/pick.md`).
+
+## Weak write access study
+
+The weak write access fault cuts PG to 0.42/0.70 um, half the committed W/L of 1.20, and must fail wsnm_nominal (at least 150 mV at the five corners, nominal devices). It does not, because PG still overpowers the PU and PX stack by far. With the fault, wsnm_nominal is 446.64 mV at sf and 398.56 mV at fs, the fs figure on the rail line (run pk4 of `runs/pick.md`, repeated in run s10 of `runs/snm.md`). This study asks at which PG strength the figure would fall to 150 mV, first by the square-law model and then by a length sweep, at sf and fs. With runs s5 and s7 it is the third recorded attempt at the fault (design review R15).
+
+We look at the two skewed corners. fs has the slow NMOS and the fast PMOS, so PG is weakest against the pull-up there and the write trip is lowest (see Write trip). sf is the reverse, and at the picked sizes it holds the lowest interior write figure, 479.30 mV (run pk3).
+
+### By the model
+
+The hand estimate's single-device run at the corner gives k and Vt of PG, PD, PU and PX at the picked sizes (see Hand estimate). We put these constants into the square-law cell of the Model cell section, solve its write butterfly in 1 mV steps with PG's k multiplied by a strength s, and take WSNM with the snm routine. `::habsize::hand::weakest` then finds the least strength whose WSNM is at least 150 mV. In square law k goes with W/L at a fixed Vt, so a strength s stands for PG 0.42 um wide and 0.35/s um long.
+
+| Corner | Model WSNM, PG 0.42/0.35 | Strength at 150 mV | Length by W/L | W/L | Length with PG's own constants | W/L |
+|---|---|---|---|---|---|---|
+| sf | 467.80 mV | 0.278 | 1.26 um | 0.334 | about 1.83 um | 0.23 |
+| fs | 475.25 mV | 0.442 | 0.79 um | 0.530 | just under 1.17 um | 0.36 |
+
+Run s8 of `runs/snm.md`. The real device does not lose strength as W/L. At 0.35 um it is held back by velocity saturation, so at 0.70 um it keeps 0.63 of its k at sf and 0.57 at fs rather than half, and its Vt moves by about 40 mV (up at sf, down at fs). With PG's constants taken from a device run at each length, the model reaches 150 mV at about 1.83 um at sf and just under 1.17 um at fs.
+
+So the model gives a length, but not one to use. By W/L it puts the length at 52% (sf) and 59% (fs) of the schematic sweep's, and even with the device's own constants it stays 12% (fs) and 24% (sf) short. The model has no body effect and no conduction below threshold, which may account for the rest, but that was not traced. The model does get the order of the corners right, with fs reaching 150 mV at the shorter length.
+
+### By the length sweep
+
+`habsize sweep` varied lpg with wpg at 0.42 um, on the schematic at sf and fs, from the committed 0.35 um in steps of 0.35 um and then in 0.01 um steps around each crossing (run s9). The study's sweeps are written under the study folder, so pick and the datasheet never read them. We then repeated the lengths around each crossing, and the fault's own length, on the extracted cell with `signoff sim` in a copy of the project whose size file held that length (run s10). A figure marked ≤ lies on the rail line and is an upper bound (design review R11).
+
+| lpg (um) | W/L | sf, schematic (mV) | fs, schematic (mV) | sf, extracted (mV) | fs, extracted (mV) |
+|---|---|---|---|---|---|
+| 0.35 | 1.20 | 477.27 | ≤ 519.00 | | |
+| 0.70 (the fault) | 0.60 | 445.90 | ≤ 410.13 | 446.64 | ≤ 398.56 |
+| 1.05 | 0.40 | 410.01 | ≤ 271.60 | | |
+| 1.25 | 0.336 | | ≤ 183.15 | ≤ 378.61 | ≤ 149.87 |
+| 1.33 | 0.316 | | ≤ 149.92 | ≤ 364.97 | 121.20 |
+| 1.40 | 0.30 | ≤ 358.63 | 125.47 | ≤ 352.76 | 98.99 |
+| 1.75 | 0.24 | ≤ 296.75 | sweep stops | | |
+| 2.10 | 0.20 | ≤ 224.84 | | | |
+| 2.32 | 0.181 | ≤ 171.81 | | ≤ 150.06 | write fails |
+| 2.40 | 0.175 | ≤ 150.83 | | ≤ 127.48 | write fails |
+| 2.80 | 0.15 | 57.54 | | | |
+| 3.15 | 0.133 | write fails | | | |
+
+The length at which wsnm falls to 150 mV:
+
+| Corner | Schematic (run s9) | Extracted (run s10) |
+|---|---|---|
+| sf | 2.40 um, W/L 0.175 | 2.32 um, W/L 0.181 |
+| fs | 1.33 um, W/L 0.316 | 1.25 um, W/L 0.336 |
+
+fs gets there first, at 3.6 times the committed length on the extracted cell, where the cell is 30.31 um². Near the crossings the extracted cell reads 21 to 34 mV below the schematic, and at 0.70 um the two agree within 12 mV. The cause of that difference was not traced.
+
+A write that the old state survives fails the routine and stops the sweep. At sf the figure runs down to 0.52 mV at 3.14 um, and the write fails from 3.15 um. At fs the write at 0.9 V fails first, from 1.70 um, where wsnm at 1.2 V is still 40.05 mV, so the sweep stops there. On the extracted cell the 1.2 V write at fs still gives 17.75 mV at 1.70 um and fails at every length run from 2.30 um on.
+
+The layout script draws every length up to 3.50 um. The cell grows in height by about the added length, 0.85 um² for each 0.1 um, from 23.50 um² at 0.35 um to 49.47 um² at 3.50 um. The fault's own layout is 25.63 um², past the 25 um² of the area row, though area is not the row that the fault's entry names. DRC and LVS were not run at these lengths, and tt, ss and ff were not run by the model, the sweep or the extracted repeat.
+
+### Conclusion
+
+The fault is out of reach of this cell without weakening its write. With PG at 0.42/0.70 um, wsnm_nominal stays at 398.56 mV or more at sf and fs, and the fs figure is on the rail line (runs pk4 and s10). It falls to 150 mV only with PG at 0.42/1.25 um at fs on the extracted cell, 3.6 times the committed length where the fault doubles it, and at 0.42/2.32 um at sf. A committed PG weak enough for a doubled length to reach that point would weaken the cell's own write, and no size is changed to make the fault catchable. The fault therefore stays on the pending list with these figures.
+
+## Hold leakage
+
+The leak bench (`xschem/leak_tb.sch`) holds the extracted cell with WL and RWL low and WBL, WBLB and RBL at VDD. It writes '0' with a 2 ns WL pulse and holds it for 60 us, then writes '1' and holds it for 60 us more. At the end of each hold it takes Q and QB and the current drawn from VDD and the three bitline sources, and writes them to `leak.txt`. Its post script `habsize/leak.tcl` fails the run when a state is not held (Q and QB on the wrong sides of 10% and 90% of VDD) or when the current moved by more than 1% over the last 10 us of the hold, and prints ileak_0, ileak_1 and their larger, ileak, in pA.
+
+Two settings of the deck matter at this level. The trapezoidal rule rang by about 20 nA on the source currents after each edge, against 1.8 nA held, so the deck integrates with Gear. ngspice's default gmin of 1 pS across each junction added about 9 pA at tt and 25 °C, so the deck sets it to 1 fS. The holds are long because a node X settles in subthreshold after a write. At sf and 25 °C the C dV/dt that XL draws from VDD took 50 us to fall within 0.1% of the held current.
+
+| Corner | 25 °C | 50 °C | 75 °C | 100 °C | 125 °C |
+|---|---|---|---|---|---|
+| tt | 1,821 | 6,656 | 18,915 | 44,138 | 88,427 |
+| ss | 48.9 | 262.0 | 1,067 | 3,457 | 9,275 |
+| ff | 36,040 | 84,876 | 167,451 | 288,882 | 450,041 |
+| sf | 10.54 | 60.22 | 276.6 | 1,043 | 3,302 |
+| fs | 112,814 | 208,656 | 340,581 | 506,318 | 702,096 |
+
+ileak in pA per cell, extracted cell, nominal devices (run lk1 of `runs/leak.md`). The two states differ by less than 0.1%, because the cell is mirror-symmetric and the read stack leaks well under 1 pA either way. The corners rank by the PMOS. fs, with the fast PMOS, leaks most, and sf, with the slow PMOS, least, four decades apart at 25 °C. The upper pull-up of the inverter whose input is high (PUL over a '1', PUR over a '0') is a pfet_01v8_lvt with its gate at VDD, and it carries nearly all of the current, through PX and the on pull-down to VSS. The low-threshold NMOS devices that are off (one PG and one PD) leak under 1 pA at tt and 25 °C.
+
+### Hand check
+
+The device decks of `habsize first` also print ioff, the drain current at Vgs = 0 and |Vds| = VDD at the cell's sizes. In hold, one PG, one PD, one PU and RA are off with about VDD across them, in either state. Their sum at tt and 25 °C is
+
+| Device | Size (um) | ioff (pA) |
+|---|---|---|
+| PG, nfet_01v8_lvt | 0.42/0.35 | 0.248 |
+| PD, nfet_01v8_lvt | 1.26/0.35 | 0.729 |
+| PU, pfet_01v8_lvt | 0.42/0.35 | 2,178.3 |
+| RA, nfet_01v8 | 0.42/0.15 | 0.028 |
+| **sum** | | **2,179.3** |
+
+against 1,821.3 pA from the bench, 1.20 times as much (run lk2). The difference is PU's drain voltage. In the cell PU sees VDD less node X, 0.97 V, and the same device gives 1,820.1 pA at that Vds. `tests/sim/leak.test` requires the hand sum and the bench within a factor of 1.5 of each other, both ways, so a bench that reads twice or half as much fails.
 
 ## 16-cell column
 
@@ -372,3 +511,55 @@ The transient's 100 ps step limit gives the same figures as 20 ps at every corne
 | pattern_0v9 (stretch) | 0 bits | 0 | 64 | 0 | 0 | 64 | not met at ss and fs, every read of '0' still above VDD/2 at the sample |
 
 Run a2 of `runs/array.md`, extracted array, nominal devices. A run of the bench on the extracted array takes about 40 s of one core for both supplies (run pt6 of `runs/pattern.md`).
+
+## Crossings study
+
+The binding rows judge the cell at 1.2 V and 27 °C, with rbl_droop alone at ff and 85 °C. This study runs the nominal snm, write_trip, write_read, read and droop benches at every crossing of the specification's ranges instead: the five corners, 1.2 and 0.9 V, and 27 and 85 °C, twenty crossings on the extracted cell and column, with the picked sizes. Each bench prints its 0.9 V figures from the same run as its 1.2 V ones, so ten runs a bench cover the twenty crossings. write_read is the exception and prints 1.2 V figures only. It is the write-then-read transient that design review R2 put in this list, and it also carries the two rejected PX gate readings beside the cell (PX gate study above), which are derived from the schematic netlist.
+
+The figures are nominal. A binding row judges mean-3σ or every sample of 40 mismatch samples, so a nominal figure that meets its limit here is no claim that the row is met at that crossing, while a nominal figure that misses is a plain miss.
+
+| Figure | Limit | Worst crossing | Worst | Other end |
+|---|---|---|---|---|
+| hsnm, rsnm | ≥ 150 mV | ff, 85 °C | 447.91 mV | 508.61 mV at ss, 27 °C |
+| wsnm | ≥ 150 mV | sf, 85 °C | 462.97 mV | ≤ 518.15 mV at fs, 27 °C (rail line) |
+| tread | ≤ 1 ns | fs, 27 °C | 0.05913 ns | 0.02342 ns at sf, 27 °C |
+| droop | ≤ 50 mV (row at ff, 85 °C) | sf, 27 °C | 51.8 mV | 24.842 mV at ss, 27 °C |
+| vtrip | none, lower is the harder write | fs, 27 °C | 295.64 mV | 460.64 mV at sf, 27 °C |
+| hsnm_0v9, rsnm_0v9 | ≥ 150 mV, stretch | fs, 27 °C | 288.47 mV | 381.77 mV at ss, 27 °C |
+| wsnm_0v9 | ≥ 150 mV, stretch | sf, 85 °C | 391.88 mV | ≤ 445.64 mV at ff, 27 °C (rail line) |
+| tread_0v9 | ≤ 1 ns, stretch | fs, 27 °C | 0.79174 ns | 0.06882 ns at sf, 85 °C |
+| droop_0v9 | ≤ 50 mV, stretch | sf, 85 °C | 22.05 mV | 13.872 mV at ss, 27 °C |
+| vtrip_0v9 | none, lower is the harder write | fs, 27 °C | 133.64 mV | 301.61 mV at sf, 85 °C |
+| hsnm_0v6 | ≥ 0 mV, stretch | fs, 85 °C | 80 mV | 249.24 mV at sf, 27 °C |
+| Q at WL fall, write_read | none, lower is a weaker '1' | ss, 85 °C | 1166.5 mV | 1187.3 mV at ff, 27 °C |
+| XL at the read, write_read | none, higher opens RD | sf, 27 °C | 504.07 mV | 234.84 mV at fs, 85 °C |
+| droop after a write, write_read | none, higher is worse | sf, 27 °C | 38.454 mV | 12.145 mV at ff, 27 °C |
+
+Run cr1 of `runs/crossings.md`, nominal devices. Every bench measured every figure at every crossing, and none failed. A write figure marked ≤ is the square on the rail line, an upper bound. At 1.2 V that happens at fs and 27 °C alone, and at 0.9 V at every crossing but the two at sf. The RBL capacitance that the droop bench prints spans 14.22 fF (sf, 27 °C) to 16.194 fF (fs, 85 °C) and ranks nothing.
+
+One 1.2 V crossing misses a binding limit: droop is 51.8 mV at sf and 27 °C against the 50 mV of rbl_droop. The row is set at ff and 85 °C, where droop is 27.432 mV, so sign-off does not judge this crossing, but the read of '1' at it loses more than the row allows, and that is before mismatch. Every other 1.2 V crossing meets the binding limits with nominal devices, and no 0.9 V or 0.6 V figure passes the limit of its stretch row.
+
+### What 85 °C and 0.9 V do
+
+| Figure | 27 to 85 °C at 1.2 V | 1.2 to 0.9 V |
+|---|---|---|
+| hsnm, rsnm | 20 to 26 mV lower at every corner | 89 to 189 mV lower, most at fs |
+| wsnm | 16 to 36 mV lower | 58 to 82 mV lower |
+| vtrip | -1 to +6 mV | 152 to 167 mV lower |
+| tread | within 0.0015 ns | 3 to 13 times slower |
+| droop | 2.6 to 3.0 mV higher, but 10.6 mV lower at sf | lower at every crossing, 13.9 to 22.1 mV |
+| droop after a write | 2.3 to 3.0 mV higher, but 10.9 mV lower at sf | not measured |
+
+**Hold and read margins.** RSNM equals HSNM at every crossing, since RWL reaches only RA. At 1.2 V a higher threshold keeps each inverter's pull-down off over a wider input range and so widens the lobes, which is why ss has the largest margin and ff the smallest. Heat lowers every threshold and takes 20 to 26 mV off at each corner, so ff at 85 °C is the worst crossing, still 298 mV clear of the limit. At 0.9 V and 0.6 V the corner order changes. The PMOS (pfet_01v8_lvt) have far lower thresholds than the NMOS (nfet_01v8_lvt), so at a low supply the pull-down is the weak side of each inverter and the lobes are set by its overdrive. fs has the slow NMOS and the fast PMOS, which skews the inverters further, and gives the smallest margins (288 mV at 0.9 V, 80 mV at 0.6 V). sf has the fast NMOS and the slow PMOS, which balances them, and gives the largest at 0.6 V (249 mV). At fs the temperature hardly moves hsnm_0v9 (288.47 to 289.29 mV).
+
+**Write.** The write butterfly's square is set by how far the curve of the inverter that Q drives stays from the held-down Q, and the pull-ups lift that curve (Results above). So sf, with the slow PMOS, has the smallest square at both supplies, and fs, with the fast PMOS, the largest at 1.2 V, on the rail line at 27 °C. Heat takes 16 to 36 mV off. vtrip answers the other question, PGL against the pull-up of Q, and ranks the corners the other way: the write is hardest at fs (295.64 mV, 133.64 mV at 0.9 V), where PGL is a slow NMOS against fast PMOS, and easiest at sf. Temperature moves vtrip by a few mV only, and 0.9 V lowers it by 152 to 167 mV, so WBL must come within 134 mV of ground at fs to write.
+
+**Read.** The read stack, RA and RD, is nfet_01v8 alone, so the read is slowest at fs and ss, the slow NMOS corners, and fastest at sf. At 1.2 V heat changes tread by less than 0.0015 ns, because the lower threshold and the lower mobility nearly cancel. At 0.9 V the stack runs near its threshold, the threshold wins, and the hot read is faster (0.79174 ns at fs and 27 °C, 0.49974 ns at 85 °C). The slowest nominal read, at fs and 0.9 V, is within 1 ns, but mismatch spreads tread_0v9 past 5 ns at 27 °C (Results of the 16-cell column), and this study adds no samples.
+
+**Droop.** At tt, ss, ff and fs, droop is the charge that RM takes from RBL when RA turns on, as the droop section above describes. Heat raises that charge by 44 to 52 aC in the stack bench, about 3 mV on 15 fF, and droop rises by 2.6 to 3.0 mV (run cr2). sf is different. The droop bench writes '1' into row 15 from 7 to 9.1 ns and reads it at 11 ns, and before the write the row held '0', so XL15 starts from VDD. Only PX, gated by VSS, pulls XL down after the write, and at sf it is a slow PMOS, so XL15 is still at 472 mV when RWL rises, against 252 mV at ff (run cr3). RD is a fast NMOS at sf and conducts with that gate voltage while XL decays. The stack bench, whose cells have held '1' for long, gives a hand droop of only 21.3 mV at sf and 27 °C. At 85 °C XL15 falls faster and is at 386 mV when RWL rises, so droop falls to 41.2 mV. ss has XL15 nearly as high (427 mV), but its RD is a slow NMOS and its droop stays at 24.8 mV. The write_read bench shows the same effect on the cell alone, 1 ns after the write: 38.454 mV at sf and 27 °C, 27.535 mV at 85 °C, and 12 to 17 mV elsewhere, with Q written to at least 1166 mV at every crossing. This is design review R2's slow recovery after a write, much weaker with PX gated by VSS than by its own output, but not gone. At 0.9 V the droop is 13.9 to 22.1 mV at every crossing, with sf still the highest.
+
+**Rejected PX gates.** In write_read the PX gate on its own output leaves Q at 727 mV when WL falls at sf and 27 °C and droops RBL by 88.5 mV, and by 65.9 mV at 85 °C. With PX on the inverter's input RBL is fully discharged at every crossing. The choice of the VSS gate stands at all twenty.
+
+The worst droop crossing, sf at 27 °C, lies outside both rows that bound a read of '1' in millivolts. rbl_droop is set at ff and 85 °C, and the sense margin row of the 16x16 release at ff and fs at 85 °C. The pattern rows do run sf at 27 °C, reading each row in the cycle after its write, but they count errors and give no margin. A wider PX would pull XL down faster after a write, and a later read after the write of its row would leave XL lower, and either change needs this study run again.
+
+Not run: mismatch samples at any crossing, the leak, pattern and node_x benches, write_read at 0.9 V (its deck has no 0.9 V pass), the schematic netlist, and temperatures other than 27 and 85 °C.

@@ -188,3 +188,132 @@ wsnm_nominal stays met by 310 mV with the fault, so it is not caught and stays i
 | fs | ≤ 556.81 to 595.21 | 11 | no flip |
 
 The square-law write trip of `habsize/hand.tcl` gives 365.4 mV at tt against 411.7 mV of the write_trip bench, 11.2% low and past the 10% of `hand-against-bench`, now a listed miss. The estimate holds QB at 0.2 V while PGL pulls Q to VM. With PD no wider than PG, PGR lifts QB further before the flip, which weakens PUR, and the estimate meets the bench with QB at about 0.37 V (`::habsize::hand::trip` with its qb argument, on the constants of this run).
+
+## Run s8: the weak write access fault in the square-law model
+
+Runs s8 to s10 are the weak write access study of design review R15. With runs s5 and s7 they are the third recorded attempt at the fault, which cuts PG to 0.42/0.70 um. They look for the PG strength at which wsnm_nominal (nominal devices, 1.2 V) falls to its 150 mV limit at sf and fs, with every other size as picked in run pk1 of `runs/pick.md`. All three ran on 2 cores on Fri Dec 25 2026 and were done by 17:48 UTC (`date`), at commit 98c6ef3 (`git rev-parse --short HEAD`) with the model procedures `::habsize::hand::wsnm` and `::habsize::hand::weakest` added to the hand estimate and not yet committed.
+
+The device constants are those of the hand bench's single-device run on the schematic, which fits k and Vt of each device to two saturation currents:
+
+    signoff sim signoff/ppn10t.toml hand write_trip --corner tt,sf,fs --schematic --samples 0 -j 2 --out /tmp/ww_hand
+
+| Device | sf k (uA/V2) | sf Vt (mV) | fs k (uA/V2) | fs Vt (mV) |
+|---|---|---|---|---|
+| PG, 0.42/0.35 | 155.3 | 367.0 | 173.6 | 525.1 |
+| PD, 1.26/0.35 | 615.6 | 435.5 | 658.5 | 541.8 |
+| PU, 0.42/0.35 | 57.1 | 400.4 | 53.9 | 99.0 |
+| PX, 0.84/0.35 | 118.1 | 393.8 | 113.3 | 120.7 |
+
+The model solves the write butterfly of the square-law cell (the cell of the design notes' Model cell section, with these constants in place of its own) in 1 mV steps, with PG's k multiplied by a strength, and takes WSNM with the snm routine. `weakest` halves the bracket of strengths 12 times and returns the least strength whose WSNM is at least the limit, with the strength just below it:
+
+    tclsh habsize/hand.tcl weakest 1.2 0.15 1.0 0.05 155.3e-6,0.367 615.6e-6,0.4355 57.1e-6,0.4004 118.1e-6,0.3938
+    tclsh habsize/hand.tcl weakest 1.2 0.15 1.0 0.05 173.6e-6,0.5251 658.5e-6,0.5418 53.9e-6,0.099 113.3e-6,0.1207
+
+| Corner | Model WSNM, PG 0.42/0.35 (mV) | Strength 0.5 (mV) | Strength at 150 mV | WSNM there / just below (mV) | Length by W/L (um) | W/L |
+|---|---|---|---|---|---|---|
+| sf | 467.80 | 383.84 | 0.27845 | 150.26 / 149.85 | 1.26 | 0.334 |
+| fs | 475.25 | ≤ 219.45 | 0.44150 | 150.21 / 149.93 | 0.79 | 0.530 |
+
+The figures at strengths 1 and 0.5 are from `tclsh habsize/hand.tcl wsnm 1.2 STRENGTH` with the same constants. In square law k is proportional to W/L at a fixed Vt, so a strength s stands for PG 0.42 um wide and 0.35/s um long. At 0.35 um the model gives 467.80 mV at sf and 475.25 mV at fs, against 477.27 and ≤ 519.00 mV of the schematic (run s9).
+
+The device does not scale as W/L, so the same bench was run on a copy of the project with lpg set in the size file, then `make netlists` and
+
+    signoff sim signoff/ppn10t.toml hand --corner sf,fs --schematic --samples 0 -j 2 --out /tmp/ww_handL/L
+
+for each length L. At fs from 1.6 um the trip estimate finds no root and the bench fails after its device run, and there the constants were read from that run's log with `::habsize::hand::constants`. The model then took PG's own constants at each length with `tclsh habsize/hand.tcl wsnm 1.2 1 K,VT...`.
+
+| lpg (um) | W/L | sf PG k (uA/V2), Vt (mV) | sf model WSNM (mV) | fs PG k (uA/V2), Vt (mV) | fs model WSNM (mV) |
+|---|---|---|---|---|---|
+| 0.35 | 1.200 | 155.3, 367.0 | 467.80 | 173.6, 525.1 | 475.25 |
+| 0.70 | 0.600 | 97.2, 382.5 | 418.88 | 99.1, 486.7 | ≤ 329.34 |
+| 0.90 | 0.467 | 82.7, 391.5 | 386.33 | 82.3, 483.4 | ≤ 245.84 |
+| 1.00 | 0.420 | 77.2, 395.3 | ≤ 367.59 | 76.2, 482.8 | ≤ 205.08 |
+| 1.10 | 0.382 | 73.7, 401.4 | ≤ 351.27 | 71.9, 484.4 | ≤ 172.19 |
+| 1.17 | 0.359 | 70.7, 403.9 | ≤ 337.51 | 68.6, 484.7 | 148.67 |
+| 1.20 | 0.350 | 69.4, 404.7 | ≤ 331.17 | 67.2, 484.7 | 138.43 |
+| 1.33 | 0.316 | 63.8, 406.9 | ≤ 301.00 | 61.5, 484.1 | 94.37 |
+| 1.60 | 0.263 | 53.6, 407.9 | ≤ 225.07 | 51.5, 481.9 | 10.47 |
+| 1.80 | 0.233 | 47.5, 407.5 | ≤ 159.68 | 45.6, 480.0 | fails |
+| 1.84 | 0.228 | 46.5, 407.4 | ≤ 147.95 | 44.6, 479.6 | fails |
+| 2.00 | 0.210 | 42.6, 406.7 | 107.32 | 40.8, 478.2 | fails |
+| 2.20 | 0.191 | 38.4, 405.8 | 61.87 | 36.9, 476.5 | fails |
+| 2.40 | 0.175 | 35.0, 404.8 | 21.18 | 33.6, 474.9 | fails |
+
+"fails" is a model write that the old state survives. Doubling the length leaves PG 0.63 of its k at sf and 0.57 at fs, not 0.50, and at 2.40 um 0.225 at sf against 0.146 by W/L, because the short device is held back by velocity saturation. Vt moves as well, about 40 mV up at sf and 40 to 50 mV down at fs. With PG's own constants the model reaches 150 mV between 1.80 and 1.84 um at sf (about 1.83 um, W/L 0.23) and just under 1.17 um at fs (W/L 0.36). Both model answers are shorter than the sweep's 2.40 and 1.33 um (run s9). The model also leaves out body effect and conduction below threshold, and the rest of the difference was not traced.
+
+## Run s9: the weak write access fault in a length sweep on the schematic
+
+`make netlists layout benches` once, then from the project's root with `PATH=$PWD/bin:$PATH`, first the full range at each corner:
+
+    habsize sweep ppn10t -vary {wpg 0.42:0.42:0.42 lpg 0.35:3.50:0.35} -corners {sf} -benches snm -out runs/ppn10t/studies/weak_write -j 2
+    habsize sweep ppn10t -vary {wpg 0.42:0.42:0.42 lpg 0.35:3.50:0.35} -corners {fs} -benches snm -out runs/ppn10t/studies/weak_write -j 2
+
+Both stopped and wrote no table. At sf the run of 3.15 um gave `wsnm = failed` (the curves cross again, so the old state survives the write), and at fs the run of 1.75 um gave `wsnm_0v9 = failed` for the same reason. The edges were then found by one-point sweeps written outside the repository, and the kept sweeps below cover every length up to them. Each was run as the commands above with its own `-vary` and `-corners`, and all of them are written under the study's folder, so that `habsize pick` and `habsize sheet` never read them.
+
+| Sweep | lpg (um) | Corner | Points |
+|---|---|---|---|
+| sweep-1 | 0.35 to 2.80 by 0.35 | sf | 8 |
+| sweep-2 | 0.35 to 1.40 by 0.35 | fs | 4 |
+| sweep-3 | 2.10 to 2.45 by 0.01 | sf | 36 |
+| sweep-4 | 1.05 to 1.40 by 0.01 | fs | 36 |
+| sweep-5 | 2.80 to 3.14 by 0.02 | sf | 18 |
+| sweep-6 | 1.40 to 1.69 by 0.01 | fs | 30 |
+
+The one-point sweeps `-vary {wpg 0.42:0.42:0.42 lpg 3.15:3.15:3.15} -corners {sf}` and `-vary {wpg 0.42:0.42:0.42 lpg 1.70:1.70:1.70} -corners {fs}` stop as the full ranges did, at sf with `wsnm = failed` and at fs with `wsnm_0v9 = failed` (its wsnm printed 40.05 mV).
+
+| lpg (um) | W/L | wsnm sf (mV) | wsnm fs (mV) | wsnm_0v9 sf (mV) | wsnm_0v9 fs (mV) | Area (um²) | Sweep |
+|---|---|---|---|---|---|---|---|
+| 0.35 | 1.200 | 477.27 | ≤ 519.00 | 396.49 | ≤ 447.42 | 23.501 | 1, 2 |
+| 0.70 | 0.600 | 445.90 | ≤ 410.13 | 378.68 | ≤ 277.26 | 25.630 | 1, 2 |
+| 1.05 | 0.400 | 410.01 | ≤ 271.60 | 358.87 | ≤ 118.77 | 28.610 | 1, 2 |
+| 1.40 | 0.300 | ≤ 358.63 | 125.47 | 336.88 | 45.04 | 31.591 | 1, 2 |
+| 1.69 | 0.249 | | 42.55 | | 0.98 | 34.060 | 6 |
+| 1.75 | 0.240 | ≤ 296.75 | stops | 313.63 | stops | 34.571 | 1 |
+| 2.10 | 0.200 | ≤ 224.84 | | ≤ 284.87 | | 37.551 | 1 |
+| 2.45 | 0.171 | ≤ 137.43 | | ≤ 250.16 | | 40.531 | 1 |
+| 2.80 | 0.150 | 57.54 | | ≤ 204.46 | | 43.512 | 1 |
+| 3.14 | 0.134 | 0.52 | | ≤ 128.98 | | 46.407 | 5 |
+| 3.15 | 0.133 | stops | | | | 46.492 | stopped |
+
+Around the crossings (sweeps 3 and 4):
+
+| Corner | lpg (um) | wsnm (mV) | lpg (um) | wsnm (mV) | Crossing (um) | W/L | Area (um²) |
+|---|---|---|---|---|---|---|---|
+| sf | 2.40 | ≤ 150.83 | 2.41 | ≤ 148.16 | 2.40 | 0.175 | 40.106 |
+| fs | 1.32 | ≤ 153.80 | 1.33 | ≤ 149.92 | 1.33 | 0.316 | 30.995 |
+
+Through the crossing the figure falls by about 2.7 mV for each 10 nm of length at sf and 3.9 mV at fs, all on the rail line, so each is an upper bound (design review R11). wsnm at sf falls on to 0.52 mV at 3.14 um and the write fails at 3.15 um. At fs the 0.9 V write fails first, at 1.70 um, while wsnm is still 40 to 43 mV, so the sweep cannot reach the length where the 1.2 V write fails there.
+
+`layout/ppn10t.tcl` drew every point, up to 3.50 um in the stopped full-range sweeps (49.47 um²). The cell grows in height by about the added length (2.760 um at 0.35 um, 5.810 um at 3.50 um), 0.85 um² for each 0.1 um. Note that the fault's own length of 0.70 um gives 25.630 um², past the 25 um² of the area row. DRC and LVS were not run at these lengths.
+
+## Run s10: the crossings on the extracted cell
+
+A copy of the project (`rsync -a --exclude build /work/main/ /tmp/ww/`), holding 98c6ef3 and the model procedures with the uncommitted changes to other files undone, with lpg set in its size file for each length and then, in the copy with `PATH=/tmp/ww/bin:$PATH`:
+
+    make netlists layout benches
+    signoff sim signoff/ppn10t.toml snm --corner sf,fs --samples 0 -j 2 --out build/ext/lpg-L
+
+Each extracted netlist carries PGL and PGR at the length set. The schematic figures are those of run s9, and the verdict is the one that `signoff sim` printed for wsnm_nominal over the two corners.
+
+| lpg (um) | W/L | sf extracted (mV) | sf schematic (mV) | fs extracted (mV) | fs schematic (mV) | wsnm_nominal at sf and fs |
+|---|---|---|---|---|---|---|
+| 0.70 | 0.600 | 446.64 | 445.90 | ≤ 398.56 | ≤ 410.13 | met |
+| 1.20 | 0.350 | ≤ 386.97 | | ≤ 171.19 | ≤ 205.51 | met |
+| 1.24 | 0.339 | ≤ 380.29 | | ≤ 153.94 | ≤ 187.57 | met |
+| 1.25 | 0.336 | ≤ 378.61 | | ≤ 149.87 | ≤ 183.15 | missed at fs |
+| 1.30 | 0.323 | ≤ 370.12 | | ≤ 131.17 | ≤ 161.83 | missed at fs |
+| 1.33 | 0.316 | ≤ 364.97 | | 121.20 | ≤ 149.92 | missed at fs |
+| 1.35 | 0.311 | ≤ 361.51 | | 114.72 | ≤ 142.44 | missed at fs |
+| 1.40 | 0.300 | ≤ 352.76 | ≤ 358.63 | 98.99 | 125.47 | missed at fs |
+| 1.70 | 0.247 | ≤ 296.74 | | 17.75 | | missed at fs |
+| 2.30 | 0.183 | ≤ 155.67 | ≤ 176.93 | fails | | not measured at fs |
+| 2.31 | 0.182 | ≤ 152.87 | ≤ 174.38 | fails | | not measured at fs |
+| 2.32 | 0.181 | ≤ 150.06 | ≤ 171.81 | fails | | not measured at fs |
+| 2.33 | 0.180 | ≤ 147.25 | ≤ 169.23 | fails | | not measured at fs |
+| 2.35 | 0.179 | ≤ 141.60 | ≤ 164.03 | fails | | not measured at fs |
+| 2.40 | 0.175 | ≤ 127.48 | ≤ 150.83 | fails | | not measured at fs |
+| 2.45 | 0.171 | ≤ 113.60 | ≤ 137.43 | fails | | not measured at fs |
+
+"fails" is a write that the old state survives, at 1.2 V and at 0.9 V. The fault's own length gives the figures of run pk4 to the last digit. On the extracted cell wsnm_nominal falls to 150 mV at 1.25 um at fs (W/L 0.336, 3.6 times the committed length) and at 2.32 um at sf (W/L 0.181). Near the crossings the extracted cell reads 21 to 34 mV below the schematic, while at 0.70 um the two are within 12 mV. The cause was not traced. tt, ss and ff were not run.
+
+With the fault as specified (PG 0.42/0.70) wsnm_nominal stays at 398.56 mV or more at sf and fs, 249 mV above its limit, so the fault is still not caught.
