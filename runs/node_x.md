@@ -1,19 +1,8 @@
 # Node X study runs
 
-All runs are at the committed sizes of `sizes/ppn10t.param` (PD 1.26/0.35, PU 0.42/0.35, PX 0.84/0.35, PG 0.42/0.35, RA and RD 0.42/0.15) except where a run varies PU and PX, on the schematic, at tt and 27 C, on 3 cores. They ran at commit `98c6ef3` with the node_x bench change to `xschem/node_x_tb.sch` not yet committed. Figures are in mV.
+All runs are at the committed sizes of `sizes/ppn10t.param` (PD 1.26/0.35, PU 0.42/0.35, PX 0.84/0.35, PG 0.42/0.35, RA and RD 0.42/0.15) except where a run varies PU and PX, on the schematic, at tt and 27 C, on 3 cores. Figures are in mV.
 
-`habsize sweep` runs only the benches that a specification row of the cell names, and no row names node_x at `98c6ef3`, so the command refuses `-benches node_x` with "unknown bench node_x of ppn10t". Runs x2 and x3 were therefore made in a clean export of `98c6ef3` (`git archive`) with the bench change and one stretch row added to `signoff/ppn10t.toml`:
-
-    [[spec]]
-    name = "node_x_read1"
-    figure = "node_x.vx"
-    cell = "ppn10t"
-    unit = "mV"
-    about = "node XL in a read of '1', schematic"
-    corners = ["tt"]
-    stretch = true
-
-The row only makes node_x a bench of the bitcell for `habsize sweep`. The decks, netlists and layouts are those of the repository. The row is not in the repository, so the two commands below refuse to run there until such a row is added.
+`habsize sweep` runs only the benches that a specification row of the cell names. The project row node_x_read1 of `signoff/ppn10t.toml` (node XL in a read of '1', stretch, five corners) makes node_x such a bench. Runs x2 and x3 were first made at `98c6ef3` in an export of the tree with the bench change and that row added, and then again from the repository at `1b5dd3c`, which commits both. The two gave the same CSV files byte for byte, and the figures below are those of the second.
 
 ## Run x1: the bench at tt
 
@@ -29,7 +18,7 @@ vx equals vx_vss because RWL reaches only the gate of RA, and in DC nothing of t
 
     habsize sweep ppn10t -vary {wpu 0.42:1.26:0.42 wpx 0.42:2.10:0.84} -corners tt -benches node_x -out runs/ppn10t/studies/node_x -j 3
 
-Fri Dec 25 17:41:11 UTC 2026, 29 s. The table is `runs/ppn10t/studies/node_x/sweep-1.csv`. PU takes 1, 2 and 3 times 0.42 um and PX 1, 3 and 5 times, the multiples of 120 nm in Table 2 of the paper ("An improved read-assist energy efficient single ended P-P-N based 10T SRAM cell for wireless sensor network"). The table below was printed by `tclsh runs/node_x_table.tcl runs/ppn10t/studies/node_x/sweep-1.csv runs/ppn10t/studies/node_x/sweep-2.csv`, with the paper's figures (1 V, 45 nm) beside ours. The area is that of the point's own layout as `layout/ppn10t.tcl` drew it. Run x4 gives which of these layouts are legal.
+At `1b5dd3c`, Fri Dec 25 18:10:47 UTC 2026, 22 s. The table is `runs/ppn10t/studies/node_x/sweep-1.csv`. PU takes 1, 2 and 3 times 0.42 um and PX 1, 3 and 5 times, the multiples of 120 nm in Table 2 of the paper ("An improved read-assist energy efficient single ended P-P-N based 10T SRAM cell for wireless sensor network"). The table below was printed by `tclsh runs/node_x_table.tcl runs/ppn10t/studies/node_x/sweep-1.csv runs/ppn10t/studies/node_x/sweep-2.csv`, with the paper's figures (1 V, 45 nm) beside ours. The area is that of the point's own layout as `layout/ppn10t.tcl` drew it. Run x4 gives which of these layouts are legal.
 
 | PU (um) | PX (um) | Paper's PM0 / PM3 (nm) | vx 1.2 V | vx 1.0 V | Paper's read '1', 1 V | vx0 1.2 V | vx0 1.0 V | Paper's read '0', 1 V | Area (um²) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -49,7 +38,7 @@ vx0 is VDD less 0.02 to 0.08 uV at every point. The area does not grow with PU a
 
     habsize sweep ppn10t -vary {wpu 0.42:0.42:0.42 wpx 0.84:0.84:0.84} -corners tt -benches node_x -runs 40 -seed 0 -out runs/ppn10t/studies/node_x -j 3
 
-Fri Dec 25 17:41:42 UTC 2026, 1 min 22 s. The table is `runs/ppn10t/studies/node_x/sweep-2.csv`, with the nominal row and samples 0 to 39 (seeds 1 to 40). Each sample gives all four figures from one set of devices, because the run keeps its mismatch across `alterparam`. Printed by the same command as in run x2, σ from the 40 samples with n-1:
+At `1b5dd3c`, Fri Dec 25 18:11:09 UTC 2026, 1 min 11 s. The table is `runs/ppn10t/studies/node_x/sweep-2.csv`, with the nominal row and samples 0 to 39 (seeds 1 to 40). Each sample gives all four figures from one set of devices, because the run keeps its mismatch across `alterparam`. Printed by the same command as in run x2, σ from the 40 samples with n-1:
 
 | Figure | Supply | Samples | Mean (mV) | σ | ±3σ | Lowest to highest (mV) | Paper's ±3σ, 1 V |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +51,7 @@ The bench prints vx0 to 1 nV, so its σ of a few nV is resolved only coarsely. W
 
 ## Run x4: design rules of the drawn grid points
 
-The GDS of each point of run x2 (`build/runs/sweep/pN/ppn10t.gds` of the export), checked with Magic's full rules (`drc style drc(full)`, `drc check`, `drc listall why`, with `sky130A.magicrc`) and with the kit's KLayout deck (`klayout -b -r sky130A_mr.drc -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1`), Fri Dec 25 2026. LVS was not run on any grid point.
+The GDS of each point of run x2 (`build/runs/sweep/pN/ppn10t.gds` of the first run in the export, drawn by the same `layout/ppn10t.tcl`), checked with Magic's full rules (`drc style drc(full)`, `drc check`, `drc listall why`, with `sky130A.magicrc`) and with the kit's KLayout deck (`klayout -b -r sky130A_mr.drc -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1`), Fri Dec 25 2026. LVS was not run on any grid point.
 
 | PU (um) | PX (um) | Drawn | Magic | KLayout |
 |---|---|---|---|---|
