@@ -243,6 +243,12 @@ proc ::habsize::sheet::place {where} {
     return [list [lindex $words 0] [join $parts {, }]]
 }
 
+# corner and condition of a figure, as one label
+proc ::habsize::sheet::spot {where} {
+    lassign [place $where] corner condition
+    join [lsearch -all -inline -not -exact [list $corner $condition] {}] {, }
+}
+
 proc ::habsize::sheet::statistic {row} {
     if {[string match *.area_um2 [dict get $row figure]]} {
         return "bounding box"
@@ -513,7 +519,7 @@ proc ::habsize::sheet::spec_lines {results} {
             set shown "[number $value] $unit"
             if {[dict exists $result range]} {
                 lassign [dict get $result range] low lowwhere high highwhere
-                set shown "[number $low] ([lindex [place $lowwhere] 0]) to [number $high] ([lindex [place $highwhere] 0]) $unit"
+                set shown "[number $low] ([spot $lowwhere]) to [number $high] ([spot $highwhere]) $unit"
             }
         }
         set word $status

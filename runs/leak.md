@@ -5,7 +5,7 @@ Hold leakage of the extracted cell at the picked sizes (PD 1.26, PU 0.42, PX 0.8
 ## Run lk1: five corners from 25 to 125 °C
 
     make benches
-    taskset -c 6,7 signoff sim signoff/ppn10t.toml leak --at temp=25,50,75,100,125 --samples 0 -j 2 --out /tmp/leak_2core
+    taskset -c 6,7 signoff sim signoff/ppn10t.toml leak --at temp=25,50,75,100,125 --samples 0 -j 2 --out OUT
 
 at commit `98c6ef3` with the leak bench, its post script `habsize/leak.tcl` and its `[[bench]]` entry not yet committed, 2026-12-25, on 2 of the machine's 8 cores: 72.0 s wall time, 137.5 s user and 4.3 s system time for the 25 runs, about 5.7 core-seconds a run. ileak_0 and ileak_1 in pA.
 

@@ -195,7 +195,7 @@ Runs s8 to s10 are the weak write access study of design review R15. With runs s
 
 The device constants are those of the hand bench's single-device run on the schematic, which fits k and Vt of each device to two saturation currents:
 
-    signoff sim signoff/ppn10t.toml hand write_trip --corner tt,sf,fs --schematic --samples 0 -j 2 --out /tmp/ww_hand
+    signoff sim signoff/ppn10t.toml hand write_trip --corner tt,sf,fs --schematic --samples 0 -j 2 --out OUT
 
 | Device | sf k (uA/V2) | sf Vt (mV) | fs k (uA/V2) | fs Vt (mV) |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ The figures at strengths 1 and 0.5 are from `tclsh habsize/hand.tcl wsnm 1.2 STR
 
 The device does not scale as W/L, so the same bench was run on a copy of the project with lpg set in the size file, then `make netlists` and
 
-    signoff sim signoff/ppn10t.toml hand --corner sf,fs --schematic --samples 0 -j 2 --out /tmp/ww_handL/L
+    signoff sim signoff/ppn10t.toml hand --corner sf,fs --schematic --samples 0 -j 2 --out OUT/L
 
 for each length L. At fs from 1.6 um the trip estimate finds no root and the bench fails after its device run, and there the constants were read from that run's log with `::habsize::hand::constants`. The model then took PG's own constants at each length with `tclsh habsize/hand.tcl wsnm 1.2 1 K,VT...`.
 
@@ -288,7 +288,7 @@ Through the crossing the figure falls by about 2.7 mV for each 10 nm of length a
 
 ## Run s10: the crossings on the extracted cell
 
-A copy of the project (`rsync -a --exclude build /work/main/ /tmp/ww/`), holding 98c6ef3 and the model procedures with the uncommitted changes to other files undone, with lpg set in its size file for each length and then, in the copy with `PATH=/tmp/ww/bin:$PATH`:
+A copy of the project (`rsync -a --exclude build ./ COPY/`, COPY a folder outside the project), holding 98c6ef3 and the model procedures with the uncommitted changes to other files undone, with lpg set in its size file for each length and then, in the copy with `PATH=COPY/bin:$PATH`:
 
     make netlists layout benches
     signoff sim signoff/ppn10t.toml snm --corner sf,fs --samples 0 -j 2 --out build/ext/lpg-L
