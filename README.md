@@ -68,7 +68,7 @@ A full sizing runs the four sizing commands in turn, then `make netlists layout`
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 90 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 110 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 

@@ -286,7 +286,7 @@ In a read of '0' the spread is a few nanovolts, as in the paper, since no curren
 
 ### Not run
 
-The study is at tt and 27 °C on the schematic only, with mismatch at one point. `habsize sweep` runs only benches that a specification row of the cell names, so the project row node_x_read1 of `signoff/ppn10t.toml` prints vx on the extracted cell at the five corners (228.91 to 237.66 mV in the sign-off run that the datasheet names) and makes node_x a bench of the bitcell for the sweep. LVS was not run on the grid points, and `habsize sweep` checks no rule, so it gives the illegal point an area like any other.
+The study is at tt and 27 °C on the schematic only, with mismatch at one point. `habsize sweep` runs only benches that a specification row of the cell names, so the project row node_x_read1 of `signoff/ppn10t.toml` prints vx on the extracted cell at the five corners (228.91 to 237.66 mV in the sign-off run that the datasheet names) and makes node_x a bench of the bitcell for the sweep. LVS was not run on the grid points, and `habsize sweep` checks no rule, so it gives the illegal point an area like any other. The two rejected PX gate readings are held in the bench but not read, so their X in a read is not printed.
 
 ## Write trip
 

@@ -57,6 +57,8 @@ Run b13 (commit `2def9af`, the 8x8 array with its drawn checks, the pattern row 
 
 Run b14 (commit `c1e5fba`, `habsize sheet` with its unit tests, the project rows wsnm_at_rail and wsnm_0v9_at_rail and `make sheet` after the sign-off in `.ci/run`) took 1302 s (21 min 42 s) for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 888 s and faults at 49 s, and ended SIGNOFF OPEN. The two rows take their figures from the snm runs that the wsnm rows already make, 205 run folders as before, and the sheet itself takes 1.4 s on 2 cores.
 
+Run b15 (commit `e7bdc32`, the leak bench with its hold_leakage row at five corners and five temperatures, the node_x_read1 row at five corners, and `tests/sim/leak.test`, `tests/sim/node_x_deck.test` and four more bench-state cases in the simulation tests) took 1270 s (21 min 10 s) for the whole `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, with spec at 889 s and faults at 48 s, and ended SIGNOFF OPEN. The leak bench alone, `signoff sim signoff/ppn10t.toml leak --at temp=25,50,75,100,125 --samples 0 -j 2` on 2 cores, took 72.0 s for its 25 runs, 141.8 core-seconds or 5.7 a run (run lk1 of `runs/leak.md`), against the 140 core-seconds that the architecture's table leaves it. The spec time matches b14's 888 s although the two benches add 30 runs; the cause of that was not looked into.
+
 An extraction with `parasitics = "rc"` would make each read run about ten times longer (31.9 s against 3.0 s on one core, run c4 of `runs/column.md`).
 
 One snm deck, timed alone on one core after b6 on its tt_sample_1 folder, takes 3.7 to 4.3 s in ngspice under signoff's `.spiceinit` and 1.35 to 1.40 s with the same file less `set ngbehavior=hsa`. The hsa mode is signoff's setting for the kit and stays; it is the larger part of the 4.1 core-seconds that each spec run cost in b6, which is still inside the 5 core-seconds a run of the snm line below.
