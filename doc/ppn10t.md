@@ -378,7 +378,7 @@ The fault is out of reach of this cell without weakening its write. With PG at 0
 
 The leak bench (`xschem/leak_tb.sch`) holds the extracted cell with WL and RWL low and WBL, WBLB and RBL at VDD. It writes '0' with a 2 ns WL pulse and holds it for 60 us, then writes '1' and holds it for 60 us more. At the end of each hold it takes Q and QB and the current drawn from VDD and the three bitline sources, and writes them to `leak.txt`. Its post script `habsize/leak.tcl` fails the run when a state is not held (Q and QB on the wrong sides of 10% and 90% of VDD) or when the current moved by more than 1% over the last 10 us of the hold, and prints ileak_0, ileak_1 and their larger, ileak, in pA.
 
-Two settings of the deck matter at this level. The trapezoidal rule rang by about 20 nA on the source currents after each edge, against 1.8 nA held, so the deck integrates with Gear. ngspice's default gmin of 1 pS across each junction added about 9 pA at tt and 25 °C, so the deck sets it to 1 fS. The holds are long because a node X settles in subthreshold after a write. At sf and 25 °C the C dV/dt that XL draws from VDD took 50 us to fall within 0.1% of the held current.
+Two settings of the deck matter at this level. The trapezoidal rule left the source currents ringing by about 20 nA through the hold, against 1.8 nA held, so the deck integrates with Gear. ngspice's default gmin of 1 pS across each junction added about 9 pA at tt and 25 °C, so the deck sets it to 1 fS. The holds are long because a node X settles in subthreshold after a write. At sf and 25 °C the C dV/dt that XL draws from VDD took 50 us to fall within 0.1% of the held current.
 
 | Corner | 25 °C | 50 °C | 75 °C | 100 °C | 125 °C |
 |---|---|---|---|---|---|
