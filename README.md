@@ -30,6 +30,13 @@ The locked specification is copied once into `signoff/` from the project's root 
 
 ## Commands
 
+Two commands take a fresh clone to its tests and its first sizes, from the project's root.
+
+    bin/setup make test
+    bin/setup habsize first ppn10t -vdd 1.2
+
+`bin/setup` installs the Debian packages of `packages.txt` that the machine lacks (by `apt-get`, as root or through sudo), then runs the command after it with `bin/` on `PATH`, `$HOME/.xschem` made, and `PDK_ROOT` and `PYTHON_EXE` set to `/opt/pdk` and `/opt/eda/bin/python3` where they are not set. A package that will not install stops it with a line naming the package, before the command runs. `.ci/run` calls it too. The tests come first because `habsize first` writes its hand sizes over the picked ones in `sizes/ppn10t.param` (`git checkout sizes` brings them back).
+
 `habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`. `habsize sweep` also needs xschem and Magic, and `PYTHON_EXE` naming a Python with the klayout module, and `habsize mc -extracted` needs `signoff`.
 
     export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
@@ -68,7 +75,7 @@ A full sizing runs the four sizing commands in turn, then `make netlists layout`
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 110 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 110 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. A bench's post script is run through `habsize mc` on the node_x bench, and a failing one must stop the run pool with its folder named. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
@@ -80,7 +87,7 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 
 | Folder | Contents |
 |---|---|
-| bin/, habsize/ | the tool, one file a command |
+| bin/, habsize/ | the tool, one file a command, and the set-up script |
 | benches/ | ngspice decks of the device constants |
 | sizes/ | one size file for each cell |
 | xschem/ | cell schematics and symbols, testbench schematics |
@@ -95,6 +102,7 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 
 | File | Contents |
 |---|---|
+| bin/setup, packages.txt | the set-up of a fresh machine, which `.ci/run` shares, and its Debian packages |
 | sizes/ppn10t.param | sizes of the PPN10T cell, written by `habsize pick` |
 | habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L, rounds new sizes to the grid and writes size files |
 | bin/habsize, habsize/first.tcl | `habsize` and its first command, hand sizing from one device run per type |
