@@ -1,0 +1,1 @@
+* no cell: the divider deck needs none
