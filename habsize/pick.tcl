@@ -366,7 +366,16 @@ proc ::habsize::pick::figure {cell sweep mc point corner row} {
     return [dict get [estimate $cell $sweep $mc $point $corner $column] low]
 }
 
-# a row at a point: {met worst-value worst-corner}
+# the sweep's corners in the configuration's order, others after them in
+# their own; a worst figure met at two corners names the first
+proc ::habsize::pick::ordered {known corners} {
+    set first [lmap corner $known {expr {$corner in $corners ? $corner : [continue]}}]
+    set rest [lmap corner $corners {expr {$corner ni $known ? $corner : [continue]}}]
+    return [concat $first $rest]
+}
+
+# a row at a point: {met worst-value worst-corner}, the first of the row's
+# corners where the worst is equal
 proc ::habsize::pick::judge {cell sweep mc point row} {
     if {[dict get $row kind] eq "area"} {
         set area [dict get $sweep points $point area]
@@ -501,6 +510,7 @@ proc ::habsize::pick::main {root arguments} {
         fail "no sweep-N.csv in $from"
     }
     set sweep [sweep $sweepfile $cell]
+    dict set sweep corners [ordered [dict keys [dict get $config corners]] [dict get $sweep corners]]
     set goal [goal $config $cell $sweep $goal]
     lassign [rows $config $cell $sweep] judged skipped
     set needed [expr {[dict get $goal kind] eq "3s"}]

@@ -140,6 +140,23 @@ test pick-tie {equal goals: the smaller area wins, then the lower point} -body {
     list [chosen tie -goal rsnm_3s] [lsearch -all -inline -glob [split $text \n] {- *}]
 } -result {{2 370.00} {{- point 3 scores the same at the same area, and the lower point number is taken.}}}
 
+# equal worst figures at ss and sf: the first of the row's corners is named,
+# whichever order the sweep's rows are in
+proc corner_tie {case} {
+    lassign [pick $case -goal rsnm_3s] status output files out
+    set text [read [set channel [open [file join $out pick-1.txt]]]][close $channel]
+    set lines [split $text \n]
+    list $status [lmap line [lsearch -all -inline -glob $lines {| [12] | *}] {
+        list [string trim [lindex [split $line |] 5]] [string trim [lindex [split $line |] 7]]
+    }] [lsearch -all -inline -regexp $lines {^\| \S*snm\S* \| [0-9.]+ \|}]
+}
+
+foreach case {corner_tie corner_tie_reversed} {
+    test pick-$case {a worst figure equal at ss and sf names ss} -body {
+        corner_tie $case
+    } -result {0 {{{370.00 (ss)} {misses wsnm (149.90 at ss)}} {{360.00 (ss)} {}}} {{| hsnm | 360.00 | ss | met |} {| rsnm | 360.00 | ss | met |} {| wsnm | 170.00 | ss | met |} {| wsnm_nominal | 200.00 | ss | met |}}}
+}
+
 # Pelgrom: point 1 has PD twice as wide, sigma 9.1287093, 400 - 27.386128
 test pick-pelgrom {sigma scaled to a wider PD, against the hand figure} -body {
     lassign [pick pelgrom -goal rsnm_3s] status output files out

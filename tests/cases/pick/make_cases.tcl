@@ -133,6 +133,33 @@ sweep tie {
 }
 mc tie
 
+# equal worst figures at ss and sf, the sweep's rows in corner order and
+# reversed; point 1 misses wsnm at both
+proc reverse_corners {folder} {
+    set file [file join $::here $folder sweep-1.csv]
+    lassign [::habsize::table::read $file] header rows
+    set at [lsearch -exact $header corner]
+    set reversed {}
+    foreach point [lsort -unique -integer [lmap row $rows {lindex $row 0}]] {
+        foreach corner [lreverse $::corners] {
+            foreach row $rows {
+                if {[lindex $row 0] == $point && [lindex $row $at] eq $corner} {
+                    lappend reversed $row
+                }
+            }
+        }
+    }
+    ::habsize::table::write $file $header $reversed
+}
+foreach folder {corner_tie corner_tie_reversed} {
+    sweep $folder {
+        {{wra 0.84} 20 {default 450 ss 400 sf 400} {default 500 ss 179.9 sf 179.9}}
+        {{wra 0.42} 20 {default 450 ss 390 sf 390} {default 500 ss 200 sf 200}}
+    }
+    mc $folder
+}
+reverse_corners corner_tie_reversed
+
 # Pelgrom: PD twice as wide, sigma 10 sqrt((1/2 + 1 + 1) / 3) = 9.1287093
 sweep pelgrom {
     {{wpd 0.84} 20 400}

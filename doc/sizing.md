@@ -142,6 +142,8 @@ A sweep point gets a size file in its run folder, a schematic netlist from it an
 
 `habsize pick` turns the last sweep and the last Monte Carlo into the cell's sizes. It judges each point on every binding row of the cell that the sweep measures (hsnm, rsnm and wsnm at mean-3σ, wsnm_nominal and the area), at every corner of the row, and drops the points outside `-max-area`. Of the rest it takes the point with the best worst-corner figure of the goal, and between equal goals the smaller area. The rows of the column and the array (read_delay, read_delay_nominal, rbl_droop, pattern) are not simulated by the sweep, so the pick names them as not judged, and the full sign-off of the chosen sizes judges them.
 
+Where two corners give exactly the same worst figure, the pick names the one that comes first in the row's list of corners. The goal, and a row without a list, take the corners in the order of the configuration (tt, ss, ff, sf, fs), whatever order the sweep's rows are in. So a point whose rsnm is lowest at both ss and sf is recorded at ss (the tests `pick-corner_tie` and `pick-corner_tie_reversed`).
+
 A sweep point has nominal devices only, unless the sweep ran with `-runs`. Its mean-3σ is then its nominal figure less three times a sigma scaled from the Monte Carlo at the same corner. By Pelgrom's law, the threshold mismatch of a device has a sigma in proportion to 1/sqrt(W L), so its share of the figure's variance goes as 1/(W L). The tool does not split the variance among the devices, so it takes equal shares at the Monte Carlo's sizes:
 
     sigma_point = sigma_mc · sqrt( (1/n) Σ_d (W_d L_d)_mc / (W_d L_d)_point )
