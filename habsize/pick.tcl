@@ -366,8 +366,7 @@ proc ::habsize::pick::figure {cell sweep mc point corner row} {
     return [dict get [estimate $cell $sweep $mc $point $corner $column] low]
 }
 
-# the sweep's corners in the configuration's order, others after them in
-# their own; a worst figure met at two corners names the first
+# the sweep's corners in the configuration's order, others after them
 proc ::habsize::pick::ordered {known corners} {
     set first [lmap corner $known {expr {$corner in $corners ? $corner : [continue]}}]
     set rest [lmap corner $corners {expr {$corner ni $known ? $corner : [continue]}}]

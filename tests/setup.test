@@ -96,6 +96,10 @@ test setup-list-garbled {two names on one line} -body {
     setup garbled.txt {} {} sh -c {echo ran}
 } -result {1 {setup: CASES/garbled.txt:2: not a package name: make gnuplot-nox} {}}
 
+test setup-list-option {a line that apt-get would read as an option} -body {
+    setup option.txt {} {} sh -c {echo ran}
+} -result {1 {setup: CASES/option.txt:2: not a package name: --purge} {}}
+
 test setup-list-empty {a list of comments only} -body {
     setup empty.txt {} {} sh -c {echo ran}
 } -result {1 {setup: CASES/empty.txt: no package named} {}}

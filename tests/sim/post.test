@@ -9,13 +9,6 @@ package require habsize::run
 package require habsize::pool
 set cases [file join $root tests cases post]
 
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # name = value lines of a text, as a dict
 proc printed {text} {
     set values [dict create]
@@ -43,8 +36,9 @@ proc divider {posts} {
     return [list $status $result $folders]
 }
 
-# the node_x bench by the command line: the post script's figures are
-# printed beside the deck's, and its log holds them and nothing else
+# the node_x bench by the command line: post.log holds exactly the post
+# script's three figures, which are printed beside the deck's and are not in
+# run.log
 test post-node-x {habsize mc of node_x, figures of its post script and its log} -body {
     set output [exec [info nameofexecutable] [file join $root bin habsize] mc ppn10t \
         -runs 2 -seed 0 -sample 0 -corners tt -benches node_x -j 1]
@@ -53,27 +47,20 @@ test post-node-x {habsize mc of node_x, figures of its post script and its log} 
         dict set shown $name $value
     }
     set folder [file join $root build runs mc tt_seed_1 node_x]
-    set post [printed [slurp [file join $folder post.log]]]
-    set deck [printed [slurp [file join $folder run.log]]]
-    set own [dict create]
-    dict for {name value} $post {
-        dict set own $name [expr {[dict get $shown $name] == $value}]
-    }
-    list [lsort [dict keys $post]] $own [lmap name [dict keys $post] {dict exists $deck $name}] \
+    set log [string trim [::habsize::run::slurp [file join $folder post.log]]]
+    set post [printed $log]
+    set deck [printed [::habsize::run::slurp [file join $folder run.log]]]
+    list [regexp {^hsnm_vss = [0-9.]+\nhsnm_input = [0-9.]+\nhsnm_output = [0-9.]+$} $log] \
+        [dict map {name value} $post {expr {[dict get $shown $name] == $value}}] \
+        [lmap name [dict keys $post] {dict exists $deck $name}] \
         [expr {[dict get $post hsnm_vss] > 300 && [dict get $post hsnm_vss] < 700}]
-} -result {{hsnm_input hsnm_output hsnm_vss} {hsnm_vss 1 hsnm_input 1 hsnm_output 1} {0 0 0} 1}
-
-# the log above, compared as text
-test post-node-x-log {post.log holds exactly the three figure lines} -body {
-    set text [string trim [slurp [file join $root build runs mc tt_seed_1 node_x post.log]]]
-    regexp {^hsnm_vss = [0-9.]+\nhsnm_input = [0-9.]+\nhsnm_output = [0-9.]+$} $text
-} -result 1
+} -result {1 {hsnm_vss 1 hsnm_input 1 hsnm_output 1} {0 0 0} 1}
 
 # a post script that prints on both streams, with the run's supply
 test post-streams {stdout and stderr of the post script go to post.log} -body {
     lassign [divider [list {echo "vdd_post = $SIGNOFF_VDD"; echo "a line on stderr" >&2}]] status result folders
     set folder [lindex $folders 0]
-    list $status $result [string trim [slurp [file join $folder post.log]]]
+    list $status $result [string trim [::habsize::run::slurp [file join $folder post.log]]]
 } -result {0 {{vmid 0.6 vdd_post 1.2}} {vdd_post = 1.2
 a line on stderr}}
 
@@ -82,7 +69,7 @@ a line on stderr}}
 test post-fails {a failing post script stops the run with its folder named} -body {
     lassign [divider [list {tclsh habsize/node_x.tcl} {echo "vdd_post = $SIGNOFF_VDD"}]] status result folders
     lassign $folders first second
-    set log [string map [list $first FOLDER] [string trim [slurp [file join $first post.log]]]]
+    set log [string map [list $first FOLDER] [string trim [::habsize::run::slurp [file join $first post.log]]]]
     list $status [string map [list $first FOLDER] $result] $log \
         [file exists [file join $first run.log]] [file exists [file join $second run.log]]
 } -result {1 {FOLDER: run failed, exit code 2} {node_x.tcl: FOLDER/node_x_vss_q.txt: no such curve file} 1 0}
