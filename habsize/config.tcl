@@ -192,6 +192,21 @@ proc ::habsize::config::cell_benches {config cell} {
     return $names
 }
 
+# benches of the cell's rows judged over mismatch samples
+proc ::habsize::config::sampled_benches {config cell} {
+    set names {}
+    foreach row [dict get $config specs] {
+        if {[row_cell $row $cell] ne $cell || ![dict exists $row samples]} {
+            continue
+        }
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict exists $config benches $bench] && $bench ni $names} {
+            lappend names $bench
+        }
+    }
+    return $names
+}
+
 # sense of a figure from its bounded rows: min, max, or "" where none bounds it
 proc ::habsize::config::sense {config figure} {
     set senses {}

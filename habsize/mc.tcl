@@ -28,7 +28,7 @@ proc ::habsize::mc::options {arguments} {
     }
     set arguments [lassign $arguments cell]
     set options [dict create cell $cell runs 40 seed 0 sample {} extracted 0 \
-        corners all benches all j {} out {}]
+        corners all benches sampled j {} out {}]
     while {[set status [::cmdline::getopt arguments \
             {runs.arg seed.arg sample.arg extracted corners.arg benches.arg j.arg out.arg} option value]] > 0} {
         dict set options $option $value

@@ -184,7 +184,9 @@ proc ::habsize::run::job {root folder spec} {
 
 # ----- shared by the commands
 
-# configuration, corners and benches of a cell; checks the names asked for
+# configuration, corners and benches of a cell; checks the names asked for.
+# Benches "all" are those of every row of the cell, "sampled" those of its
+# rows judged over mismatch samples.
 proc ::habsize::run::project {root cell corners benches} {
     set file signoff/$cell.toml
     if {![file exists [file join $root $file]]} {
@@ -209,6 +211,8 @@ proc ::habsize::run::project {root cell corners benches} {
     set own [::habsize::config::cell_benches $config $cell]
     if {$benches eq "all"} {
         set benches $own
+    } elseif {$benches eq "sampled"} {
+        set benches [::habsize::config::sampled_benches $config $cell]
     }
     if {![llength $benches]} {
         fail "no bench to run for $cell"

@@ -8,8 +8,9 @@
 package require Tcl 8.6
 
 namespace eval ::habsize::snm {
-    # largest rise of a read node between two sweep points
-    variable rise_tolerance 1e-4
+    # solver tolerances of the curve decks (.option reltol, vntol)
+    variable reltol 1e-5
+    variable vntol 1e-6
     # a separation this small counts as a touch
     variable zero_band 1e-6
     # a fall of D this large ends the rise of a write butterfly
@@ -79,9 +80,16 @@ proc ::habsize::snm::numbers {file count what} {
     return $rows
 }
 
+# Each point is converged to within reltol*|V| + vntol, so two points of a
+# falling curve may read a rise of twice that (R25, doc/ppn10t.md).
+proc ::habsize::snm::rise_allowed {a b} {
+    variable reltol
+    variable vntol
+    return [expr {2 * ($reltol * max(abs($a), abs($b)) + $vntol)}]
+}
+
 # sweep file: forced voltage, read voltage, forced from 0 to VDD
 proc ::habsize::snm::read_curve {file vdd} {
-    variable rise_tolerance
     variable read_margin
 
     set points {}
@@ -93,8 +101,9 @@ proc ::habsize::snm::read_curve {file vdd} {
             if {$x <= $lastx} {
                 broken "$file:$number: forced voltage $x does not rise"
             }
-            if {$y > $lasty + $rise_tolerance} {
-                broken "$file:$number: read voltage rises from $lasty to $y, the curve is not monotonic"
+            set allowed [rise_allowed $lasty $y]
+            if {$y > $lasty + $allowed} {
+                broken "$file:$number: read voltage rises from $lasty to $y, more than the solver's [format %.1f [expr {1e6 * $allowed}]] uV, the curve is not monotonic"
             }
         }
         lappend points $values

@@ -30,9 +30,9 @@ proc option {name arguments} {
 set usage {usage: habsize mc CELL ?-runs N? ?-seed S? ?-sample K? ?-extracted? ?-corners {...}? ?-benches {...}? ?-j N? ?-out FOLDER?}
 
 # options
-test mc-options-defaults {40 runs from seed 0, every corner and bench} -body {
+test mc-options-defaults {40 runs from seed 0, every corner, the benches of sampled rows} -body {
     ::habsize::mc::options ppn10t
-} -result {cell ppn10t runs 40 seed 0 sample {} extracted 0 corners all benches all j {} out {}}
+} -result {cell ppn10t runs 40 seed 0 sample {} extracted 0 corners all benches sampled j {} out {}}
 
 test mc-options-runs-limit {-runs 1 fails, -runs 2 passes} -body {
     list [option runs {-runs 1}] [option runs {-runs 2}]

@@ -375,12 +375,41 @@ test snm-file-nan {a nan is no voltage} -body {
 test snm-file-rising {read voltage rising by 0.2 mV} -body {
     curve rising_q.txt {{0.000 1.2000} {0.001 1.1990} {0.002 1.1992} {0.003 1.1980}}
     failure {::habsize::snm::read_curve [file join [temporaryDirectory] rising_q.txt] 1.2}
-} -result {{HABSIZE SNM CURVE} {rising_q.txt:3: read voltage rises from 1.199 to 1.1992, the curve is not monotonic}}
+} -result {{HABSIZE SNM CURVE} {rising_q.txt:3: read voltage rises from 1.199 to 1.1992, more than the solver's 26.0 uV, the curve is not monotonic}}
 
-test snm-file-rising-within {read voltage rising by 0.05 mV passes} -body {
-    curve flat_q.txt {{0.000 0.00300} {0.001 0.00200} {0.002 0.00205} {0.003 0.00100}}
-    llength [::habsize::snm::read_curve [file join [temporaryDirectory] flat_q.txt] 0.003]
-} -result 4
+# allowed rise 2 * (1e-5 * 1.199026 + 1e-6) = 25.98 uV near VDD
+test snm-file-rising-high {a rise of 25.9 uV passes near VDD, one of 26.1 uV fails} -body {
+    curve high_in_q.txt {{0.0 1.2000000} {0.4 1.1990000} {0.8 1.1990259} {1.2 0.0010000}}
+    curve high_out_q.txt {{0.0 1.2000000} {0.4 1.1990000} {0.8 1.1990261} {1.2 0.0010000}}
+    list [llength [::habsize::snm::read_curve [file join [temporaryDirectory] high_in_q.txt] 1.2]] \
+        [failure {::habsize::snm::read_curve [file join [temporaryDirectory] high_out_q.txt] 1.2}]
+} -result {4 {{HABSIZE SNM CURVE} {high_out_q.txt:3: read voltage rises from 1.199 to 1.1990261, more than the solver's 26.0 uV, the curve is not monotonic}}}
+
+# allowed rise 2 * (1e-5 * 0.00102 + 1e-6) = 2.02 uV near 0 V
+test snm-file-rising-low {a rise of 2.00 uV passes near 0 V, one of 2.05 uV fails} -body {
+    curve low_in_q.txt {{0.000 0.00300} {0.001 0.00100} {0.002 0.00100200} {0.003 0.00050}}
+    curve low_out_q.txt {{0.000 0.00300} {0.001 0.00100} {0.002 0.00100205} {0.003 0.00050}}
+    list [llength [::habsize::snm::read_curve [file join [temporaryDirectory] low_in_q.txt] 0.003]] \
+        [failure {::habsize::snm::read_curve [file join [temporaryDirectory] low_out_q.txt] 0.003}]
+} -result {4 {{HABSIZE SNM CURVE} {low_out_q.txt:3: read voltage rises from 0.001 to 0.00100205, more than the solver's 2.0 uV, the curve is not monotonic}}}
+
+test snm-rise-allowed-order {the larger level sets the allowed rise, in both orders and below 0 V} -body {
+    lmap pair {{1.0 0.5} {0.5 1.0} {-1.0 0.5} {0.5 -1.0}} {
+        format %.2f [expr {1e6 * [::habsize::snm::rise_allowed {*}$pair]}]
+    }
+} -result {22.00 22.00 22.00 22.00}
+
+# the decks that write curves carry the tolerances that the check assumes
+test snm-deck-tolerances {snm, snm_open and node_x set reltol and vntol as snm.tcl has them} -body {
+    set want "reltol=$::habsize::snm::reltol vntol=$::habsize::snm::vntol"
+    lmap name {snm snm_open node_x} {
+        set channel [open [file join $root xschem ${name}_tb.sch] r]
+        set text [read $channel]
+        close $channel
+        set found [regexp -all -inline -line {^\.option\s+(.*\S)\s*$} $text]
+        expr {[lindex $found 1] eq $want && [llength $found] == 2 ? "$name ok" : "$name: $found"}
+    }
+} -result {{snm ok} {snm_open ok} {node_x ok}}
 
 test snm-file-forced-repeats {forced voltage that does not rise} -body {
     curve repeat_q.txt {{0.000 1.200} {0.001 1.199} {0.001 1.198}}

@@ -195,6 +195,9 @@ C {devices/gnd.sym} 900 740 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 820 0 0 {name=control
 only_toplevel=true
 value="
+* curve tolerances, read by habsize/snm.tcl
+.option reltol=1e-5 vntol=1e-6
+
 * Nodesets on the probe ports start every reading in a held '1', and xvss0,
 * a second copy of the cell, in a held '0'.
 .nodeset v(Q_VSS)=\{vdd\} v(QB_VSS)=0 v(Q_INPUT)=\{vdd\} v(QB_INPUT)=0 v(Q_OUTPUT)=\{vdd\} v(QB_OUTPUT)=0

@@ -92,6 +92,9 @@ C {devices/lab_pin.sym} 760 630 1 0 {name=p46 lab=GND}
 C {devices/code_shown.sym} -640 820 0 0 {name=control
 only_toplevel=true
 value="
+* curve tolerances, read by habsize/snm.tcl
+.option reltol=1e-5 vntol=1e-6
+
 .control
 set num_threads=1
 

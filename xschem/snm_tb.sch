@@ -93,6 +93,9 @@ C {devices/gnd.sym} 340 380 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 460 0 0 {name=control
 only_toplevel=true
 value="
+* curve tolerances, read by habsize/snm.tcl
+.option reltol=1e-5 vntol=1e-6
+
 .control
 set num_threads=1
 
