@@ -184,9 +184,8 @@ proc ::habsize::run::job {root folder spec} {
 
 # ----- shared by the commands
 
-# configuration, corners and benches of a cell; checks the names asked for.
-# Benches "all" are those of every row of the cell, "sampled" those of its
-# rows judged over mismatch samples.
+# configuration, corners and benches of a cell; checks the names asked for
+# benches "all": of every row of the cell, "sampled": of its rows with samples
 proc ::habsize::run::project {root cell corners benches} {
     set file signoff/$cell.toml
     if {![file exists [file join $root $file]]} {
@@ -213,6 +212,9 @@ proc ::habsize::run::project {root cell corners benches} {
         set benches $own
     } elseif {$benches eq "sampled"} {
         set benches [::habsize::config::sampled_benches $config $cell]
+        if {![llength $benches] && [llength $own]} {
+            fail "no row of $cell is judged over samples; -benches names its benches: [join $own {, }]"
+        }
     }
     if {![llength $benches]} {
         fail "no bench to run for $cell"

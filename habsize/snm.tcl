@@ -80,8 +80,8 @@ proc ::habsize::snm::numbers {file count what} {
     return $rows
 }
 
-# Each point is converged to within reltol*|V| + vntol, so two points of a
-# falling curve may read a rise of twice that (R25, doc/ppn10t.md).
+# Each point stops within reltol*|V| + vntol of its Newton limit, so a point
+# of a falling curve may read up to twice that above any earlier point (R25).
 proc ::habsize::snm::rise_allowed {a b} {
     variable reltol
     variable vntol
@@ -92,19 +92,23 @@ proc ::habsize::snm::rise_allowed {a b} {
 proc ::habsize::snm::read_curve {file vdd} {
     variable read_margin
 
+    # rise from the lowest point so far, so that a slow climb is caught
     set points {}
     foreach row [numbers $file 2 "curve file"] {
         lassign $row number values
         lassign $values x y
         if {$points ne {}} {
-            lassign [lindex $points end] lastx lasty
+            set lastx [lindex $points end 0]
             if {$x <= $lastx} {
                 broken "$file:$number: forced voltage $x does not rise"
             }
-            set allowed [rise_allowed $lasty $y]
-            if {$y > $lasty + $allowed} {
-                broken "$file:$number: read voltage rises from $lasty to $y, more than the solver's [format %.1f [expr {1e6 * $allowed}]] uV, the curve is not monotonic"
+            set allowed [rise_allowed $lowest $y]
+            if {$y > $lowest + $allowed} {
+                broken "$file:$number: read voltage rises from $lowest to $y, more than the solver's [format %.1f [expr {1e6 * $allowed}]] uV, the curve is not monotonic"
             }
+        }
+        if {$points eq {} || $y < $lowest} {
+            set lowest $y
         }
         lappend points $values
     }

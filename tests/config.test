@@ -49,6 +49,10 @@ test config-committed-cell-benches {benches of the bitcell's rows, in the order 
     list [::habsize::config::cell_benches $committed ppn10t] [::habsize::config::cell_benches $committed ppn10t_col16]
 } -result {{snm leak write_trip node_x} {read droop}}
 
+test config-committed-sampled-benches {benches of the rows judged over samples} -body {
+    list [::habsize::config::sampled_benches $committed ppn10t] [::habsize::config::sampled_benches $committed ppn10t_col16]
+} -result {snm {read droop}}
+
 test config-committed-sense {lower bound, upper bound, none, two rows alike, no row} -body {
     lmap figure {snm.hsnm read.tread write_trip.vtrip snm.wsnm snm.nosuch} {
         ::habsize::config::sense $committed $figure
@@ -67,6 +71,20 @@ test config-good-cell-benches {a row of another cell, a figure of no bench, a co
     set config [::habsize::config::read $cases good.toml]
     list [::habsize::config::cell_benches $config cellx] [::habsize::config::cell_benches $config celly]
 } -result {{snm trip hand} {}}
+
+test config-good-sampled-benches {a sampled row of the cell, of another cell, and none} -body {
+    set config [::habsize::config::read $cases good.toml]
+    set before [list [::habsize::config::sampled_benches $config cellx] [::habsize::config::sampled_benches $config celly]]
+    set specs {}
+    foreach row [dict get $config specs] {
+        if {[dict get $row name] in {trip read_delay}} {
+            dict set row samples 40
+        }
+        lappend specs $row
+    }
+    dict set config specs $specs
+    list {*}$before [::habsize::config::sampled_benches $config cellx]
+} -result {snm {} {snm trip}}
 
 test config-sense-both {a figure bounded from below and from above} -body {
     set config [::habsize::config::read $cases both.toml]

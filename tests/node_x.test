@@ -94,6 +94,62 @@ test node_x-wrong-supply {curves of another supply fail} -body {
 } -result {{HABSIZE SNM CURVE} {node_x_run/node_x_vss_q.txt: forced voltage ends at 1.2, not at VDD 0.9}}
 
 # script mode
+# curves of seed 110012 at tt (R25)
+set fixtures [file join $root tests fixtures node_x]
+
+# run folder of the sample, one file replaced by the given lines
+proc fixture_folder {{name {}} {lines {}}} {
+    global fixtures
+    set folder [file join [temporaryDirectory] node_x_fixture]
+    file delete -force $folder
+    file copy [file join $fixtures tt_110012] $folder
+    if {$name ne {}} {
+        rewrite $folder $name $lines
+    }
+    return $folder
+}
+
+# points of a curve file, line K (from 1) raised to VALUE
+proc raised {file k value} {
+    set channel [open $file r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    lset lines [expr {$k - 1}] [format "%s %s" [lindex [lindex $lines [expr {$k - 1}]] 0] $value]
+    return $lines
+}
+
+test node_x-fixture-110012 {the sample's curves at the decks' tolerances measure} -body {
+    ::habsize::node_x::bench [fixture_folder] 1.2
+} -result {{hsnm_vss = 481.16} {hsnm_input = 495.87} {hsnm_output = 339.47}}
+
+test node_x-fixture-110012-default {the same output reading at ngspice's default tolerances is refused} -body {
+    set folder [fixture_folder]
+    file copy -force [file join $fixtures tt_110012_default_output_qb.txt] [file join $folder node_x_output_qb.txt]
+    failure {::habsize::node_x::bench $folder 1.2}
+} -result {{HABSIZE SNM CURVE} {node_x_fixture/node_x_output_qb.txt:2: read voltage rises from 1.196977168 to 1.1971164412, more than the solver's 25.9 uV, the curve is not monotonic}}
+
+# first point 1.1971262083 V, 25.94 uV allowed above it
+test node_x-fixture-rise-past {the second point 26.5 uV above the first is refused} -body {
+    set file [file join $fixtures tt_110012 node_x_output_qb.txt]
+    failure {::habsize::node_x::bench [fixture_folder node_x_output_qb.txt [raised $file 2 1.1971527083]] 1.2}
+} -result {{HABSIZE SNM CURVE} {node_x_fixture/node_x_output_qb.txt:2: read voltage rises from 1.1971262083 to 1.1971527083, more than the solver's 25.9 uV, the curve is not monotonic}}
+
+test node_x-fixture-rise-within {the second point 25.0 uV above the first measures} -body {
+    set file [file join $fixtures tt_110012 node_x_output_qb.txt]
+    ::habsize::node_x::bench [fixture_folder node_x_output_qb.txt [raised $file 2 1.1971512083]] 1.2
+} -result {{hsnm_vss = 481.16} {hsnm_input = 495.87} {hsnm_output = 339.47}}
+
+test node_x-fixture-lobe-bump {a point 20 mV above its neighbour inside the lobe is refused} -body {
+    set file [file join $fixtures tt_110012 node_x_output_qb.txt]
+    failure {::habsize::node_x::bench [fixture_folder node_x_output_qb.txt [raised $file 311 1.0830206578]] 1.2}
+} -result {{HABSIZE SNM CURVE} {node_x_fixture/node_x_output_qb.txt:311: read voltage rises from 1.0630206578 to 1.0830206578, more than the solver's 23.7 uV, the curve is not monotonic}}
+
+test node_x-fixture-sf-110003 {sf seed 110003's output reading: refused at the default tolerances, read at the decks'} -body {
+    catch {::habsize::snm::read_curve [file join $fixtures sf_110003_default_output_qb.txt] 1.2} message options
+    list [dict get $options -errorcode] [string map [list $fixtures/ {}] $message] \
+        [llength [::habsize::snm::read_curve [file join $fixtures sf_110003_output_qb.txt] 1.2]]
+} -result {{HABSIZE SNM CURVE} {sf_110003_default_output_qb.txt:8: read voltage rises from 1.1547523395 to 1.155509333, more than the solver's 25.1 uV, the curve is not monotonic} 1201}
+
 test node_x-script-signoff {script mode reads SIGNOFF_DIR and SIGNOFF_VDD} -body {
     set ::env(SIGNOFF_DIR) [run_folder right_smaller equal left_smaller]
     set ::env(SIGNOFF_VDD) 1.2
@@ -114,7 +170,7 @@ test node_x-script-usage {script mode without a folder} -body {
     lindex [script] 0
 } -result 1
 
-file delete -force [file join [temporaryDirectory] node_x_run]
+file delete -force [file join [temporaryDirectory] node_x_run] [file join [temporaryDirectory] node_x_fixture]
 
 # ----- the study tables
 

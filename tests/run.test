@@ -107,6 +107,15 @@ test run-project-all {every corner and every bench of the bitcell} -body {
     lrange [::habsize::run::project $root ppn10t all all] 1 2
 } -result {{tt ss ff sf fs} {snm leak write_trip node_x}}
 
+test run-project-sampled {every corner and the benches of the sampled rows} -body {
+    lrange [::habsize::run::project $root ppn10t all sampled] 1 2
+} -result {{tt ss ff sf fs} snm}
+
+test run-project-sampled-none {a cell whose rows are all nominal, and one without rows} -body {
+    list [failure {::habsize::run::project [file join $cases project] cellx all sampled}] \
+        [failure {::habsize::run::project [file join $cases project] celly all sampled}]
+} -result {{{HABSIZE RUN} {no row of cellx is judged over samples; -benches names its benches: trip, hand}} {{HABSIZE RUN} {no bench to run for celly}}}
+
 test run-project-some {corners in the order asked} -body {
     lrange [::habsize::run::project $root ppn10t {ss tt} write_trip] 1 2
 } -result {{ss tt} write_trip}

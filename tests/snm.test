@@ -393,6 +393,14 @@ test snm-file-rising-low {a rise of 2.00 uV passes near 0 V, one of 2.05 uV fail
         [failure {::habsize::snm::read_curve [file join [temporaryDirectory] low_out_q.txt] 0.003}]
 } -result {4 {{HABSIZE SNM CURVE} {low_out_q.txt:3: read voltage rises from 0.001 to 0.00100205, more than the solver's 2.0 uV, the curve is not monotonic}}}
 
+# 7 uV a step from 1.199 V, 25.98 uV allowed above the lowest point
+test snm-file-rising-slow {a climb of 28 uV in four steps fails, one of 25 uV passes} -body {
+    curve slow_out_q.txt {{0.0 1.2} {0.2 1.199} {0.4 1.199007} {0.6 1.199014} {0.8 1.199021} {1.0 1.199028} {1.2 0.001}}
+    curve slow_in_q.txt {{0.0 1.2} {0.2 1.199} {0.4 1.199007} {0.6 1.199014} {0.8 1.199021} {1.0 1.199025} {1.2 0.001}}
+    list [failure {::habsize::snm::read_curve [file join [temporaryDirectory] slow_out_q.txt] 1.2}] \
+        [llength [::habsize::snm::read_curve [file join [temporaryDirectory] slow_in_q.txt] 1.2]]
+} -result {{{HABSIZE SNM CURVE} {slow_out_q.txt:6: read voltage rises from 1.199 to 1.199028, more than the solver's 26.0 uV, the curve is not monotonic}} 7}
+
 test snm-rise-allowed-order {the larger level sets the allowed rise, in both orders and below 0 V} -body {
     lmap pair {{1.0 0.5} {0.5 1.0} {-1.0 0.5} {0.5 -1.0}} {
         format %.2f [expr {1e6 * [::habsize::snm::rise_allowed {*}$pair]}]

@@ -44,13 +44,13 @@ Two commands take a fresh clone to its tests and its first sizes, from the proje
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`, which also print each device's off current), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
 
-`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted.
+`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted. The sweep runs by default the bench of every row of the cell. The Monte Carlo runs by default only the benches of the rows that are judged over samples, which for ppn10t is snm. The benches `write_trip`, `node_x` and `leak` belong to nominal rows, and they run under mismatch only when `-benches` names them, as in `-benches {snm node_x}`.
 
     habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}
     habsize mc ppn10t -runs 40 -seed 11
     habsize mc ppn10t -runs 40 -seed 0 -extracted
 
-Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` and `-benches` narrow what is run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples at every corner on the extracted cell, and CI does not run it. The Monte Carlo table carries the sizes it was run at, so that `habsize pick` can scale it.
+Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` names the corners and `-benches` the benches to run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples of the default benches at every corner on the extracted cell, and CI does not run it. The Monte Carlo table carries the sizes it was run at, so that `habsize pick` can scale it.
 
 `habsize pick` chooses the sizes from the last sweep and the last Monte Carlo in `runs/CELL/` (or `-from FOLDER`) and simulates nothing. Among the points that meet every binding row that the sweep measures, at every corner, and that lie within `-max-area`, it takes the one with the best worst-corner figure of the goal. A goal is a figure's name with `_3s` (mean-3σ, such as `rsnm_3s`) or `area` (the smallest point). Mean-3σ comes from a point's own samples where the sweep has them, and otherwise from its nominal figure and the Monte Carlo's sigma scaled by Pelgrom's law (`doc/sizing.md`). Equal goals go to the smaller area. A binding row of another cell (the column, the array) is printed as not judged by the pick. It writes `sizes/CELL.param`, whose head names the sweep and Monte Carlo, and `runs/CELL/pick-N.txt` with the ranking of the best ten points and why the chosen one won, or with `-out FOLDER` both into that folder. A sweep or Monte Carlo that lacks the goal, a binding row or a corner is refused, as is a bound that no point meets, and nothing is written.
 
@@ -75,7 +75,7 @@ A full sizing runs the four sizing commands in turn, then `make netlists layout`
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 110 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. A bench's post script is run through `habsize mc` on the node_x bench, and a failing one must stop the run pool with its folder named. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 120 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. A bench's post script is run through `habsize mc` on the node_x bench, and a failing one must stop the run pool with its folder named. The node_x bench runs again on seed 110012 at tt, the sample that once stopped a 40-sample Monte Carlo, against the curves kept in `tests/fixtures/node_x/`, and a two-sample `habsize mc -extracted` runs on its default benches. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 

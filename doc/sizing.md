@@ -130,7 +130,7 @@ At the sizes of `habsize first` PD and PG are the same device, so run f2 cannot 
 
 ## Sweep and Monte Carlo
 
-`habsize sweep` and `habsize mc` give the measured data that the sizing choice rests on. Both run the benches of the sign-off configuration whose figures a row of the cell takes (for ppn10t the snm and write_trip benches), from the same decks in `build/benches/`, so a figure of the tool and the figure that signoff judges come from one deck. A run is one ngspice process with `set num_threads=1`, in its own folder, with a deck laid out as signoff lays out its own: the corner's models, `.option seed`, `.temp`, `.param vdd`, the cell, then the bench. The bench's post script runs from the project's root with `SIGNOFF_DIR` set to the run folder, as under signoff.
+`habsize sweep` and `habsize mc` give the measured data that the sizing choice rests on. The sweep runs by default every bench of the sign-off configuration whose figures a row of the cell takes (for ppn10t snm, leak, write_trip and node_x), and the Monte Carlo only those of the rows judged over samples (for ppn10t snm), unless `-benches` names others. Both use the same decks in `build/benches/`, so a figure of the tool and the figure that signoff judges come from one deck. A run is one ngspice process with `set num_threads=1`, in its own folder, with a deck laid out as signoff lays out its own: the corner's models, `.option seed`, `.temp`, `.param vdd`, the cell, then the bench. The bench's post script runs from the project's root with `SIGNOFF_DIR` set to the run folder, as under signoff.
 
 The models of each corner come from a file that the tool cuts from the kit's `sky130.lib.spice` once: the section's parameters, its parameter files, `models_global.spice` and, of `models_fet.spice`, only the subcircuits of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. The file's last line carries the sha256 of the rest and its head the size and time of each kit file, so a cut-short or garbled file, or one of an older kit, is written again. `tests/sim/models.test` holds it against the kit's whole library at every corner, nominal and at one mismatch sample, to the last printed digit. The start-up file is signoff's own, `ngbehavior=hsa` included. Without the HSPICE mode the same seed gives other mismatch (runs v2 and v4 of `runs/mc-speed.md`), so a run without it would be another sample, not the same one faster.
 

@@ -1,6 +1,6 @@
 # Monte Carlo and sweep runs
 
-Runs of `habsize mc` and `habsize sweep` whose tables are committed under `runs/ppn10t/`. Each `.md` beside a table names the command that wrote it.
+Runs of `habsize mc` and `habsize sweep` whose tables are committed under `runs/ppn10t/`, and the studies of their decks. Each `.md` beside a table names the command that wrote it.
 
 ## Run mc-1: habsize mc against the sign-off
 
@@ -85,3 +85,29 @@ Every point meets the nominal margins at every corner by a wide step: the least 
 | hsnm_0v6 | fs | 20.84 | 21.34 | 12.77 | 2 |
 
 The first 40 samples give mc-1's figures to the last digit, so a sample is the same sample in any run. The 40-sample mean-3σ of the sign-off rows lies within 0.5 mV of the 500-sample one at every worst corner. A normal distribution puts 0.13% of the samples below mean-3σ, 0.7 of 500, and two fall below it for each hold figure at fs, so the lower tail of hsnm is a little longer than normal there. wsnm has no sample below mean-3σ at sf, where its lower tail is shorter. The write butterfly at 1.2 V is on the rail line in 499 of 500 samples at fs and in none at the other corners (the `wsnm_at_rail` means of `runs/ppn10t/mc-2.md`), so the fs figures there are upper bounds, as the design notes say of a marked figure.
+
+## Study c1: a curve that rises inside the solver's tolerance (R25)
+
+At commit `ef45a84`, 2026-12-25, on this machine. `habsize mc ppn10t -runs 40 -seed 11` stopped after 52 of its 800 runs on `tt_seed_110012/node_x`, and `habsize mc ppn10t -runs 3 -seed 11 -corners sf -benches node_x` on `sf_seed_110003/node_x`. In both the post script refused the output reading with QB forced (`node_x_output_qb.txt`), whose read voltage rose by more than the 0.1 mV then allowed. Each sample was run again alone with `-sample`, and its kept run folder was run again by `ngspice -b run.sp` with one `option` line added after `set num_threads=1`, or with both dc sweeps run from VDD down to 0.
+
+| run | tt 110012, points 1 to 3 (V) | sf 110003, points 6 to 8 (V) | rise |
+|---|---|---|---|
+| ngspice defaults (reltol 1e-3) | 1.1969772, 1.1971164, 1.1971064 | 1.1551718, 1.1547523, 1.1555093 | 139 uV, 757 uV |
+| sweeps from VDD down | 1.1969772, 1.1971164, 1.1971064 | not run | 139 uV |
+| abstol 1e-15 | 1.1969772, 1.1971164, 1.1971064 | not run | 139 uV |
+| bypass 0 | 1.1969772, 1.1971164, 1.1971064 | not run | 139 uV |
+| vntol 1e-9 | 1.1971262, 1.1971164, 1.1971064 | not run | none |
+| reltol 1e-4 | 1.1971262, 1.1971164, 1.1971064 | 1.1561831, 1.1558493, 1.1555093 | none |
+| reltol 1e-5 | 1.1971262, 1.1971164, 1.1971064 | 1.1561994, 1.1558685, 1.1555318 | none |
+| reltol 1e-7, vntol 1e-9 | 1.1971266, 1.1971168, 1.1971068 | 1.1561994, 1.1558685, 1.1555318 | none |
+
+The rise is the solver's error and not the curve's shape. Each run that converges more tightly puts the bad points back on a curve that falls at every step. The error does not depend on the direction of the sweep, since the sweep from VDD down reads every point of the six curves within 0.4 nV of the sweep up. At the default tolerances each of the two refused curves also rises a second time, 109 uV at point 103 (tt) and 396 uV at point 51 (sf). The review that found the fault read the tt sample rising 0.12 mV, from 1.1972738 V. The same deck here gives 139 uV from 1.1969772 V, and both lie within the 1.2 mV that the default tolerances allow. The table below gives, over every point of the six curves of each sample, the largest distance from the run at reltol 1e-7 and vntol 1e-9, and the largest share of the bound at a point. The bound is reltol·|V| + vntol at that point, the limit of ngspice's convergence test.
+
+| tolerances | tt 110012 | sf 110003 | most of the bound, tt | most of the bound, sf |
+|---|---|---|---|---|
+| defaults (reltol 1e-3, vntol 1e-6) | 463 uV | 1.12 mV | 0.92 | 0.97 |
+| reltol 1e-5, vntol 1e-6 | 7.6 uV | 11.5 uV | 0.81 | 0.92 |
+
+The curve decks now set reltol 1e-5 and vntol 1e-6. The curve check allows a rise of twice the bound, for one point low and the next high (`doc/ppn10t.md`). A node_x run took 7.9 s at reltol 1e-5 against 7.0 s at the defaults, and an snm run (ff, sample 12 of the sign-off, run alone with and without the option line) 2.24 s of CPU against 1.83 s. The curves of both samples are kept in `tests/fixtures/node_x/`.
+
+`make signoff` on the decks of `ddcc8f9` wrote every post.log of the snm bench's 205 runs line for line as the sign-off of `723adef` at the default tolerances did. Its curves lie within 0.39 uV of the old ones over all 2.83 million points. The snm sweeps were already converged far inside reltol. node_x_read1 moved by 3e-8 mV.
