@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. R25 came from a later review that ran the README's commands. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,8 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.
      - None to the cell: the worst of 40 samples is 31.1 mV against 50 mV. The droop's hand calculation counts the charge that one accessed cell draws from an RBL held at VDD (351 aC) with the leakage, over the column's RBL capacitance. A sense stage judged on its read-'1' margin over a cycle has to count this drop rather than the leakage.
      - ``droop-hand-charge`` and ``droop-hand-leakage`` of ``tests/sim/droop.test`` (run c3 of ``runs/column.md``), the stack bench ``xschem/stack_tb.sch``, and RM's waveform in run c2.
+   * - R25. A long Monte Carlo stopped on a curve rise inside the solver's tolerance
+     - high
+     - ``habsize mc ppn10t -runs 40 -seed 11`` stopped on tt seed 110012, whose node_x output reading rose 139 uV at its second point against the 0.1 mV that the curve check allowed, while the curve decks kept ngspice's default reltol of 1e-3. sf seed 110003 rose 757 uV at its eighth point. Every plain ``habsize mc`` ran node_x and leak, which judge no row over samples.
+     - The snm, snm_open and node_x decks set reltol 1e-5 and vntol 1e-6, and the curve check refuses a point more than 2·(reltol·|V| + vntol) above the lowest point before it (``doc/ppn10t.md``). ``habsize mc`` runs by default the benches of the rows judged over samples; node_x, leak and write_trip run under mismatch only when ``-benches`` names them.
+     - Study c1 of ``runs/mc.md``: the rise is the solver's error, gone at reltol 1e-4 and below. The fixture tests ``node_x-fixture-*`` of ``tests/node_x.test`` on the kept curves, and ``snm-file-rising-*`` and ``snm-deck-tolerances`` of ``tests/snm.test``. ``tests/sim/mc_curves.test`` runs node_x on seed 110012 against the fixture and a two-sample extracted ``habsize mc`` on the default benches. Runs mc-5 (``habsize mc ppn10t -runs 40 -seed 11``, 200 runs), mc-6 (``-runs 200 -seed 11 -benches node_x``, 1,000 runs) and mc-7 (500 extracted samples of snm and node_x at five corners, 5,000 runs) of ``runs/mc.md`` ran with no failed run. Every kept folder of mc-6 and mc-7 passes the present check again, and the largest rise in them is 0.12 of what it allows.

@@ -44,7 +44,7 @@ Two commands take a fresh clone to its tests and its first sizes, from the proje
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`, which also print each device's off current), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
 
-`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted. The sweep runs by default the bench of every row of the cell. The Monte Carlo runs by default only the benches of the rows that are judged over samples, which for ppn10t is snm. The benches `write_trip`, `node_x` and `leak` belong to nominal rows, and they run under mismatch only when `-benches` names them, as in `-benches {snm node_x}`.
+`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted. The sweep runs by default the benches of every row of the cell. The Monte Carlo runs by default only the benches of the rows that are judged over samples, which for ppn10t is snm. The benches `write_trip`, `node_x` and `leak` belong to nominal rows, and they run under mismatch only when `-benches` names them, as in `-benches {snm node_x}`.
 
     habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}
     habsize mc ppn10t -runs 40 -seed 11

@@ -99,7 +99,7 @@ The routine gives no figure in three cases:
 
 The definition was changed once. At first WSNM was the narrowest turning point of the gap, and the routine failed where the gap still narrowed at the end of a curve. On this cell that left no figure at fs, where the fast PMOS lifts curve A away from the held-down Q (fs is the slow-NMOS, fast-PMOS corner and the write trip is lowest there, as the write trip section shows), and a model with a stronger PG failed where a weaker one passed (design review R8 and R9). Every figure that the first definition gave is unchanged, since there the narrowest turning point is already the smallest square up to the last line. Run w1 of `runs/snm.md` checked this on all 410 write butterflies of the extracted cell, 195 of which had a figure under the first definition.
 
-Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises between two points by more than the solver allows (below) or leaves the supply by more than a tenth of VDD (below -0.12 V or above 1.32 V at 1.2 V), and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
+Each curve file holds two columns (forced voltage, read voltage). The routine `habsize/snm.tcl` refuses a missing, empty or garbled file, a curve whose read voltage rises above an earlier point by more than the solver allows (below) or leaves the supply by more than a tenth of VDD (below -0.12 V or above 1.32 V at 1.2 V), and a forced axis that does not run from 0 to the run's VDD within half a step or that leaves out a point (a step over 1.5 times the median step). A cut-short sweep would otherwise end the gap early and give a passing figure (R10).
 
 The curve decks (snm, snm_open, node_x) set `.option reltol=1e-5 vntol=1e-6`. ngspice stops the Newton iterations of a point once each node moves by less than reltol·|V| + vntol. That bounds the last step and not the distance from the true curve, but in the study below no point lay farther off than 0.97 of it. With each point within that bound, a point of a falling curve can lie at most twice the bound above any earlier point. The check therefore refuses a point more than 2·(1e-5·max(|V1|, |V2|) + 1e-6) above the lowest point before it: 26.0 uV near 1.2 V, 20.0 uV at 0.9 V and 2.0 uV near 0 V. Measured from the lowest point, a slow climb is caught as well as a single step. A test holds the three decks to the figures in `habsize/snm.tcl`. At ngspice's default reltol of 1e-3 a point near VDD may sit 1.2 mV off, and the 0.1 mV allowed before this rule stopped two Monte Carlo samples on the solver's own error (R25, study c1 of `runs/mc.md`):
 
@@ -108,7 +108,7 @@ The curve decks (snm, snm_open, node_x) set `.option reltol=1e-5 vntol=1e-6`. ng
 | tt, seed 110012 | output reading, QB forced | 139 uV at point 2 | falls 9.8 uV |
 | sf, seed 110003 | output reading, QB forced | 757 uV at point 8 | falls 337 uV |
 
-At 1e-5 both curves fall at every point. Against a run at reltol 1e-7 and vntol 1e-9, no point of the two samples' twelve curves is off by more than 11.5 uV, 0.92 of the 12.6 uV that the rule allows one point there. At the default tolerances the worst point is off by 1.12 mV, 0.97 of its 1.16 mV.
+At 1e-5 both curves fall at every point. Against a run at reltol 1e-7 and vntol 1e-9, no point of the two samples' twelve curves is off by more than 11.5 uV, 0.92 of the bound there, 12.6 uV. At the default tolerances the worst point is off by 1.12 mV, 0.97 of its 1.16 mV.
 
 ### Worked example
 

@@ -88,7 +88,7 @@ The first 40 samples give mc-1's figures to the last digit, so a sample is the s
 
 ## Study c1: a curve that rises inside the solver's tolerance (R25)
 
-At commit `ef45a84`, 2026-12-25, on this machine. `habsize mc ppn10t -runs 40 -seed 11` stopped after 52 of its 800 runs on `tt_seed_110012/node_x`, and `habsize mc ppn10t -runs 3 -seed 11 -corners sf -benches node_x` on `sf_seed_110003/node_x`. In both the post script refused the output reading with QB forced (`node_x_output_qb.txt`), whose read voltage rose by more than the 0.1 mV then allowed. Each sample was run again alone with `-sample`, and its kept run folder was run again by `ngspice -b run.sp` with one `option` line added after `set num_threads=1`, or with both dc sweeps run from VDD down to 0.
+The review of R25, at commit `9ec6081`, found `habsize mc ppn10t -runs 40 -seed 11` stopping after 52 of its 800 runs on `tt_seed_110012/node_x`, and `habsize mc ppn10t -runs 3 -seed 11 -corners sf -benches node_x` on `sf_seed_110003/node_x`. In both the post script refused the output reading with QB forced (`node_x_output_qb.txt`), whose read voltage rose by more than the 0.1 mV then allowed. At commit `ef45a84`, 2026-12-25, on this machine, each of the two samples was run alone with `-sample -corners -benches node_x` and failed in the same way. Its kept run folder was then run again by `ngspice -b run.sp`, with one `option` line added after `set num_threads=1` or with both dc sweeps run from VDD down to 0.
 
 | run | tt 110012, points 1 to 3 (V) | sf 110003, points 6 to 8 (V) | rise |
 |---|---|---|---|
@@ -111,3 +111,41 @@ The rise is the solver's error and not the curve's shape. Each run that converge
 The curve decks now set reltol 1e-5 and vntol 1e-6. The curve check allows a rise of twice the bound, for one point low and the next high (`doc/ppn10t.md`). A node_x run took 7.9 s at reltol 1e-5 against 7.0 s at the defaults, and an snm run (ff, sample 12 of the sign-off, run alone with and without the option line) 2.24 s of CPU against 1.83 s. The curves of both samples are kept in `tests/fixtures/node_x/`.
 
 `make signoff` on the decks of `ddcc8f9` wrote every post.log of the snm bench's 205 runs line for line as the sign-off of `723adef` at the default tolerances did. Its curves lie within 0.39 uV of the old ones over all 2.83 million points. The snm sweeps were already converged far inside reltol. node_x_read1 moved by 3e-8 mV.
+
+## Run mc-5: the README's Monte Carlo
+
+`habsize mc ppn10t -runs 40 -seed 11 -j 7` at commit `ddcc8f9`, 2026-12-25, on 8 cores: 200 runs of the snm bench, the default benches since R25, on the schematic netlist, in 143 s with no failed run. `-j 7` only sets how many runs go at once. Worst corners and their mean-3σ, in mV, from `runs/ppn10t/mc-5.md`:
+
+| figure | worst corner | mean-3σ |
+|---|---|---|
+| hsnm, rsnm | sf | 455.55 |
+| wsnm | sf | 454.95 |
+| hsnm_0v9, rsnm_0v9 | fs | 267.41 |
+| wsnm_0v9 | sf | 368.85 |
+| hsnm_0v6 | fs | 59.08 |
+
+## Run mc-6: node_x over 200 samples
+
+`habsize mc ppn10t -runs 200 -seed 11 -benches node_x -j 7` at commit `ddcc8f9`, 2026-12-25, on 8 cores: 1,000 runs of the node_x bench on the schematic netlist in 1,808 s, with no failed run. A sign-off run and the project's tests ran beside it for most of that time. Its seeds include 110012 at tt and 110003 at sf, the two samples of study c1. Each of the 1,000 kept run folders was then read again by the post script of commit `f115df7`, which measures each rise from the lowest point before it, and all 1,000 printed the same lines as their post.log. Over the 6,000 curves the largest rise above an earlier point is 2.81 uV, 0.11 of the 25.9 uV that the check allows there (tt, seed 110064, output reading with QB forced, point 2). Hold margins of the three PX gate readings, mean-3σ in mV:
+
+| reading | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| hsnm_vss | 477.35 | 492.62 | 459.24 | 455.35 | 463.76 |
+| hsnm_input | 482.78 | 495.20 | 466.88 | 450.71 | 481.93 |
+| hsnm_output | 333.13 | 310.84 | 351.54 | 277.42 | 389.47 |
+
+## Run mc-7: the curve benches over 500 extracted samples
+
+`habsize mc ppn10t -runs 500 -seed 0 -extracted -benches {snm node_x} -j 7` at commit `ddcc8f9`, 2026-12-26, on 8 cores: 5,000 runs (snm and node_x at 500 samples of each corner) on the cell as `signoff extract` gives it, in 6,360 s, with no failed run. A `.ci/run` shared the machine for 29 minutes of that time. The command is `make mc-full` with node_x named beside the default snm bench. All 5,000 kept run folders were read again by the post scripts of commit `f115df7`, and each printed the same lines as its post.log. The largest rise above an earlier point is 3.0 uV, 0.12 of what the check allows (tt, seed 338, node_x output reading with QB forced, point 2). No snm curve rises at any point.
+
+The first 40 samples give the sign-off's mean-3σ of every snm row at every corner to the fourth decimal (`tclsh runs/mc_table.tcl` on the values.csv of `.ci/run` at `f115df7` and the rows of samples 0 to 39 of `runs/ppn10t/mc-7.csv`). node_x's hsnm_vss and snm's hsnm measure the same cell from two decks, and they agree within 0.01 mV in all 2,500 samples. Worst corners and mean-3σ of 500, in mV:
+
+| figure | worst corner | mean-3σ |
+|---|---|---|
+| hsnm, rsnm | sf | 456.36 |
+| wsnm | sf | 456.01 |
+| hsnm_0v9, rsnm_0v9 | fs | 264.72 |
+| wsnm_0v9 | sf | 369.28 |
+| hsnm_0v6 | fs | 54.94 |
+| node_x hsnm_input | sf | 450.19 |
+| node_x hsnm_output | sf | 280.51 |
