@@ -177,26 +177,12 @@ proc ::habsize::config::row_cell {row default} {
     return $default
 }
 
-# benches whose figures a row of the cell takes, in the order of first use
-proc ::habsize::config::cell_benches {config cell} {
+# benches whose figures a row of the cell takes, in the order of first use;
+# with sampled 1, only rows judged over mismatch samples
+proc ::habsize::config::cell_benches {config cell {sampled 0}} {
     set names {}
     foreach row [dict get $config specs] {
-        if {[row_cell $row $cell] ne $cell} {
-            continue
-        }
-        set bench [lindex [split [dict get $row figure] .] 0]
-        if {[dict exists $config benches $bench] && $bench ni $names} {
-            lappend names $bench
-        }
-    }
-    return $names
-}
-
-# benches of the cell's rows judged over mismatch samples
-proc ::habsize::config::sampled_benches {config cell} {
-    set names {}
-    foreach row [dict get $config specs] {
-        if {[row_cell $row $cell] ne $cell || ![dict exists $row samples]} {
+        if {[row_cell $row $cell] ne $cell || ($sampled && ![dict exists $row samples])} {
             continue
         }
         set bench [lindex [split [dict get $row figure] .] 0]

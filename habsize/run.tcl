@@ -211,7 +211,7 @@ proc ::habsize::run::project {root cell corners benches} {
     if {$benches eq "all"} {
         set benches $own
     } elseif {$benches eq "sampled"} {
-        set benches [::habsize::config::sampled_benches $config $cell]
+        set benches [::habsize::config::cell_benches $config $cell 1]
         if {![llength $benches] && [llength $own]} {
             fail "no row of $cell is judged over samples; -benches names its benches: [join $own {, }]"
         }

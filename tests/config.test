@@ -50,7 +50,7 @@ test config-committed-cell-benches {benches of the bitcell's rows, in the order 
 } -result {{snm leak write_trip node_x} {read droop}}
 
 test config-committed-sampled-benches {benches of the rows judged over samples} -body {
-    list [::habsize::config::sampled_benches $committed ppn10t] [::habsize::config::sampled_benches $committed ppn10t_col16]
+    list [::habsize::config::cell_benches $committed ppn10t 1] [::habsize::config::cell_benches $committed ppn10t_col16 1]
 } -result {snm {read droop}}
 
 test config-committed-sense {lower bound, upper bound, none, two rows alike, no row} -body {
@@ -74,7 +74,7 @@ test config-good-cell-benches {a row of another cell, a figure of no bench, a co
 
 test config-good-sampled-benches {a sampled row of the cell, of another cell, and none} -body {
     set config [::habsize::config::read $cases good.toml]
-    set before [list [::habsize::config::sampled_benches $config cellx] [::habsize::config::sampled_benches $config celly]]
+    set before [list [::habsize::config::cell_benches $config cellx 1] [::habsize::config::cell_benches $config celly 1]]
     set specs {}
     foreach row [dict get $config specs] {
         if {[dict get $row name] in {trip read_delay}} {
@@ -83,7 +83,7 @@ test config-good-sampled-benches {a sampled row of the cell, of another cell, an
         lappend specs $row
     }
     dict set config specs $specs
-    list {*}$before [::habsize::config::sampled_benches $config cellx]
+    list {*}$before [::habsize::config::cell_benches $config cellx 1]
 } -result {snm {} {snm trip}}
 
 test config-sense-both {a figure bounded from below and from above} -body {

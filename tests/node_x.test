@@ -7,6 +7,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases snm]
 set script [file join $root habsize node_x.tcl]
 source $script
+lappend auto_path [file join $root habsize]
+package require habsize::run
 
 # run folder with one analytic case for each reading
 proc run_folder {vss input output} {
@@ -93,7 +95,6 @@ test node_x-wrong-supply {curves of another supply fail} -body {
     failure {::habsize::node_x::bench [run_folder equal equal equal] 0.9}
 } -result {{HABSIZE SNM CURVE} {node_x_run/node_x_vss_q.txt: forced voltage ends at 1.2, not at VDD 0.9}}
 
-# script mode
 # curves of seed 110012 at tt (R25)
 set fixtures [file join $root tests fixtures node_x]
 
@@ -111,9 +112,7 @@ proc fixture_folder {{name {}} {lines {}}} {
 
 # points of a curve file, line K (from 1) raised to VALUE
 proc raised {file k value} {
-    set channel [open $file r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set lines [split [string trimright [::habsize::run::slurp $file]] \n]
     lset lines [expr {$k - 1}] [format "%s %s" [lindex [lindex $lines [expr {$k - 1}]] 0] $value]
     return $lines
 }
@@ -150,6 +149,7 @@ test node_x-fixture-sf-110003 {sf seed 110003's output reading: refused at the d
         [llength [::habsize::snm::read_curve [file join $fixtures sf_110003_output_qb.txt] 1.2]]
 } -result {{HABSIZE SNM CURVE} {sf_110003_default_output_qb.txt:8: read voltage rises from 1.1547523395 to 1.155509333, more than the solver's 25.1 uV, the curve is not monotonic} 1201}
 
+# script mode
 test node_x-script-signoff {script mode reads SIGNOFF_DIR and SIGNOFF_VDD} -body {
     set ::env(SIGNOFF_DIR) [run_folder right_smaller equal left_smaller]
     set ::env(SIGNOFF_VDD) 1.2
@@ -174,7 +174,6 @@ file delete -force [file join [temporaryDirectory] node_x_run] [file join [tempo
 
 # ----- the study tables
 
-lappend auto_path [file join $root habsize]
 package require habsize::table
 
 set table_script [file join $root runs node_x_table.tcl]
