@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. R25 came from a later review that ran the README's commands. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. R24 and R27 came from a review that ran signoff's drc on the sweep's drawings, and R25 from one that ran the README's commands. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +86,22 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - medium
      - The node X study as planned runs ``habsize sweep`` and ``habsize mc`` on the schematic at tt and prints vx alone, so it becomes the last sweep and the last Monte Carlo, and a following ``pick -goal rsnm_3s`` finds no rsnm and no binding rows.
      - Studies write under ``runs/CELL/studies/``. ``habsize pick`` names the sweep and Monte Carlo that it read and refuses one that lacks the goal, a binding row of the cell or one of the row's corners. A point that the layout script cannot draw reads "not drawn" and is never chosen.
-     - ``pick-sweep-no-row``, ``pick-sweep-no-corner``, ``pick-mc-short``, ``pick-unknown-goal`` and ``pick-not-drawn`` of ``tests/pick.test``, and the head of ``runs/ppn10t/pick-1.txt``, which names sweep-2 and mc-3. The node X, crossings and weak write access studies write under ``runs/ppn10t/studies/``. node_x prints vx and vx0 at 1.2 and 1.0 V from the same run, and its spread is taken at PU 0.42 and PX 0.84 um (runs x1 to x3 of ``runs/node_x.md``). The project row node_x_read1 makes node_x a bench of the bitcell, so that ``habsize sweep`` runs it. write_read is in the crossings (run cr1 of ``runs/crossings.md``). Every grid point of the node X study is drawn, PU 1.26 with PX 2.10 among them, but PU 0.42 with PX 0.42 breaks met1.2 at the QB strap (run x4). The sweep gives that point an area like any drawn point, since it checks no rule.
+     - ``pick-sweep-no-row``, ``pick-sweep-no-corner``, ``pick-mc-short``, ``pick-unknown-goal`` and ``pick-not-drawn`` of ``tests/pick.test``, and the head of ``runs/ppn10t/pick-1.txt``, which names sweep-2 and mc-3. The node X, crossings and weak write access studies write under ``runs/ppn10t/studies/``. node_x prints vx and vx0 at 1.2 and 1.0 V from the same run, and its spread is taken at PU 0.42 and PX 0.84 um (runs x1 to x3 of ``runs/node_x.md``). The project row node_x_read1 makes node_x a bench of the bitcell, so that ``habsize sweep`` runs it. write_read is in the crossings (run cr1 of ``runs/crossings.md``). Every grid point of the node X study is drawn, PU 1.26 with PX 2.10 among them, but PU 0.42 with PX 0.42 breaks met1.2 at the QB strap (run x4). Since R24 the sweep marks such a point not clean and the pick does not rank it.
    * - R18. The read-'1' droop is charge sharing, not leakage
      - medium
      - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.
      - None to the cell: the worst of 40 samples is 31.1 mV against 50 mV. The droop's hand calculation counts the charge that one accessed cell draws from an RBL held at VDD (351 aC) with the leakage, over the column's RBL capacitance. A sense stage judged on its read-'1' margin over a cycle has to count this drop rather than the leakage.
      - ``droop-hand-charge`` and ``droop-hand-leakage`` of ``tests/sim/droop.test`` (run c3 of ``runs/column.md``), the stack bench ``xschem/stack_tb.sch``, and RM's waveform in run c2.
+   * - R24. The sweep took areas from layouts that break the design rules, and the pick ranked them
+     - high
+     - Of the 30 points of the README's grid, the 20 with lpu at 0.50 or 0.65 fail li.5 at the left input's poly contact, 18 of them under 25 um², and six of the ten best points of ``runs/ppn10t/pick-1.txt`` are among them. PU 0.42 with PX 0.42 or 0.63 fails met1.2 at the QB strap.
+     - ``habsize sweep`` runs signoff's drc on each drawn point in its own folder, beside the benches, and writes the verdict after the area, with the rules broken in its ``.md``. A verdict that can't be had stops the sweep. ``habsize pick`` ranks only clean points, names the others in its record, and refuses a table without verdicts. The sheet's sweep map crosses the points that are not clean.
+     - ``sweep-drc-*`` of ``tests/sweep.test`` on signoff's reports in ``tests/fixtures/drc``, ``pick-not-clean-*`` and ``pick-drc-*`` of ``tests/pick.test``, ``sheet-map-*`` of ``tests/sheet.test`` and ``plot-map-marked`` of ``tests/plot.test``. ``sweep-drc-li5`` of ``tests/sim/sweep.test`` sweeps lpu 0.35 and 0.50 and finds them clean and not clean. Run pk7 of ``runs/pick.md``: the README's grid again, 10 of 30 points clean, and the pick chose point 25 again, so the committed sizes stand.
+   * - R27. Clean corners of a size range do not make its interior clean
+     - high
+     - At lpu 0.35 and PX 0.64 um the QB strap's pad clears its neighbours by 0.140 and 0.20 um at PU 0.42 and 0.84, but by 0.132 to 0.136 um at PU 0.46 to 0.53, under met1.2's 0.14 um.
+     - Every drawn point of a sweep is judged by drc, as for R24, so no range is taken as clean from its corners.
+     - ``sweep-drc-met1`` of ``tests/sim/sweep.test``: PU 0.50 with PX 0.64 is not clean, m1.2 in KLayout and met1.2 in Magic, 4 markers each. The layout script still draws such sizes; a declared range for it is the fix of R29 in "Design review of the architecture".
    * - R25. A long Monte Carlo stopped on a curve rise inside the solver's tolerance
      - high
      - ``habsize mc ppn10t -runs 40 -seed 11`` stopped on tt seed 110012, whose node_x output reading rose 139 uV at its second point against the 0.1 mV that the curve check allowed, while the curve decks kept ngspice's default reltol of 1e-3. sf seed 110003 rose 757 uV at its eighth point. Every plain ``habsize mc`` ran node_x and leak, which judge no row over samples.

@@ -96,9 +96,26 @@ proc ::habsize::pick::fields {header row} {
     return $fields
 }
 
+# a drc verdict of the sweep table: clean, "not drawn" or the rules broken
+proc ::habsize::pick::drc {file row text area} {
+    if {$text eq "clean" || $text eq "not drawn"} {
+        set verdict $text
+    } elseif {[regexp {^not clean: (\S+(?: \S+)*)$} $text -> rules]} {
+        set verdict [list $rules]
+    } else {
+        fail "$file: row $row, drc verdict \"$text\" is neither clean, not clean nor not drawn"
+    }
+    if {($verdict eq "not drawn") != ($area eq "not drawn")} {
+        fail "$file: row $row, drc \"$text\" with area \"$area\""
+    }
+    return $verdict
+}
+
 # sweep: dict of corners, columns (figures), points (number -> sizes area
-# nominal samples), samples (1 where the sweep has mismatch samples)
-proc ::habsize::pick::sweep {file cell} {
+# drc nominal samples), samples (1 where the sweep has mismatch samples);
+# with verdicts 0 a table without drc reads as "not judged", for a check of
+# the estimate that ranks nothing
+proc ::habsize::pick::sweep {file cell {verdicts 1}} {
     lassign [::habsize::table::read $file] header rows
     set names [::habsize::sizes::params $cell]
     set area $cell.area_um2
@@ -107,10 +124,14 @@ proc ::habsize::pick::sweep {file cell} {
     if {$sampled} {
         lappend lead sample seed
     }
-    if {[lrange $header 0 [llength $lead]-1] ne $lead || [lindex $header end] ne $area} {
-        fail "$file: not a sweep of $cell; its header must begin [join $lead ,] and end $area"
+    if {[lrange $header 0 [llength $lead]-1] ne $lead || $area ni [lrange $header end-1 end]} {
+        fail "$file: not a sweep of $cell; its header must begin [join $lead ,] and end $area,$cell.drc"
     }
-    set columns [lrange $header [llength $lead] end-1]
+    set judged [expr {[lindex $header end] eq "$cell.drc"}]
+    if {!$judged && $verdicts} {
+        fail "$file: no drc verdicts, the sweep did not judge its points by the kit's rules; sweep again"
+    }
+    set columns [lrange $header [llength $lead] end-[expr {$judged ? 2 : 1}]]
     if {![llength $columns]} {
         fail "$file: no figure column"
     }
@@ -140,15 +161,20 @@ proc ::habsize::pick::sweep {file cell} {
             dict set sizes $name [number $file $line $name [dict get $fields $name]]
         }
         set drawn [dict get $fields $area]
+        set verdict "not judged"
+        if {$judged} {
+            set verdict [drc $file $line [dict get $fields $cell.drc] $drawn]
+        }
         if {$drawn ne "not drawn"} {
             set drawn [number $file $line $area $drawn]
         }
         if {[dict exists $points $point]} {
-            if {[dict get $points $point sizes] ne $sizes || [dict get $points $point area] ne $drawn} {
-                fail "$file: row $line, point $point has other sizes or another area than its first row"
+            if {[dict get $points $point sizes] ne $sizes || [dict get $points $point area] ne $drawn
+                    || [dict get $points $point drc] ne $verdict} {
+                fail "$file: row $line, point $point has other sizes, another area or another drc verdict than its first row"
             }
         } else {
-            dict set points $point [dict create sizes $sizes area $drawn nominal {} samples {}]
+            dict set points $point [dict create sizes $sizes area $drawn drc $verdict nominal {} samples {}]
         }
         set figures [dict create]
         foreach column $columns {
@@ -469,7 +495,8 @@ proc ::habsize::pick::judge_all {cell sweep mc goal judged bound} {
         }
         lappend results [dict create point $point sizes [dict get $entry sizes] \
             area [expr {$area eq "not drawn" ? Inf : $area}] drawn [expr {$area ne "not drawn"}] \
-            score $score at $at rows $verdicts in [expr {![llength $misses]}] why $misses]
+            score $score at $at rows $verdicts in [expr {![llength $misses]}] why $misses \
+            clean [expr {[dict get $entry drc] eq "clean"}] drc [dict get $entry drc]]
     }
     return $results
 }
@@ -527,19 +554,29 @@ proc ::habsize::pick::main {root arguments} {
         set mc [mc $mcfile $cell]
     }
 
-    # judge and rank
+    # judge and rank the points clean by drc
     set results [judge_all $cell $sweep $mc $goal $judged $bound]
-    set ranked [lsort -command [list ::habsize::pick::compare $goal] \
-        [lmap result $results {expr {[dict get $result score] eq {} ? [continue] : $result}}]]
-    set eligible [lmap result $ranked {expr {[dict get $result in] ? $result : [continue]}}]
     set count [dict size [dict get $sweep points]]
+    set dirty [dict create]
+    foreach result $results {
+        if {[dict get $result drc] ni {clean "not drawn"}} {
+            dict lappend dirty [lindex [dict get $result drc] 0] [dict get $result point]
+        }
+    }
+    set clean [lmap result $results {expr {[dict get $result clean] ? $result : [continue]}}]
+    if {![llength $clean]} {
+        fail "no point of [file tail $sweepfile] is clean by drc ($count points)"
+    }
+    set ranked [lsort -command [list ::habsize::pick::compare $goal] \
+        [lmap result $clean {expr {[dict get $result score] eq {} ? [continue] : $result}}]]
+    set eligible [lmap result $ranked {expr {[dict get $result in] ? $result : [continue]}}]
     if {![llength $eligible]} {
         set best [lindex $ranked 0]
         set reason {}
         if {$best ne {}} {
             set reason "; the best for [dict get $goal name], point [dict get $best point], [join [dict get $best why] {, }]"
         }
-        fail "no point of [file tail $sweepfile] meets every judged row[expr {$bound eq {} ? {} : " within -max-area [format_value $bound] um2"}] ($count points)$reason"
+        fail "no point of [file tail $sweepfile] clean by drc meets every judged row[expr {$bound eq {} ? {} : " within -max-area [format_value $bound] um2"}] ([llength $clean] of $count points clean)$reason"
     }
     set winner [lindex $eligible 0]
     set runner [lindex $eligible 1]
@@ -548,6 +585,9 @@ proc ::habsize::pick::main {root arguments} {
     set out [expr {$out eq {} ? {} : [file normalize $out]}]
     set recordfolder [expr {$out eq {} ? [file join $root runs $cell] : $out}]
     set sizefile [expr {$out eq {} ? [file join $root sizes $cell.param] : [file join $out $cell.param]}]
+    if {[catch {file mkdir $recordfolder} message]} {
+        fail "-out [dict get $options out]: $message"
+    }
     set number [::habsize::table::next_number $recordfolder pick txt]
     set record [file join $recordfolder pick-$number.txt]
     set typed [::habsize::run::typed [lrange $arguments 1 end]]
@@ -561,13 +601,18 @@ proc ::habsize::pick::main {root arguments} {
         set words [lmap {name value} [dict get $mc sizes] {list $name=[::habsize::sizes::decimal $value]}]
         lappend lines "Mean-3σ is the point's nominal figure less three times the sigma of [file tail [dict get $mc file]] at the same corner, scaled by Pelgrom's law from its sizes ([join $words { }]) to the point's."
     }
+    set drawn [llength [lmap result $results {expr {[dict get $result drawn] ? 1 : [continue]}}]]
+    lappend lines {} "Only points clean by signoff's drc, which the sweep ran on each drawing, are ranked: [llength $clean] of $drawn drawn points ($count in the sweep)."
+    dict for {rules list} $dirty {
+        lappend lines "Not clean, breaking [join $rules {, }]: [llength $list] point[expr {[llength $list] == 1 ? {} : {s}}], [join [lsort -integer $list] {, }]."
+    }
     lappend lines {} "Judged binding rows: [join [lmap row $judged {dict get $row name}] {, }]."
     foreach {name reason} $skipped {
         lappend lines "Not judged by the pick: $name, which $reason."
     }
     set winnerpoint [dict get $winner point]
     lappend lines {} "## Ranking" {} \
-        "The best [expr {min($::habsize::pick::shown, [llength $ranked])}] of [llength $ranked] points by [dict get $goal name], worst corner in parentheses." {} \
+        "The best [expr {min($::habsize::pick::shown, [llength $ranked])}] of [llength $ranked] clean points by [dict get $goal name], worst corner in parentheses." {} \
         "| rank | point | sizes varied | area (um2) | [dict get $goal name] | rows met | rows missed | chosen |" \
         "|---|---|---|---|---|---|---|---|"
     set varied [varied $cell [lmap result $results {dict get $result sizes}]]

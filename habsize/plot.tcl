@@ -314,7 +314,8 @@ proc ::habsize::plot::corners {svg source title ylabel series limit} {
     draw [join $script \n] $svg $source
 }
 
-proc ::habsize::plot::map {svg source title xlabel ylabel series picked {scale linear}} {
+# marked: points {x y} overdrawn with a cross, under the label of marked
+proc ::habsize::plot::map {svg source title xlabel ylabel series picked {scale linear} {marked {}}} {
     if {![llength $series]} {
         fail "$title: no series"
     }
@@ -341,6 +342,20 @@ proc ::habsize::plot::map {svg source title xlabel ylabel series picked {scale l
     }
     if {$scale eq "log" && [tcl::mathfunc::min {*}$ys] <= 0} {
         fail "$title: a value of [tcl::mathfunc::min {*}$ys] on a log scale"
+    }
+
+    # crossed points
+    if {[llength $marked]} {
+        lassign $marked label points
+        if {![llength $points]} {
+            fail "$title: marked $label has no point"
+        }
+        lappend script [block marked $points "$title, $label"]
+        foreach point $points {
+            lappend xs [lindex $point 0]
+            lappend ys [lindex $point 1]
+        }
+        lappend plots "\$marked using 1:2 with points pt 2 ps 1.6 lc rgb '#000000' title [quote $label]"
     }
 
     # the picked point, labelled to its left

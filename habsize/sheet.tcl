@@ -547,7 +547,8 @@ proc ::habsize::sheet::pick_record {root cell sizefile} {
         sweep $sweep mc $mc command $command]
 }
 
-# the sweep's map of the pick's goal: {series picked xname}
+# the sweep's map of the pick's goal: {series picked xname dirty}, dirty the
+# points not clean by drc
 proc ::habsize::sheet::sweep_map {root cell config pick} {
     set runs [file join $root runs $cell]
     set sweep [::habsize::pick::sweep [file join $runs [dict get $pick sweep]] $cell]
@@ -564,6 +565,7 @@ proc ::habsize::sheet::sweep_map {root cell config pick} {
     set xname [lindex $varied 0]
     set series [dict create]
     set picked {}
+    set dirty {}
     foreach point [lsort -integer [dict keys $points]] {
         set sizes [dict get $points $point sizes]
         lassign [::habsize::pick::score $cell $sweep $mc $point $goal] score at
@@ -572,6 +574,9 @@ proc ::habsize::sheet::sweep_map {root cell config pick} {
         }
         set label [join [lmap name [lrange $varied 1 end] {list $name=[::habsize::sizes::decimal [dict get $sizes $name]]}] { }]
         dict lappend series $label [list [dict get $sizes $xname] $score]
+        if {[dict get $points $point drc] ni {clean "not drawn"}} {
+            lappend dirty [list [dict get $sizes $xname] $score]
+        }
         if {$point == [dict get $pick point]} {
             if {abs($score - [dict get $pick score]) > 0.006} {
                 fail "[dict get $pick record]: point $point scored [dict get $pick score], its sweep and mc give [format %.2f $score] now"
@@ -586,7 +591,7 @@ proc ::habsize::sheet::sweep_map {root cell config pick} {
     dict for {label points} $series {
         lappend list [list [expr {$label eq {} ? [dict get $pick goal] : $label}] [lsort -real -index 0 $points]]
     }
-    return [list $list $picked $xname]
+    return [list $list $picked $xname $dirty]
 }
 
 # a corner's value of a row for a table, or "not run"
@@ -873,11 +878,12 @@ proc ::habsize::sheet::document {root cell reportfile report values config rows 
 
     # the sweep's map of the goal
     if {$pick ne {}} {
-        lassign [sweep_map $root $cell $config $pick] series picked xname
+        lassign [sweep_map $root $cell $config $pick] series picked xname dirty
+        set marked [expr {[llength $dirty] ? [list "not clean by drc" $dirty] : {}}]
         ::habsize::plot::map [file join $plots sweep_map.svg] $reportfile \
-            "[dict get $pick goal] over [dict get $pick sweep], worst corner" "$xname (um)" "[dict get $pick goal] (mV)" $series $picked
+            "[dict get $pick goal] over [dict get $pick sweep], worst corner" "$xname (um)" "[dict get $pick goal] (mV)" $series $picked linear $marked
         lappend lines {} "!\[sweep map of [dict get $pick goal]]($cell/sweep_map.svg)" {} \
-            "The goal of `runs/$cell/[dict get $pick record]` at every point of [dict get $pick sweep], computed as the pick computes it, with the chosen point marked."
+            "The goal of `runs/$cell/[dict get $pick record]` at every point of [dict get $pick sweep], computed as the pick computes it, with the chosen point marked. [llength $dirty] of the points shown fail the kit's DRC[expr {[llength $dirty] ? {, are crossed} : {}}], and the pick does not rank them."
     } else {
         lappend missing "sweep_map.svg: sizes/$cell.param names no pick record"
     }

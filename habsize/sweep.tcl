@@ -1,9 +1,10 @@
 # habsize sweep: every size point of a grid at every corner, nominal devices
 #
 # Each point gets a size file, a schematic netlist and a layout of its own in
-# its run folder, and its area from that layout. A point that the layout
-# script cannot draw has its area marked "not drawn". With -runs, every point
-# and corner also gets mismatch samples at the seeds that habsize mc uses.
+# its run folder, its area from that layout and signoff's drc verdict on it.
+# A point that the layout script cannot draw has its area marked "not drawn".
+# With -runs, every point and corner also gets mismatch samples at the seeds
+# that habsize mc uses.
 
 package require Tcl 8.6
 package require cmdline
@@ -12,6 +13,7 @@ package require habsize::config
 package require habsize::run
 package require habsize::pool
 package require habsize::table
+package require json
 
 namespace eval ::habsize::sweep {
     variable most 2000     ;# points in one grid
@@ -175,6 +177,104 @@ proc ::habsize::sweep::build_job {root cell folder} {
     return [dict create folder $folder script $file finish [list ::habsize::sweep::views $cell]]
 }
 
+# signoff's drc of a drawn point, from a configuration in its folder
+proc ::habsize::sweep::drc_job {cell folder} {
+    set folder [file normalize $folder]
+    ::habsize::run::spit [file join $folder drc.toml] [join [list \
+        "# drc of one sweep point, written by habsize sweep" \
+        "name = \"$cell\"" "kind = \"analog\"" "kit = \"sky130\"" {} \
+        {[[cell]]} "name = \"$cell\"" "layout = \"$cell.gds\"" "schematic = \"$cell.spice\""] \n]\n
+    set q ::habsize::run::shell
+    set script [list "#!/bin/sh" "# habsize sweep: drc of one point" \
+        "cd [$q $folder] || exit 1" \
+        "signoff run drc.toml --only drc > drc.log 2>&1 < /dev/null" \
+        "# 1 is a failed check; the report says which" \
+        "status=\$?" \
+        "test \$status -le 1 || exit \$status"]
+    set file [file join $folder drc.sh]
+    ::habsize::run::spit $file [join $script \n]\n
+    return [dict create folder $folder script $file finish [list ::habsize::sweep::drc_done $cell]]
+}
+
+proc ::habsize::sweep::drc_done {cell folder} {
+    set report [file join $folder build signoff $cell report.json]
+    if {![file exists $report]} {
+        fail "$folder: no drc report, see drc.log"
+    }
+    if {[catch {exec sha256sum [file join $folder $cell.gds]} line]} {
+        fail "$folder: sha256sum: $line"
+    }
+    return [verdict $cell [::habsize::run::slurp $report] [lindex $line 0] $folder]
+}
+
+# drc verdict of signoff's report.json: dict of clean (0 or 1) and, where
+# not clean, rules (rule -> {tool count ...}); undecided fails
+proc ::habsize::sweep::verdict {cell text hash where} {
+    if {[catch {::json::json2dict $text} report] || [catch {dict size $report}]} {
+        fail "$where: drc report.json is not a JSON object"
+    }
+    if {![dict exists $report checks drc status] || ![dict exists $report checks drc items]} {
+        fail "$where: drc report.json has no drc check"
+    }
+    if {![dict exists $report inputs $cell.gds] || [dict get $report inputs $cell.gds] ne $hash} {
+        fail "$where: drc report.json is not of this point's $cell.gds"
+    }
+    set status [dict get $report checks drc status]
+    set items [dict get $report checks drc items]
+    if {![llength $items]} {
+        fail "$where: drc report.json judged no item"
+    }
+    set rules [dict create]
+    set pattern "^[string map {. \\.} $cell]/(\\S+)\$"
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} state]
+                || [catch {dict get $item text} words]} {
+            fail "$where: drc item without a name, status or text"
+        }
+        switch -- $state {
+            pass {}
+            fail {
+                if {![regexp $pattern $name -> rule]
+                        || ![regexp {^(KLayout|Magic): ([0-9]+) of } $words -> tool count]} {
+                    fail "$where: drc item $name undecided: $words"
+                }
+                dict lappend rules $rule $tool $count
+            }
+            default {
+                fail "$where: drc item $name is $state: $words"
+            }
+        }
+    }
+    if {$status eq "pass" && [dict size $rules]} {
+        fail "$where: drc passed with a failed item"
+    }
+    switch -- $status {
+        pass {
+            return [dict create clean 1 rules {}]
+        }
+        fail {
+            if {![dict size $rules]} {
+                fail "$where: drc failed with no failed item"
+            }
+            return [dict create clean 0 rules $rules]
+        }
+        default {
+            fail "$where: drc is $status"
+        }
+    }
+}
+
+# a verdict as the sweep table writes it
+proc ::habsize::sweep::verdict_text {verdict} {
+    if {$verdict eq "not drawn"} {
+        return $verdict
+    }
+    if {[dict get $verdict clean]} {
+        return clean
+    }
+    return "not clean: [join [lsort -dictionary [dict keys [dict get $verdict rules]]] { }]"
+}
+
 # the area of a point's layout, or "not drawn"
 proc ::habsize::sweep::views {cell folder} {
     if {![file exists [file join $folder $cell.spice]]} {
@@ -201,7 +301,7 @@ proc ::habsize::sweep::main {root arguments} {
     total [llength $points] [llength $corners] [llength $benches] $runs
     set defaults [::habsize::sizes::read [file join $root sizes $cell.param] $cell]
     set out [expr {$out eq {} ? [file join $root runs $cell] : [file normalize $out]}]
-    ::habsize::run::tools $root {ngspice magic xschem}
+    ::habsize::run::tools $root {ngspice magic xschem signoff}
     if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq {}} {
         fail "PYTHON_EXE is not set; it names the Python with the klayout module"
     }
@@ -225,9 +325,19 @@ proc ::habsize::sweep::main {root arguments} {
     }
     set areas [::habsize::pool::run $jobs $width "habsize sweep views"]
 
-    # benches at every point and corner, nominal then the samples
+    # drc of every drawn point, then the benches at every point and corner,
+    # nominal then the samples
     set samples [concat nominal [expr {$runs eq {} ? {} : [::habsize::run::range $runs]}]]
     set jobs {}
+    set checked {}
+    set index 0
+    foreach area $areas {
+        incr index
+        if {$area ne "not drawn"} {
+            lappend jobs [drc_job $cell [file join $folder p$index]]
+            lappend checked $index
+        }
+    }
     set where {}
     set index 0
     foreach point $points {
@@ -258,6 +368,11 @@ proc ::habsize::sweep::main {root arguments} {
         }
     }
     set results [::habsize::pool::run $jobs $width "habsize sweep"]
+    set verdicts [lrepeat [llength $points] "not drawn"]
+    foreach index $checked result [lrange $results 0 [llength $checked]-1] {
+        lset verdicts $index-1 $result
+    }
+    set results [lrange $results [llength $checked] end]
     set found {}
     set figures {}
     foreach place $where result $results {
@@ -267,11 +382,12 @@ proc ::habsize::sweep::main {root arguments} {
     }
     set columns [::habsize::run::columns $benches $found]
 
-    # rows: point, all sizes, corner, sample and seed with -runs, figures, area
+    # rows: point, all sizes, corner, sample and seed with -runs, figures,
+    # area, drc verdict
     set names [::habsize::sizes::params $cell]
     set rows {}
     set index 0
-    foreach point $points area $areas {
+    foreach point $points area $areas verdict $verdicts {
         incr index
         set sizes [dict merge $defaults $point]
         foreach corner $corners {
@@ -288,12 +404,12 @@ proc ::habsize::sweep::main {root arguments} {
                     lassign [split $column .] bench name
                     lappend row [::habsize::run::figure [dict get $figures $index,$corner,$k,$bench $name]]
                 }
-                lappend row $area
+                lappend row $area [verdict_text $verdict]
                 lappend rows $row
             }
         }
     }
-    set header [concat point $names corner [expr {$runs eq {} ? {} : {sample seed}}] $columns $cell.area_um2]
+    set header [concat point $names corner [expr {$runs eq {} ? {} : {sample seed}}] $columns $cell.area_um2 $cell.drc]
     set number [::habsize::table::next_number $out sweep csv]
     set file [file join $out sweep-$number.csv]
     ::habsize::table::write $file $header $rows
@@ -307,11 +423,33 @@ proc ::habsize::sweep::main {root arguments} {
         append devices " and $runs mismatch samples at each point and corner (sample k from 0 at seed $seed*10000+k+1, seeds $first to $last)"
         append done ", nominal and $runs samples (seeds $first to $last) each"
     }
-    ::habsize::table::publish [file join $out sweep-$number.md] [join [list \
-        "# habsize sweep $cell, run sweep-$number" {} \
-        "Generated by `[join [concat habsize sweep $cell $typed] { }]`: [llength $points] points at [llength $corners] corners ([join $corners {, }]), $devices on the schematic netlist, $drawn of [llength $points] points drawn by layout/$cell.tcl. Sizes not varied are those of sizes/$cell.param. The table is [file tail $file]."] \n]\n
+    set clean 0
+    set dirty {}
+    set index 0
+    foreach point $points verdict $verdicts {
+        incr index
+        if {$verdict eq "not drawn"} {
+            continue
+        }
+        if {[dict get $verdict clean]} {
+            incr clean
+            continue
+        }
+        set words [lmap {name value} $point {list $name=$value}]
+        set broken [lmap {rule found} [dict get $verdict rules] {
+            format "%s (%s)" $rule [join [lmap {tool count} $found {list $tool $count}] {, }]
+        }]
+        lappend dirty "| $index | [join $words { }] | [lindex $areas $index-1] | [join $broken {; }] |"
+    }
+    set lines [list "# habsize sweep $cell, run sweep-$number" {} \
+        "Generated by `[join [concat habsize sweep $cell $typed] { }]`: [llength $points] points at [llength $corners] corners ([join $corners {, }]), $devices on the schematic netlist, $drawn of [llength $points] points drawn by layout/$cell.tcl. Sizes not varied are those of sizes/$cell.param. The table is [file tail $file]." {} \
+        "Each drawn point is judged by `signoff run drc.toml --only drc` in its own folder, on the kit's KLayout deck and Magic's full rules: $clean of $drawn clean. A point that is not clean keeps its figures, and `habsize pick` does not rank it."]
+    if {[llength $dirty]} {
+        lappend lines {} "| point | sizes varied | area (um2) | rules broken (markers) |" "|---|---|---|---|" {*}$dirty
+    }
+    ::habsize::table::publish [file join $out sweep-$number.md] [join $lines \n]\n
     ::habsize::run::settle $folder
-    puts "habsize sweep: $done, $drawn of [llength $points] drawn; wrote $file"
+    puts "habsize sweep: $done, $drawn of [llength $points] drawn, $clean clean by drc; wrote $file"
 }
 
 package provide habsize::sweep 0.1

@@ -20,7 +20,8 @@ if {$argc < 6} {
 }
 set figures [lassign $argv cell sweepfile mcfile point checkfile]
 if {[catch {
-    set sweep [::habsize::pick::sweep $sweepfile $cell]
+    # ranks nothing, so a sweep without drc verdicts serves
+    set sweep [::habsize::pick::sweep $sweepfile $cell 0]
     set mc [::habsize::pick::mc $mcfile $cell]
     set check [::habsize::pick::mc $checkfile $cell]
 } message]} {

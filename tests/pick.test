@@ -184,16 +184,35 @@ test pick-own-samples {mean-3σ from the sweep's own samples} -body {
     chosen samples -goal rsnm_3s
 } -result {2 385.00}
 
-test pick-not-drawn {a point not drawn is never chosen} -body {
+test pick-not-drawn {a point not drawn is neither ranked nor chosen} -body {
     lassign [pick not_drawn -goal rsnm_3s] status output files out
     set text [read [set channel [open [file join $out pick-1.txt]]]][close $channel]
-    list [chosen not_drawn -goal rsnm_3s] [lsearch -inline [split $text \n] {| 1 | 1 |*}]
-} -result {{2 370.00} {| 1 | 1 | wra=0.84 | not drawn | 470.00 (tt) | hsnm, rsnm, wsnm, wsnm_nominal | misses area (not drawn) |  |}}
+    list [chosen not_drawn -goal rsnm_3s] [lsearch -all -inline -glob [split $text \n] {| [0-9]*}] \
+        [lsearch -inline [split $text \n] {Only points*}]
+} -result {{2 370.00} {{| 1 | 2 | wra=0.42 | 20.00 | 370.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  | yes |}} {Only points clean by signoff's drc, which the sweep ran on each drawing, are ranked: 1 of 1 drawn points (2 in the sweep).}}
+
+# drc: the best point not clean, first and second in the table
+test pick-not-clean-first {point 1 scores 430 but is not clean, point 2 at 420 wins} -body {
+    lassign [pick not_clean_a -goal rsnm_3s] status output files out
+    set text [read [set channel [open [file join $out pick-1.txt]]]][close $channel]
+    list [chosen not_clean_a -goal rsnm_3s] [lsearch -all -inline -glob [split $text \n] {| [0-9]*}] \
+        [lsearch -all -inline -regexp [split $text \n] {^(Only|Not clean|The best)}]
+} -result {{2 390.00} {{| 1 | 2 | wra=0.42 | 20.00 | 390.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  | yes |}} {{Only points clean by signoff's drc, which the sweep ran on each drawing, are ranked: 1 of 2 drawn points (2 in the sweep).} {Not clean, breaking li.5: 1 point, 1.} {The best 1 of 1 clean points by rsnm_3s, worst corner in parentheses.}}}
+
+test pick-not-clean-second {point 2 scores 430 but is not clean, point 1 at 420 wins} -body {
+    lassign [pick not_clean_b -goal rsnm_3s] status output files out
+    set text [read [set channel [open [file join $out pick-1.txt]]]][close $channel]
+    list [chosen not_clean_b -goal rsnm_3s] [lsearch -inline -glob [split $text \n] {Not clean*}]
+} -result {{1 390.00} {Not clean, breaking li.5, met1.2: 1 point, 2.}}
+
+test pick-not-clean-area {-goal area: the smallest point is not clean, so the next} -body {
+    chosen not_clean_a -goal area
+} -result {2 20.00}
 
 # refusals: nothing written
 test pick-none-in-bounds {every point over the bound} -body {
     lrange [pick area -goal rsnm_3s -max-area 15] 0 2
-} -result {1 {habsize pick: no point of sweep-1.csv meets every judged row within -max-area 15.00 um2 (4 points); the best for rsnm_3s, point 1, misses area (25.01), area 25.01 um2 over -max-area 15.00} {}}
+} -result {1 {habsize pick: no point of sweep-1.csv clean by drc meets every judged row within -max-area 15.00 um2 (4 of 4 points clean); the best for rsnm_3s, point 1, misses area (25.01), area 25.01 um2 over -max-area 15.00} {}}
 
 test pick-unknown-goal {a goal of no figure, an unbounded figure, no _3s} -body {
     lmap goal {snr_3s rsnm area_3s} {lindex [pick area -goal $goal] 1}
@@ -209,7 +228,7 @@ test pick-ranking-ten {twelve points, ten ranked, the best first} -body {
     set rows [lsearch -all -inline -glob [split $text \n] {| [0-9]*}]
     list [llength $rows] [lindex [split [lindex $rows 0] |] 2] [lindex [split [lindex $rows end] |] 2] \
         [lsearch -inline [split $text \n] {The best*}]
-} -result {10 { 12 } { 3 } {The best 10 of 12 points by rsnm_3s, worst corner in parentheses.}}
+} -result {10 { 12 } { 3 } {The best 10 of 12 clean points by rsnm_3s, worst corner in parentheses.}}
 
 test pick-sweep-missing {no sweep in the folder} -body {
     lrange [pick no_sweep -goal rsnm_3s] 0 2
@@ -234,6 +253,49 @@ test pick-sweep-no-row {a sweep without wsnm} -body {
 test pick-sweep-no-corner {a sweep without fs} -body {
     lrange [pick no_fs -goal rsnm_3s] 0 2
 } -result {1 {habsize pick: sweep-1.csv lacks corner fs of the binding row hsnm} {}}
+
+test pick-drc-none-clean {no point clean by drc} -body {
+    lrange [pick all_dirty -goal rsnm_3s] 0 2
+} -result {1 {habsize pick: no point of sweep-1.csv is clean by drc (2 points)} {}}
+
+test pick-drc-missing {a sweep table without drc verdicts} -body {
+    lrange [pick no_drc -goal rsnm_3s] 0 2
+} -result {1 {habsize pick: sweep-1.csv: no drc verdicts, the sweep did not judge its points by the kit's rules; sweep again} {}}
+
+test pick-drc-estimate-only {without drc verdicts a sweep is read for the estimate alone} -body {
+    set file [file join $cases no_drc sweep-1.csv]
+    set sweep [::habsize::pick::sweep $file ppn10t 0]
+    list [dict get $sweep columns] [dict get $sweep points 1 drc] [dict get $sweep points 1 area] \
+        [lindex [failure {::habsize::pick::sweep $file ppn10t}] 0]
+} -result {{snm.hsnm snm.rsnm snm.wsnm} {not judged} 20.0 {HABSIZE PICK}}
+
+test pick-drc-garbled {a verdict that is neither clean, not clean nor not drawn} -body {
+    lrange [pick drc_garbled -goal rsnm_3s] 0 2
+} -result {1 {habsize pick: sweep-1.csv: row 2, drc verdict "dirty" is neither clean, not clean nor not drawn} {}}
+
+test pick-drc-two {one point with two verdicts} -body {
+    lrange [pick drc_two -goal rsnm_3s] 0 2
+} -result {1 {habsize pick: sweep-1.csv: row 3, point 1 has other sizes, another area or another drc verdict than its first row} {}}
+
+test pick-drc-not-drawn {a point clean and not drawn at once} -body {
+    lrange [pick drc_not_drawn -goal rsnm_3s] 0 2
+} -result {1 {habsize pick: sweep-1.csv: row 2, drc "clean" with area "not drawn"} {}}
+
+test pick-out-made {-out naming a folder that does not exist yet} -body {
+    set out [file join $scratch made deeper]
+    set status [catch {exec [info nameofexecutable] [file join $root bin habsize] pick ppn10t \
+        -goal rsnm_3s -from [file join $cases area] -out $out 2>@1} output]
+    list $status [lsort [glob -nocomplain -tails -directory $out *]]
+} -result {0 {pick-1.txt ppn10t.param}}
+
+test pick-out-refused {-out below a file, which cannot be a folder} -body {
+    set file [file join $scratch plain]
+    close [open $file w]
+    set status [catch {exec [info nameofexecutable] [file join $root bin habsize] pick ppn10t \
+        -goal rsnm_3s -from [file join $cases area] -out [file join $file sub] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [string map [list $scratch/ {}] $output]
+} -result {1 {habsize pick: -out plain/sub: can't create directory "plain": file already exists}}
 
 test pick-mc-missing {no mc and no samples in the sweep} -body {
     lrange [pick no_mc -goal rsnm_3s] 0 2

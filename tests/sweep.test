@@ -300,5 +300,99 @@ test sweep-cli-samples-pass {-runs 2 -seed 11 reach the tool check} -body {
     sweep -vary {wpg 0.42:0.5:0.005} -runs 2 -seed 11
 } -result {1 {habsize sweep: ngspice is not on PATH} {} 0}
 
+# drc verdicts from signoff's report.json (tests/fixtures/drc)
+set drc [file join $root tests fixtures drc]
+proc report {name} {
+    set channel [open [file join $::drc $name.json] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+set clean_hash 869c6f7261afa2f0ec808d1761e8e9e4e534fd3f9ceb58094082c165e64c8fd8
+set li5_hash 4e315294719b0a176ee41449232bfb4a3768fb905c49513b62314d1d304e6b41
+proc verdict {text hash} {
+    failure [list ::habsize::sweep::verdict ppn10t $text $hash p1]
+}
+
+test sweep-drc-clean {a clean drawing} -body {
+    set result [verdict [report clean] $clean_hash]
+    list $result [::habsize::sweep::verdict_text [lindex $result 1]]
+} -result {{accepted {clean 1 rules {}}} clean}
+
+test sweep-drc-li5 {lpu 0.50: li.5 by both tools} -body {
+    set result [verdict [report li5] $li5_hash]
+    list $result [::habsize::sweep::verdict_text [lindex $result 1]]
+} -result {{accepted {clean 0 rules {li.5 {KLayout 1 Magic 4}}}} {not clean: li.5}}
+
+test sweep-drc-two-rules {two rules, the first item renamed and then the last, come out sorted} -body {
+    set text [report li5]
+    set first [regsub {"ppn10t/li.5"} $text {"ppn10t/met1.2"}]
+    set last [regsub {(.*)"ppn10t/li.5"} $text {\1"ppn10t/met1.2"}]
+    lmap edited [list $first $last] {
+        set verdict [::habsize::sweep::verdict ppn10t $edited $li5_hash p1]
+        list [dict keys [dict get $verdict rules]] [::habsize::sweep::verdict_text $verdict]
+    }
+} -result {{{met1.2 li.5} {not clean: li.5 met1.2}} {{li.5 met1.2} {not clean: li.5 met1.2}}}
+
+test sweep-drc-error {a layout that signoff cannot read is no verdict} -body {
+    verdict [report error] edff58f2a441868dc58c35d06f2b1c86e12e12bedfaa793a49c227672f77566e
+} -result {{HABSIZE SWEEP} {p1: drc item ppn10t is error: ppn10t.gds is not a readable layout: Stream has unknown format: /tmp/drc3/ppn10t.gds in Layout.read}}
+
+test sweep-drc-other-drawing {a report of another drawing} -body {
+    list [verdict [report clean] $li5_hash] [verdict [string map [list ppn10t.gds other.gds] [report clean]] $clean_hash]
+} -result {{{HABSIZE SWEEP} {p1: drc report.json is not of this point's ppn10t.gds}} {{HABSIZE SWEEP} {p1: drc report.json is not of this point's ppn10t.gds}}}
+
+test sweep-drc-garbled {not JSON, empty, a list} -body {
+    lmap text [list [string range [report clean] 0 100] {} {[1, 2, 3]}] {verdict $text $clean_hash}
+} -result {{{HABSIZE SWEEP} {p1: drc report.json is not a JSON object}} {{HABSIZE SWEEP} {p1: drc report.json is not a JSON object}} {{HABSIZE SWEEP} {p1: drc report.json is not a JSON object}}}
+
+test sweep-drc-no-check {a report without its drc check} -body {
+    verdict [string map {{"drc": } {"lvs": }} [report clean]] $clean_hash
+} -result {{HABSIZE SWEEP} {p1: drc report.json has no drc check}}
+
+test sweep-drc-undecided {a failed item without a rule, and one without a marker count} -body {
+    list [verdict [string map {ppn10t/li.5 ppn10t} [report li5]] $li5_hash] \
+        [verdict [string map {{"KLayout: 1 of} {"KLayout: crashed, 1 of}} [report li5]] $li5_hash]
+} -result {{{HABSIZE SWEEP} {p1: drc item ppn10t undecided: KLayout: 1 of 'li.5 : min. li enclosure of licon of 2 adjacent edges : 0.08um' at (2.055, 0.735)}} {{HABSIZE SWEEP} {p1: drc item ppn10t/li.5 undecided: KLayout: crashed, 1 of 'li.5 : min. li enclosure of licon of 2 adjacent edges : 0.08um' at (2.055, 0.735)}}}
+
+test sweep-drc-status-against-items {failed with every item passed, passed with an item failed, no item} -body {
+    set failed [regsub -all {"status": "fail"} [report li5] {"status": "pass"}]
+    set failed [regsub {("drc": \{\s*"status": )"pass"} $failed {\1"fail"}]
+    set passed [regsub {("drc": \{\s*"status": )"fail"} [report li5] {\1"pass"}]
+    set empty [regsub {"items": \[[^\]]*\]} [report clean] {"items": []}]
+    list [verdict $failed $li5_hash] [verdict $passed $li5_hash] [verdict $empty $clean_hash]
+} -result {{{HABSIZE SWEEP} {p1: drc failed with no failed item}} {{HABSIZE SWEEP} {p1: drc passed with a failed item}} {{HABSIZE SWEEP} {p1: drc report.json judged no item}}}
+
+test sweep-drc-done {no report in the folder, and the report of an unreadable drawing} -body {
+    set folder [file join $scratch point]
+    file mkdir $folder
+    set channel [open [file join $folder ppn10t.gds] w]
+    puts $channel junk
+    close $channel
+    set missing [failure {::habsize::sweep::drc_done ppn10t $folder}]
+    file mkdir [file join $folder build signoff ppn10t]
+    file copy [file join $drc error.json] [file join $folder build signoff ppn10t report.json]
+    list $missing [lindex [failure {::habsize::sweep::drc_done ppn10t $folder}] 1 0]
+} -result {{{HABSIZE SWEEP} {point: no drc report, see drc.log}} point:}
+
+test sweep-drc-job {the configuration and script written into a point's folder} -body {
+    set folder [file join $scratch job]
+    file mkdir $folder
+    set job [::habsize::sweep::drc_job ppn10t $folder]
+    set channel [open [file join $folder drc.toml] r]
+    set toml [read $channel]
+    close $channel
+    list [dict get $job finish] [string map [list $scratch/ {}] $toml] [exec signoff validate [file join $folder drc.toml]]
+} -result {{::habsize::sweep::drc_done ppn10t} {# drc of one sweep point, written by habsize sweep
+name = "ppn10t"
+kind = "analog"
+kit = "sky130"
+
+[[cell]]
+name = "ppn10t"
+layout = "ppn10t.gds"
+schematic = "ppn10t.spice"
+} {The keys, types and limits are valid. No check was run.}}
+
 file delete -force $scratch
 cleanupTests

@@ -1,5 +1,7 @@
-# one sweep point against signoff sim on the schematic, and its area
-# against the layout script's outline; runs ngspice, xschem and magic
+# one sweep point against signoff sim on the schematic, its area against
+# the layout script's outline, and signoff's drc verdict on two points that
+# break li.5 and met1.2 beside one that is clean; runs ngspice, xschem, magic
+# and signoff
 
 package require tcltest 2.5
 package require csv
@@ -18,13 +20,16 @@ proc slurp {file} {
     return $text
 }
 
-# the committed sizes as a one-point grid
-set wpg [lindex [regexp -inline {wpg=(\S+)} [slurp sizes/ppn10t.param]] 1]
-exec tclsh bin/habsize sweep ppn10t -vary [list wpg $wpg:$wpg:0.21] -corners tt \
+# the committed sizes (lpu 0.35) and lpu 0.50, where the left input's poly
+# contact leaves its li stub (R24)
+set lpu [lindex [regexp -inline {lpu=(\S+)} [slurp sizes/ppn10t.param]] 1]
+exec tclsh bin/habsize sweep ppn10t -vary [list lpu $lpu:0.50:[expr {0.50 - $lpu}]] -corners tt \
     -benches write_trip -j 2 -out [file join $out runs] > [file join $out sweep.out] 2>@1
 
 set lines [split [slurp [file join $out runs sweep-1.csv]] \n]
-set point [dict create {*}[join [lmap name [::csv::split [lindex $lines 0]] value [::csv::split [lindex $lines 1]] {list $name $value}]]]
+set header [::csv::split [lindex $lines 0]]
+set point [dict create {*}[join [lmap name $header value [::csv::split [lindex $lines 1]] {list $name $value}]]]
+set second [dict create {*}[join [lmap name $header value [::csv::split [lindex $lines 2]] {list $name $value}]]]
 
 exec signoff sim signoff/ppn10t.toml write_trip --corner tt --samples 0 --schematic \
     --out [file join $out signoff] > [file join $out signoff.out] 2>@1
@@ -41,5 +46,21 @@ test sweep-area-outline {the point's area is the layout script's outline} -body 
     puts "area: sweep [dict get $point ppn10t.area_um2], outline $outline"
     expr {abs([dict get $point ppn10t.area_um2] - $outline) < 1e-4}
 } -result 1
+
+test sweep-drc-li5 {lpu 0.35 clean, lpu 0.50 not clean by li.5, named in the .md} -body {
+    set md [slurp [file join $out runs sweep-1.md]]
+    list $lpu [dict get $point ppn10t.drc] [dict get $second lpu] [dict get $second ppn10t.drc] \
+        [regexp -line {^\| 2 \| lpu=0.5 \| [0-9.]+ \| li\.5 \(KLayout [0-9]+, Magic [0-9]+\) \|$} $md]
+} -result {0.35 clean 0.5 {not clean: li.5} 1}
+
+# PU 0.50 with PX 0.64, inside a range whose corners are clean (R27)
+exec tclsh bin/habsize sweep ppn10t -vary {wpu 0.50:0.50:0.05 wpx 0.64:0.64:0.05} -corners tt \
+    -benches write_trip -j 2 -out [file join $out strap] > [file join $out strap.out] 2>@1
+
+test sweep-drc-met1 {PU 0.50 and PX 0.64 not clean by met1.2 at the QB strap} -body {
+    set lines [split [slurp [file join $out strap sweep-1.csv]] \n]
+    set row [dict create {*}[join [lmap name [::csv::split [lindex $lines 0]] value [::csv::split [lindex $lines 1]] {list $name $value}]]]
+    list [dict get $row wpu] [dict get $row wpx] [dict get $row ppn10t.drc]
+} -result {0.5 0.64 {not clean: m1.2 met1.2}}
 
 cleanupTests

@@ -41,16 +41,19 @@ proc spoil {file pattern replacement} {
     close $channel
 }
 
-# point: {changes area rsnm ?wsnm?}
+# point: {changes area rsnm ?wsnm? ?drc?}, drc clean unless given or not drawn
 proc sweep {folder points {sampled {}}} {
     file mkdir [file join $::here $folder]
     set rows {}
     set number 0
     foreach point $points {
         incr number
-        lassign $point changes area rsnm wsnm
+        lassign $point changes area rsnm wsnm drc
         if {$wsnm eq {}} {
             set wsnm 500
+        }
+        if {$drc eq {}} {
+            set drc [expr {$area eq "not drawn" ? "not drawn" : "clean"}]
         }
         foreach corner $::corners r [spread $rsnm] w [spread $wsnm] {
             set row [concat $number [sizes $changes] $corner]
@@ -58,14 +61,14 @@ proc sweep {folder points {sampled {}}} {
                 lappend row nominal nominal
             }
             set row [concat $row $r $r $w]
-            lappend row $area
+            lappend row $area $drc
             lappend rows $row
             if {$sampled ne {}} {
                 set sigma [dict get $sampled $number]
                 foreach k {0 1 2} d {-1 0 1} {
                     set value [expr {$r + $d * $sigma}]
                     set row [concat $number [sizes $changes] $corner $k [expr {$k + 1}] $value $value $w]
-                    lappend row $area
+                    lappend row $area $drc
                     lappend rows $row
                 }
             }
@@ -75,7 +78,7 @@ proc sweep {folder points {sampled {}}} {
     if {$sampled ne {}} {
         lappend header sample seed
     }
-    ::habsize::table::write [file join $::here $folder sweep-1.csv] [concat $header $::figures ppn10t.area_um2] $rows
+    ::habsize::table::write [file join $::here $folder sweep-1.csv] [concat $header $::figures ppn10t.area_um2 ppn10t.drc] $rows
 }
 
 proc mc {folder {changes {}} {corners {}} {sigma 10} {name mc-1.csv}} {
@@ -201,12 +204,12 @@ mc mc_short {} {tt ss ff sf}
 
 # the sweep: short of wsnm, short of a corner, cut short, empty, garbled, none
 file mkdir [file join $here no_wsnm]
-::habsize::table::write [file join $here no_wsnm sweep-1.csv] [concat point $names corner snm.hsnm snm.rsnm ppn10t.area_um2] \
-    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 20}]
+::habsize::table::write [file join $here no_wsnm sweep-1.csv] [concat point $names corner snm.hsnm snm.rsnm ppn10t.area_um2 ppn10t.drc] \
+    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 20 clean}]
 mc no_wsnm
 file mkdir [file join $here no_fs]
-::habsize::table::write [file join $here no_fs sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2] \
-    [lmap corner {tt ss ff sf} {concat 1 [sizes {}] $corner 400 400 500 20}]
+::habsize::table::write [file join $here no_fs sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2 ppn10t.drc] \
+    [lmap corner {tt ss ff sf} {concat 1 [sizes {}] $corner 400 400 500 20 clean}]
 mc no_fs
 foreach folder {cut_short empty garbled} {
     sweep $folder {
@@ -232,8 +235,8 @@ mc check {wpd 0.84} {tt ss ff sf} 9 check-no-fs.csv
 # a figure that no row bounds from below, as a goal
 file mkdir [file join $here unbounded]
 ::habsize::table::write [file join $here unbounded sweep-1.csv] \
-    [concat point $names corner $figures snm.wsnm_at_rail ppn10t.area_um2] \
-    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 0 20}]
+    [concat point $names corner $figures snm.wsnm_at_rail ppn10t.area_um2 ppn10t.drc] \
+    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 0 20 clean}]
 mc unbounded
 
 # twelve points, of which the record ranks ten
@@ -243,3 +246,37 @@ for {set k 0} {$k < 12} {incr k} {
 }
 sweep twelve $points
 mc twelve
+
+# drc: the best point not clean, first and second
+sweep not_clean_a {
+    {{wra 0.84} 20 430 500 {not clean: li.5}}
+    {{wra 0.42} 20 420}
+}
+mc not_clean_a
+sweep not_clean_b {
+    {{wra 0.84} 20 420}
+    {{wra 0.42} 20 430 500 {not clean: li.5 met1.2}}
+}
+mc not_clean_b
+
+# drc: no point clean, a table without verdicts, a garbled verdict, two
+# verdicts of one point, clean and not drawn at once
+sweep all_dirty {
+    {{wra 0.84} 20 430 500 {not clean: li.5}}
+    {{wra 0.42} 20 420 500 {not clean: met1.2}}
+}
+mc all_dirty
+file mkdir [file join $here no_drc]
+::habsize::table::write [file join $here no_drc sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2] \
+    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 20}]
+mc no_drc
+foreach folder {drc_garbled drc_two drc_not_drawn} {
+    sweep $folder {
+        {{wra 0.84} 20 430}
+        {{wra 0.42} 20 400}
+    }
+    mc $folder
+}
+spoil [file join $here drc_garbled sweep-1.csv] {,clean\n} ",dirty\n"
+spoil [file join $here drc_two sweep-1.csv] {(,ss,[^\n]*),clean\n} "\\1,not clean: li.5\n"
+spoil [file join $here drc_not_drawn sweep-1.csv] {,20,clean\n} ",not drawn,clean\n"

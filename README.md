@@ -37,14 +37,14 @@ Two commands take a fresh clone to its tests and its first sizes, from the proje
 
 `bin/setup` installs the Debian packages of `packages.txt` that the machine lacks (by `apt-get`, as root or through sudo), then runs the command after it with `bin/` on `PATH`, `$HOME/.xschem` made, and `PDK_ROOT` and `PYTHON_EXE` set to `/opt/pdk` and `/opt/eda/bin/python3` where they are not set. A package that will not install stops it with a line naming the package, before the command runs. `.ci/run` calls it too. The tests come first because `habsize first` writes its hand sizes over the picked ones in `sizes/ppn10t.param` (`git checkout sizes` brings them back).
 
-`habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`. `habsize sweep` also needs xschem and Magic, and `PYTHON_EXE` naming a Python with the klayout module, and `habsize mc -extracted` needs `signoff`.
+`habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`. `habsize sweep` also needs xschem, Magic and `signoff`, and `PYTHON_EXE` naming a Python with the klayout module, and `habsize mc -extracted` needs `signoff`.
 
     export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
     habsize first ppn10t -vdd 1.2
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`, which also print each device's off current), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
 
-`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted. The sweep runs by default the benches of every row of the cell. The Monte Carlo runs by default only the benches of the rows that are judged over samples, which for ppn10t is snm. The benches `write_trip`, `node_x` and `leak` belong to nominal rows, and they run under mismatch only when `-benches` names them, as in `-benches {snm node_x}`.
+`habsize sweep` runs every point of a size grid at every corner with nominal devices, on the schematic netlist and the same bench decks that the sign-off runs, and takes each point's area from its own layout. Beside the benches it runs `signoff run drc.toml --only drc` on each point's drawing, from a configuration written into the point's folder, and the table gives each point's verdict (`clean`, `not clean: RULES` or `not drawn`) after its area. The `.md` names the rules that each point breaks. A point that is not clean keeps its figures. A verdict that can't be had (no report, a check that errs, an item that names no rule) stops the sweep like a failed run. With `-runs N -seed S` it also runs N mismatch samples at every point and corner, sample k at seed S*10000+k+1, and each point and corner keeps its nominal row ahead of the samples. That is 1 + N runs a bench where a nominal sweep takes one, and a sweep of more than 200000 runs is refused before it starts. `habsize mc` runs mismatch samples of the present sizes at each corner, on the schematic netlist or, with `-extracted`, on the cell as `signoff extract` gives it. Sample k (from 0) of seed S is always seed S*10000+k+1, so `-seed 0` gives the sign-off's own seeds 1 to 40, and `-sample K` runs one sample again. A braced list may be typed unquoted. The sweep runs by default the benches of every row of the cell. The Monte Carlo runs by default only the benches of the rows that are judged over samples, which for ppn10t is snm. The benches `write_trip`, `node_x` and `leak` belong to nominal rows, and they run under mismatch only when `-benches` names them, as in `-benches {snm node_x}`.
 
     habsize sweep ppn10t -vary {wpg 0.42:1.26:0.21 wpu 0.42:0.84:0.21} -corners {tt ss ff sf fs}
     habsize mc ppn10t -runs 40 -seed 11
@@ -52,7 +52,7 @@ Two commands take a fresh clone to its tests and its first sizes, from the proje
 
 Both build the views with `make` first, run one ngspice process a run in its own folder under `build/runs/`, as many at once as there are cores (`-j N` sets it), and print a progress line as runs finish. `-corners` names the corners and `-benches` the benches to run, and `-out` writes elsewhere than `runs/CELL/`. The sweep writes `runs/CELL/sweep-N.csv` and the Monte Carlo `runs/CELL/mc-N.csv`, each with a short `.md` beside it, and the Monte Carlo's holds the mean, sigma and mean-3σ of every figure at every corner, with the worst corner marked. A run that fails stops the command with its folder named, and no table is written. The models of each corner are cut from the kit's `sky130.lib.spice` once, into `$XDG_CACHE_HOME/habsize` or `$HOME/.cache/habsize`, and a damaged or stale file there is written again. `make mc-full` runs 500 samples of the default benches at every corner on the extracted cell, and CI does not run it. The Monte Carlo table carries the sizes it was run at, so that `habsize pick` can scale it.
 
-`habsize pick` chooses the sizes from the last sweep and the last Monte Carlo in `runs/CELL/` (or `-from FOLDER`) and simulates nothing. Among the points that meet every binding row that the sweep measures, at every corner, and that lie within `-max-area`, it takes the one with the best worst-corner figure of the goal. A goal is a figure's name with `_3s` (mean-3σ, such as `rsnm_3s`) or `area` (the smallest point). Mean-3σ comes from a point's own samples where the sweep has them, and otherwise from its nominal figure and the Monte Carlo's sigma scaled by Pelgrom's law (`doc/sizing.md`). Equal goals go to the smaller area. A binding row of another cell (the column, the array) is printed as not judged by the pick. It writes `sizes/CELL.param`, whose head names the sweep and Monte Carlo, and `runs/CELL/pick-N.txt` with the ranking of the best ten points and why the chosen one won, or with `-out FOLDER` both into that folder. A sweep or Monte Carlo that lacks the goal, a binding row or a corner is refused, as is a bound that no point meets, and nothing is written.
+`habsize pick` chooses the sizes from the last sweep and the last Monte Carlo in `runs/CELL/` (or `-from FOLDER`) and simulates nothing. It ranks only the points that are clean by the sweep's drc, names the others in its record, and refuses a sweep table without verdicts. Among the clean points that meet every binding row that the sweep measures, at every corner, and that lie within `-max-area`, it takes the one with the best worst-corner figure of the goal. A goal is a figure's name with `_3s` (mean-3σ, such as `rsnm_3s`) or `area` (the smallest point). Mean-3σ comes from a point's own samples where the sweep has them, and otherwise from its nominal figure and the Monte Carlo's sigma scaled by Pelgrom's law (`doc/sizing.md`). Equal goals go to the smaller area. A binding row of another cell (the column, the array) is printed as not judged by the pick. It writes `sizes/CELL.param`, whose head names the sweep and Monte Carlo, and `runs/CELL/pick-N.txt` with the ranking of the best ten points and why the chosen one won, or with `-out FOLDER` both into that folder, which it makes if need be. A sweep or Monte Carlo that lacks the goal, a binding row or a corner is refused, as is a bound that no point meets, and nothing is written.
 
     habsize pick ppn10t -goal rsnm_3s -max-area 25
 
@@ -62,10 +62,10 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
 `habsize help` lists the commands, and `habsize help COMMAND` gives a command's options.
 
-A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`.
+A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`. The sweep names the benches of the rows that the pick judges and the printed write trip. With every bench of the cell it stops at point 3 (wpd 0.42, lpu 0.50), where the leak bench's current at ss and 27 °C still moves 1.2% over the last 10 us of its hold, past the 1% that its check allows (run pk7 of `runs/pick.md`).
 
     habsize first ppn10t -vdd 1.2
-    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10}
+    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10} -benches {snm write_trip}
     habsize mc ppn10t -runs 100 -seed 0 -extracted
     habsize pick ppn10t -goal rsnm_3s -max-area 25
 

@@ -59,7 +59,7 @@ Arrays leave the probe ports unconnected.
 
 ## Layout
 
-`layout/ppn10t.tcl` draws the cell in Magic, 8.515 by 2.760 um, 23.501 um² at the picked sizes (area row, at most 25 um²), and 6.835 um wide at those of `habsize first`. The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the sizes of `habsize first` and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the sizes of `habsize first` Q and QB both carried 1.608 fF of wiring, and at the picked ones they carry 1.638 and 1.641 fF (the extracted netlist of run pk3). Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2).
+`layout/ppn10t.tcl` draws the cell in Magic, 8.515 by 2.760 um, 23.501 um² at the picked sizes (area row, at most 25 um²), and 6.835 um wide at those of `habsize first`. The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the sizes of `habsize first` and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the sizes of `habsize first` Q and QB both carried 1.608 fF of wiring, and at the picked ones they carry 1.638 and 1.641 fF (the extracted netlist of run pk3). Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2), and so it is at PU 0.50 with PX 0.64. With lpu at 0.50 um or more the left input's poly contact leaves its li stub (li.5). The script draws these sizes all the same, and `habsize sweep` marks such points not clean (R24 and R27 of `doc/design_review.rst`).
 
 | Node | Wiring C as drawn (fF) | With the QB strap (fF) |
 |---|---|---|
@@ -295,7 +295,7 @@ In a read of '0' the spread is a few nanovolts, as in the paper, since no curren
 
 ### Not run
 
-The study is at tt and 27 °C on the schematic only, with mismatch at one point. `habsize sweep` runs only benches that a specification row of the cell names, so the project row node_x_read1 of `signoff/ppn10t.toml` prints vx on the extracted cell at the five corners (228.91 to 237.66 mV in the sign-off run that the datasheet names) and makes node_x a bench of the bitcell for the sweep. LVS was not run on the grid points, and `habsize sweep` checks no rule, so it gives the illegal point an area like any other. The two rejected PX gate readings are held in the bench but not read, so their X in a read is not printed.
+The study is at tt and 27 °C on the schematic only, with mismatch at one point. `habsize sweep` runs only benches that a specification row of the cell names, so the project row node_x_read1 of `signoff/ppn10t.toml` prints vx on the extracted cell at the five corners (228.91 to 237.66 mV in the sign-off run that the datasheet names) and makes node_x a bench of the bitcell for the sweep. LVS was not run on the grid points. The study's sweeps came before `habsize sweep` ran drc on each point, so their tables give the illegal point an area like any other. The two rejected PX gate readings are held in the bench but not read, so their X in a read is not printed.
 
 ## Write trip
 

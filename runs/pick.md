@@ -108,3 +108,21 @@ A clone of the commit after run pk5 in `/tmp`, with an empty HOME but for `.xsch
     habsize pick ppn10t -goal rsnm_3s -max-area 25
 
 `habsize first` wrote the sizes of run f1 again, the sweep wrote sweep-3 (PD 0.42 and 1.26 um), the Monte Carlo mc-5 (10 samples of the first sizes, extracted) and the pick chose PD 1.26 um, rsnm_3s 450.46 mV at 23.50 um², and wrote pick-2. Each command ended with status 0. None of these files was kept, since the sweep has two points and the Monte Carlo ten samples.
+
+## Run pk7: the README's grid with a drc verdict at every point
+
+On 8 cores, 2026-12-26, from the picked sizes (whose sizes outside the grid are those of run f1), as typed in the README:
+
+    habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10} -benches {snm write_trip}
+    habsize pick ppn10t -goal rsnm_3s -max-area 25
+
+| run | what | seconds |
+|---|---|---|
+| `runs/ppn10t/sweep-3.csv` | 300 bench runs and signoff's drc on 30 drawings | 166 |
+| the same command at commit 1efbf2f, `-out` to a scratch folder | 300 bench runs, no drc | 126 and 141 |
+
+Every figure and area of sweep-3 equals sweep-2's, at all 150 points and corners. 10 of the 30 points are clean. The 20 with lpu at 0.50 or 0.65 fail li.5, each with 1 KLayout and 4 Magic markers at the left input's poly contact (the table of `runs/ppn10t/sweep-3.md`). 18 of them lie under 25 um², as R24 found.
+
+`runs/ppn10t/pick-2.txt` ranks the 10 clean points, with the sigma of mc-7 (500 extracted samples at the picked sizes). It chose point 25 again (wpd 1.26, lpd 0.35, lpu 0.35, 23.50 um²), rsnm_3s 460.89 mV at sf, and the next clean point, 19, scores 1.05 mV less. The committed sizes stand, and only the head of `sizes/ppn10t.param` changed. In pick-1, six of the ten best points were not clean (10, 16, 15, 9, 22 and 21, ranked 4 to 7, 9 and 10), and all of them ranked below point 25, so that choice did not rest on them.
+
+Every bench of the cell (snm, leak, write_trip, node_x) is the sweep's default. On this grid that run stopped after 60 s at point 3 (wpd 0.42, lpu 0.50, lpd 0.35). At ss and 27 °C the leak bench's current of the stored '1' went from 1.770 to 1.749 pA over the last 10 us of the hold, a change of 1.2% against the 1% that `habsize/leak.tcl` allows. The pick judges no leak or node_x figure, so the README's grid names the two benches that run pk1 ran. The case is the listed miss `leak-settled-grid-point` of `tests/sim/leak.test`.
