@@ -26,10 +26,14 @@ set lpu [lindex [regexp -inline {lpu=(\S+)} [slurp sizes/ppn10t.param]] 1]
 exec tclsh bin/habsize sweep ppn10t -vary [list lpu $lpu:0.50:[expr {0.50 - $lpu}]] -corners tt \
     -benches write_trip -j 2 -out [file join $out runs] > [file join $out sweep.out] 2>@1
 
-set lines [split [slurp [file join $out runs sweep-1.csv]] \n]
-set header [::csv::split [lindex $lines 0]]
-set point [dict create {*}[join [lmap name $header value [::csv::split [lindex $lines 1]] {list $name $value}]]]
-set second [dict create {*}[join [lmap name $header value [::csv::split [lindex $lines 2]] {list $name $value}]]]
+# row K (from 1) of a sweep table, as column -> value
+proc row {file k} {
+    set lines [split [slurp $file] \n]
+    set header [::csv::split [lindex $lines 0]]
+    dict create {*}[join [lmap name $header value [::csv::split [lindex $lines $k]] {list $name $value}]]
+}
+set point [row [file join $out runs sweep-1.csv] 1]
+set second [row [file join $out runs sweep-1.csv] 2]
 
 exec signoff sim signoff/ppn10t.toml write_trip --corner tt --samples 0 --schematic \
     --out [file join $out signoff] > [file join $out signoff.out] 2>@1
@@ -58,9 +62,8 @@ exec tclsh bin/habsize sweep ppn10t -vary {wpu 0.50:0.50:0.05 wpx 0.64:0.64:0.05
     -benches write_trip -j 2 -out [file join $out strap] > [file join $out strap.out] 2>@1
 
 test sweep-drc-met1 {PU 0.50 and PX 0.64 not clean by met1.2 at the QB strap} -body {
-    set lines [split [slurp [file join $out strap sweep-1.csv]] \n]
-    set row [dict create {*}[join [lmap name [::csv::split [lindex $lines 0]] value [::csv::split [lindex $lines 1]] {list $name $value}]]]
-    list [dict get $row wpu] [dict get $row wpx] [dict get $row ppn10t.drc]
+    set strap [row [file join $out strap sweep-1.csv] 1]
+    list [dict get $strap wpu] [dict get $strap wpx] [dict get $strap ppn10t.drc]
 } -result {0.5 0.64 {not clean: m1.2 met1.2}}
 
 cleanupTests
