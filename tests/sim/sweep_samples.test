@@ -1,5 +1,5 @@
 # habsize sweep -runs on a copy of the project, with a stand-in ngspice;
-# runs xschem, magic and the klayout area of each point
+# runs xschem, magic, signoff's drc and the klayout area of each point
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -77,11 +77,11 @@ set figures {point wpg corner sample seed write_trip.vtrip write_trip.w_pgl}
 test sweep-samples-table {two points, each its nominal row then two samples} -body {
     lassign [sweep samples -vary {wpg 0.42:0.63:0.21} -corners tt -benches write_trip -runs 2 -j 1] status message written out
     list $status $message $written {*}[columns [file join $out sweep-1.csv] $figures]
-} -result {0 {habsize sweep: 2 points at 1 corners, nominal and 2 samples (seeds 1 to 2) each, 2 of 2 drawn; wrote sweep-1.csv} {sweep-1.csv sweep-1.md} {point wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd corner sample seed write_trip.vtrip write_trip.w_pgl ppn10t.area_um2} 1 {{1 0.42 tt nominal nominal 500 0.42} {1 0.42 tt 0 1 611.5 0.42} {1 0.42 tt 1 2 612.5 0.42} {2 0.63 tt nominal nominal 500 0.63} {2 0.63 tt 0 1 611.5 0.63} {2 0.63 tt 1 2 612.5 0.63}}}
+} -result {0 {habsize sweep: 2 points at 1 corners, nominal and 2 samples (seeds 1 to 2) each, 2 of 2 drawn, 2 clean by drc; wrote sweep-1.csv} {sweep-1.csv sweep-1.md} {point wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd corner sample seed write_trip.vtrip write_trip.w_pgl ppn10t.area_um2 ppn10t.drc} 1 {{1 0.42 tt nominal nominal 500 0.42} {1 0.42 tt 0 1 611.5 0.42} {1 0.42 tt 1 2 612.5 0.42} {2 0.63 tt nominal nominal 500 0.63} {2 0.63 tt 0 1 611.5 0.63} {2 0.63 tt 1 2 612.5 0.63}}}
 
 test sweep-samples-area {every row of a point holds the point's area} -body {
     lassign [::habsize::table::read [file join $scratch out1 sweep-1.csv]] header rows
-    set areas [lmap row $rows {lindex $row end}]
+    set areas [lmap row $rows {lindex $row end-1}]
     list [llength [lsort -unique [lrange $areas 0 2]]] [llength [lsort -unique [lrange $areas 3 5]]] \
         [string is double -strict [lindex $areas 0]] [string is double -strict [lindex $areas 3]]
 } -result {1 1 1 1}
@@ -102,14 +102,14 @@ test sweep-samples-seed {one point, -seed 11 runs at 110001 and 110002} -body {
     lassign [sweep samples -vary {wpg 0.42:0.42:0.21} -corners tt -benches write_trip -runs 2 -seed 11 -j 1] status message written out
     list $status $message [lindex [columns [file join $out sweep-1.csv] $figures] 2] \
         [lsort [glob -tails -directory [file join $runs p1] *_seed_*]]
-} -result {0 {habsize sweep: 1 points at 1 corners, nominal and 2 samples (seeds 110001 to 110002) each, 1 of 1 drawn; wrote sweep-1.csv} {{1 0.42 tt nominal nominal 500 0.42} {1 0.42 tt 0 110001 110611.5 0.42} {1 0.42 tt 1 110002 110612.5 0.42}} {tt_seed_110001 tt_seed_110002}}
+} -result {0 {habsize sweep: 1 points at 1 corners, nominal and 2 samples (seeds 110001 to 110002) each, 1 of 1 drawn, 1 clean by drc; wrote sweep-1.csv} {{1 0.42 tt nominal nominal 500 0.42} {1 0.42 tt 0 110001 110611.5 0.42} {1 0.42 tt 1 110002 110612.5 0.42}} {tt_seed_110001 tt_seed_110002}}
 
 test sweep-samples-without-runs {without -runs the table is as before, nominal only} -body {
     lassign [sweep samples -vary {wpg 0.42:0.42:0.21} -corners tt -benches write_trip -j 1] status message written out
     lassign [::habsize::table::read [file join $out sweep-1.csv]] header rows
     list $status $message $header [llength $rows] [lrange [lindex $rows 0] 14 15] \
-        [glob -types d -tails -directory [file join $runs p1] *]
-} -result {0 {habsize sweep: 1 points at 1 corners, 1 of 1 drawn; wrote sweep-1.csv} {point wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd corner write_trip.vtrip write_trip.w_pgl ppn10t.area_um2} 1 {500 0.42} tt}
+        [lsort [glob -types d -tails -directory [file join $runs p1] *]]
+} -result {0 {habsize sweep: 1 points at 1 corners, 1 of 1 drawn, 1 clean by drc; wrote sweep-1.csv} {point wpd lpd wpu lpu wpx lpx wpg lpg wra lra wrd lrd corner write_trip.vtrip write_trip.w_pgl ppn10t.area_um2 ppn10t.drc} 1 {500 0.42} {build tt}}
 
 file delete -force $scratch
 cleanupTests
