@@ -160,21 +160,26 @@ proc ::habsize::sweep::size_file {cell defaults point file} {
     ::habsize::sizes::write $file $cell $sizes "[string toupper $cell 0 end] sweep point [join $words { }], written by habsize sweep"
 }
 
-# netlist, layout and area of a point: the pool job
+# a pool job: shell script NAME.sh of a point's folder, with its finish
+proc ::habsize::sweep::job {folder name what lines finish} {
+    set file [file join $folder $name.sh]
+    ::habsize::run::spit $file [join [concat [list "#!/bin/sh" "# habsize sweep: $what"] $lines] \n]\n
+    return [dict create folder $folder script $file finish $finish]
+}
+
+# netlist, layout and area of a point
 proc ::habsize::sweep::build_job {root cell folder} {
     global env
     set folder [file normalize $folder]
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set q ::habsize::run::shell
-    set script [list "#!/bin/sh" "# habsize sweep: views of one point" \
+    set lines [list \
         "cd [$q $root] || exit 1" \
         "tclsh xschem/netlist.tcl $cell [$q $folder/$cell.spice] [$q $folder/$cell.param] > [$q $folder/netlist.log] 2>&1 < /dev/null || exit 1" \
         "cd [$q $folder] || exit 1" \
         "HABSIZE_SIZES=[$q $folder/$cell.param] HABSIZE_GDS=[$q $folder/$cell.gds] magic -dnull -noconsole -rcfile [$q $rc] [$q $root/layout/$cell.tcl] > layout.log 2>&1 < /dev/null" \
         "if test -s $cell.gds; then [$q $env(PYTHON_EXE)] [$q $root/layout/area.py] $cell.gds > area.log 2>&1 || exit 3; fi"]
-    set file [file join $folder views.sh]
-    ::habsize::run::spit $file [join $script \n]\n
-    return [dict create folder $folder script $file finish [list ::habsize::sweep::views $cell]]
+    return [job $folder views "views of one point" $lines [list ::habsize::sweep::views $cell]]
 }
 
 # signoff's drc of a drawn point, from a configuration in its folder
@@ -184,16 +189,13 @@ proc ::habsize::sweep::drc_job {cell folder} {
         "# drc of one sweep point, written by habsize sweep" \
         "name = \"$cell\"" "kind = \"analog\"" "kit = \"sky130\"" {} \
         {[[cell]]} "name = \"$cell\"" "layout = \"$cell.gds\"" "schematic = \"$cell.spice\""] \n]\n
-    set q ::habsize::run::shell
-    set script [list "#!/bin/sh" "# habsize sweep: drc of one point" \
-        "cd [$q $folder] || exit 1" \
+    set lines [list \
+        "cd [::habsize::run::shell $folder] || exit 1" \
         "signoff run drc.toml --only drc > drc.log 2>&1 < /dev/null" \
         "# 1 is a failed check; the report says which" \
         "status=\$?" \
         "test \$status -le 1 || exit \$status"]
-    set file [file join $folder drc.sh]
-    ::habsize::run::spit $file [join $script \n]\n
-    return [dict create folder $folder script $file finish [list ::habsize::sweep::drc_done $cell]]
+    return [job $folder drc "drc of one point" $lines [list ::habsize::sweep::drc_done $cell]]
 }
 
 proc ::habsize::sweep::drc_done {cell folder} {

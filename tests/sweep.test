@@ -335,8 +335,9 @@ test sweep-drc-two-rules {two rules, the first item renamed and then the last, c
 } -result {{{met1.2 li.5} {not clean: li.5 met1.2}} {{li.5 met1.2} {not clean: li.5 met1.2}}}
 
 test sweep-drc-error {a layout that signoff cannot read is no verdict} -body {
-    verdict [report error] edff58f2a441868dc58c35d06f2b1c86e12e12bedfaa793a49c227672f77566e
-} -result {{HABSIZE SWEEP} {p1: drc item ppn10t is error: ppn10t.gds is not a readable layout: Stream has unknown format: /tmp/drc3/ppn10t.gds in Layout.read}}
+    lassign [verdict [report error] edff58f2a441868dc58c35d06f2b1c86e12e12bedfaa793a49c227672f77566e] code message
+    list $code [regexp {^p1: drc item ppn10t is error: ppn10t.gds is not a readable layout: Stream has unknown format: \S+/ppn10t.gds in Layout.read$} $message]
+} -result {{HABSIZE SWEEP} 1}
 
 test sweep-drc-other-drawing {a report of another drawing} -body {
     list [verdict [report clean] $li5_hash] [verdict [string map [list ppn10t.gds other.gds] [report clean]] $clean_hash]

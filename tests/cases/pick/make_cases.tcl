@@ -202,7 +202,9 @@ sweep mc_short {
 }
 mc mc_short {} {tt ss ff sf}
 
-# the sweep: short of wsnm, short of a corner, cut short, empty, garbled, none
+# the sweep: short of wsnm, short of a corner, without drc verdicts, cut
+# short, empty, garbled, none; a drc verdict garbled, two verdicts of one
+# point, clean and not drawn at once
 file mkdir [file join $here no_wsnm]
 ::habsize::table::write [file join $here no_wsnm sweep-1.csv] [concat point $names corner snm.hsnm snm.rsnm ppn10t.area_um2 ppn10t.drc] \
     [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 20 clean}]
@@ -211,7 +213,11 @@ file mkdir [file join $here no_fs]
 ::habsize::table::write [file join $here no_fs sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2 ppn10t.drc] \
     [lmap corner {tt ss ff sf} {concat 1 [sizes {}] $corner 400 400 500 20 clean}]
 mc no_fs
-foreach folder {cut_short empty garbled} {
+file mkdir [file join $here no_drc]
+::habsize::table::write [file join $here no_drc sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2] \
+    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 20}]
+mc no_drc
+foreach folder {cut_short empty garbled drc_garbled drc_two drc_not_drawn} {
     sweep $folder {
         {{wra 0.84} 20 430}
         {{wra 0.42} 20 400}
@@ -221,6 +227,9 @@ foreach folder {cut_short empty garbled} {
 spoil [file join $here cut_short sweep-1.csv] {(?:\n[^\n]*){2}\n#end,10\n$} "\n"
 close [open [file join $here empty sweep-1.csv] w]
 spoil [file join $here garbled sweep-1.csv] {,430,430,} {,43O,430,}
+spoil [file join $here drc_garbled sweep-1.csv] {,clean\n} ",dirty\n"
+spoil [file join $here drc_two sweep-1.csv] {(,ss,[^\n]*),clean\n} "\\1,not clean: li.5\n"
+spoil [file join $here drc_not_drawn sweep-1.csv] {,20,clean\n} ",not drawn,clean\n"
 file mkdir [file join $here no_sweep]
 mc no_sweep
 
@@ -259,24 +268,9 @@ sweep not_clean_b {
 }
 mc not_clean_b
 
-# drc: no point clean, a table without verdicts, a garbled verdict, two
-# verdicts of one point, clean and not drawn at once
+# drc: no point clean
 sweep all_dirty {
     {{wra 0.84} 20 430 500 {not clean: li.5}}
     {{wra 0.42} 20 420 500 {not clean: met1.2}}
 }
 mc all_dirty
-file mkdir [file join $here no_drc]
-::habsize::table::write [file join $here no_drc sweep-1.csv] [concat point $names corner $figures ppn10t.area_um2] \
-    [lmap corner $corners {concat 1 [sizes {}] $corner 400 400 500 20}]
-mc no_drc
-foreach folder {drc_garbled drc_two drc_not_drawn} {
-    sweep $folder {
-        {{wra 0.84} 20 430}
-        {{wra 0.42} 20 400}
-    }
-    mc $folder
-}
-spoil [file join $here drc_garbled sweep-1.csv] {,clean\n} ",dirty\n"
-spoil [file join $here drc_two sweep-1.csv] {(,ss,[^\n]*),clean\n} "\\1,not clean: li.5\n"
-spoil [file join $here drc_not_drawn sweep-1.csv] {,20,clean\n} ",not drawn,clean\n"
