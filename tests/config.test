@@ -29,7 +29,7 @@ test config-committed-corners {five corners from the include, at 1.2 V and 27 C}
 test config-committed-specs {rows of the include ahead of the file's own} -body {
     set names [lmap row [dict get $committed specs] {dict get $row name}]
     list [llength $names] [lindex $names 0] [lrange $names end-1 end]
-} -result {29 hsnm {wsnm_0v9_at_rail node_x_read1}}
+} -result {30 hsnm {wsnm_0v9_at_rail node_x_read1}}
 
 test config-committed-values {arrays, inline tables, booleans and numbers} -body {
     set rows {}

@@ -101,12 +101,12 @@ test pick-record {the ranking, and why the winner won} -body {
     set lines [split $text \n]
     list [lsearch -all -inline -glob $lines {| [0-9]*}] [lsearch -all -inline -glob $lines {- *}] \
         [lsearch -all -inline -glob $lines {Not judged*}]
-} -result {{{| 1 | 1 | wra=0.84 | 25.01 | 400.00 (tt) | hsnm, rsnm, wsnm, wsnm_nominal | misses area (25.01); area 25.01 um2 over -max-area 22.00 |  |} {| 2 | 2 | wra=0.63 | 22.01 | 390.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal | area 22.01 um2 over -max-area 22.00 |  |} {| 3 | 3 | wra=0.525 | 22.00 | 380.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  | yes |} {| 4 | 4 | wra=0.42 | 18.90 | 370.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  |  |}} {{- point 1 scores better (400.00) but misses area (25.01), area 25.01 um2 over -max-area 22.00.} {- point 2 scores better (390.00) but area 22.01 um2 over -max-area 22.00.} {- the next point within bounds, 4, scores 370.00, 10.00 worse.}} {{Not judged by the pick: read_delay, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: rbl_droop, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: pattern, which judges ppn10t_array8x8, which the sweep does not simulate.} {Not judged by the pick: read_delay_nominal, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: sense_read0, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: sense_margin1, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: precharge_residue, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: write_time, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: write_time_nominal, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: pattern16, which judges ppn10t_array16, which the sweep does not simulate.}}}
+} -result {{{| 1 | 1 | wra=0.84 | 25.01 | 400.00 (tt) | hsnm, rsnm, wsnm, wsnm_nominal | misses area (25.01); area 25.01 um2 over -max-area 22.00 |  |} {| 2 | 2 | wra=0.63 | 22.01 | 390.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal | area 22.01 um2 over -max-area 22.00 |  |} {| 3 | 3 | wra=0.525 | 22.00 | 380.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  | yes |} {| 4 | 4 | wra=0.42 | 18.90 | 370.00 (tt) | hsnm, rsnm, wsnm, area, wsnm_nominal |  |  |}} {{- point 1 scores better (400.00) but misses area (25.01), area 25.01 um2 over -max-area 22.00.} {- point 2 scores better (390.00) but area 22.01 um2 over -max-area 22.00.} {- the next point within bounds, 4, scores 370.00, 10.00 worse.}} {{Not judged by the pick: read_delay, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: rbl_droop, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: pattern, which judges ppn10t_array8x8, which the sweep does not simulate.} {Not judged by the pick: read_delay_nominal, which judges ppn10t_col16, which the sweep does not simulate.} {Not judged by the pick: sense_read0, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: sense_margin1, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: precharge_residue, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: write_time, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: write_time_nominal, which judges ppn10t_col16p, which the sweep does not simulate.} {Not judged by the pick: pattern16, which judges ppn10t_array16, which the sweep does not simulate.} {Not judged by the pick: rbl_droop_sf, which judges ppn10t_col16, which the sweep does not simulate.}}}
 
 test pick-not-judged-printed {rows of other cells named in the output} -body {
     lassign [pick area -goal rsnm_3s] status output
     lsearch -all -inline [split $output \n] {*not judged*}
-} -result {{habsize pick: read_delay not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: rbl_droop not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: pattern not judged by the pick, it judges ppn10t_array8x8, which the sweep does not simulate} {habsize pick: read_delay_nominal not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: sense_read0 not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: sense_margin1 not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: precharge_residue not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: write_time not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: write_time_nominal not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: pattern16 not judged by the pick, it judges ppn10t_array16, which the sweep does not simulate}}
+} -result {{habsize pick: read_delay not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: rbl_droop not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: pattern not judged by the pick, it judges ppn10t_array8x8, which the sweep does not simulate} {habsize pick: read_delay_nominal not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate} {habsize pick: sense_read0 not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: sense_margin1 not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: precharge_residue not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: write_time not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: write_time_nominal not judged by the pick, it judges ppn10t_col16p, which the sweep does not simulate} {habsize pick: pattern16 not judged by the pick, it judges ppn10t_array16, which the sweep does not simulate} {habsize pick: rbl_droop_sf not judged by the pick, it judges ppn10t_col16, which the sweep does not simulate}}
 
 # one corner: point 1's wsnm at sf is 179.9 nominal, 149.9 at mean-3σ
 test pick-one-corner {a point that misses wsnm at sf only loses} -body {
