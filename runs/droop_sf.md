@@ -1,0 +1,50 @@
+# Droop at sf runs
+
+The droop bench (`build/benches/droop.spice`) on the extracted 16-cell column at sf, 27 and 85 °C, over the sign-off's samples 1 to 40. Row 15 is written '1' from 7 to 9.1 ns over a '0', and RWL15 rises at 11 ns. The row rbl_droop_sf judges every sample against 50 mV. Each run names what it ran.
+
+## Run ds1: the row at the picked sizes
+
+    signoff sim signoff/ppn10t.toml droop --corner sf --samples 40 --at temp=27,85
+
+at the sizes of pick-2 (PD 1.26, PU 0.42, PX 0.84, PG 0.42 um wide, RA and RD 0.42/0.15 um), on the tree of commit `c213073` before its two test edits, 2026-12-26, 38 s on 8 cores.
+
+| Temperature | droop (mV) | Worst sample | Over 50 mV | droop_0v9 (mV) |
+|---|---|---|---|---|
+| 27 °C | 23.61 to 361.87 | 8 | 20 of 40 | 15.21 to 116.36 |
+| 85 °C | 26.61 to 187.71 | 8 | 16 of 40 | 17.33 to 67.69 |
+
+## Run ds2: node XL15 around the read
+
+The same command at 27 °C in a copy of the project whose droop deck also measured `v(xdut.xl15)` at 9.1 ns (WL15 low), at 11.01 ns (RWL15 high) and 10 ns after RWL15 crossed VDD/2, 2026-12-26. The droop figures came out as in run ds1.
+
+| Figure | Range over 40 samples |
+|---|---|
+| XL15 at 9.1 ns | 444.6 to 527.4 mV |
+| XL15 at 11.01 ns | 425.5 to 522.7 mV |
+| XL15 at the end of the window | 348.1 to 441.0 mV |
+
+XL15 at the read does not rank the samples. Sample 8 has it at 514.2 mV and droops 361.9 mV, and sample 7 has it at 521.2 mV and droops 27.3 mV. The tail is set by RD's own threshold, a 0.42/0.15 um nfet_01v8 whose subthreshold current at a gate near 0.5 V varies by an order of magnitude over the samples.
+
+## Runs ds3 to ds11: sizes of PX, RD and PD
+
+Each run is a clone of the same tree with `sizes/ppn10t.param` edited, then `make all` and
+
+    signoff sim signoff/ppn10t.toml droop --corner sf --at temp=27,85
+
+which draws, extracts and runs the 40 samples, 2026-12-26, about 40 s a run on 8 cores. PD went to 0.42 um in every run, because the width of each PX strip and each PD strip adds twice to the cell's width, and a wider PX fits within 25 um² only where PD gives up its width. PU, PG and RA are as in run ds1. The area is the bitcell's bounding box from `layout/area.py`.
+
+| Run | PX W (um) | RD L (um) | Area (um²) | droop at 27 °C (mV) | Over 50 mV | droop at 85 °C (mV) | Mean at 27 °C (mV) |
+|---|---|---|---|---|---|---|---|
+| ds3 | 1.68 | 0.15 | 23.501 | 20.07 to 583.21 | 8 | 23.13 to 278.27 | 57.0 |
+| ds4 | 1.26 | 0.50 | 22.565 | 24.89 to 52.45 | 2 | 27.06 to 39.77 | 34.3 |
+| ds5 | 1.60 | 0.50 | 24.564 | 26.90 to 44.82 | 0 | 28.06 to 36.79 | 31.4 |
+| ds6 | 1.68 | 0.35 | 24.353 | 26.75 to 65.48 | 5 | 28.02 to 45.29 | 40.0 |
+| ds7 | 1.26 | 0.70 | 24.100 | 26.01 to 53.92 | 1 | 27.21 to 40.15 | 36.8 |
+| ds8 | 1.05 | 1.00 | 24.957 | 35.98 to 59.78 | 6 | 33.62 to 43.90 | 43.6 |
+| ds9 | 1.65 | 0.50 | 24.858 | 25.05 to 43.95 | 0 | 26.92 to 36.30 | 31.1 |
+| ds10 | 1.50 | 0.60 | 24.791 | 25.72 to 53.57 | 1 | 27.32 to 40.38 | 33.4 |
+| ds11 | 1.38 | 0.70 | 24.853 | 29.21 to 42.66 | 0 | 29.88 to 36.41 | 35.7 |
+
+No sample was over 50 mV at 85 °C except in run ds3. droop_0v9 stayed within 13.99 to 31.73 mV in every run but ds3, which reached 199.70 mV.
+
+A wider PX alone (ds3) lowers the mean but keeps RD's tail. A longer RD cuts the tail, since its mismatch shrinks with its area and its current at a gate near 0.5 V falls, but each 0.1 um of RD's length adds to the cell's height, and within 25 um² PX must then be narrower, so node X falls more slowly after the write. At 0.7 and 1.0 um (ds7, ds8) the mean rises again. Runs ds5, ds9 and ds11 meet the row at every sample. ds9 has the lowest mean at both temperatures and was chosen. Its worst sample, 43.95 mV, is 6 mV inside the limit, and the floor of about 25 mV is the charge that RM takes from RBL when RA turns on.
