@@ -178,9 +178,11 @@ proc study {file corners} {
 
 # corners of the limits file, and the bound of each figure that it bounds:
 # figure -> sense (min or max), limit, binding (0 where only stretch rows
-# bound it), rows, and the corners and temperatures where every row sits
+# bound it), rows, and the corners and temperatures where its rows sit.
+# The file may be the project configuration, whose includes are read from the
+# working folder as signoff reads them.
 proc limits {file} {
-    if {[catch {::habsize::config::parse $file} entries]} {
+    if {[catch {::habsize::config::entries {} $file {}} entries]} {
         fail $entries
     }
     set corners {}
@@ -206,7 +208,7 @@ proc limits {file} {
         set bound {}
         set binding 0
         set names {}
-        set scopes {}
+        set scopes [dict create]
         foreach row $rows {
             set sense [expr {[dict exists $row min] ? "min" : "max"}]
             if {$bound ne {} && ([lindex $bound 0] ne $sense || [lindex $bound 1] != [dict get $row $sense])} {
@@ -226,11 +228,18 @@ proc limits {file} {
             if {[dict exists $row at temp]} {
                 lappend scope {*}[lmap temp [dict get $row at temp] {string cat $temp " °C"}]
             }
-            lappend scopes [join $scope ", "]
+            dict lappend scopes [join $scope ", "] [dict get $row name]
         }
-        set scopes [lsort -unique $scopes]
+
+        # rows that sit apart, each reach named by its rows
+        set reach [lindex [dict keys $scopes] 0]
+        if {[dict size $scopes] > 1} {
+            set reach [join [lmap {scope rows} $scopes {
+                string cat [expr {$scope eq {} ? "every corner" : $scope}] " (" [join $rows ", "] ")"
+            }] "; "]
+        }
         dict set bounds $figure [dict create sense [lindex $bound 0] limit [lindex $bound 1] \
-            binding $binding rows $names scope [expr {[llength $scopes] == 1 ? [lindex $scopes 0] : ""}]]
+            binding $binding rows $names scope $reach]
     }
     return [list $corners $bounds]
 }

@@ -325,6 +325,35 @@ test crossings-table-limits-garbled {a limits line that is no TOML of the config
     lindex [table] 0
 } -result 1
 
+# the project configuration: its own droop row at sf, the limits included
+proc configure {{include included.toml}} {
+    file rename [file join $::folder limits.toml] [file join $::folder included.toml]
+    write limits.toml [join [list "include = \"$include\"" {} {[[spec]]} {name = "rbl_droop_sf"} \
+        {figure = "droop.droop"} {max = 50} {corners = ["sf"]} {at = {temp = [27, 85]}} {samples = 40}] \n]\n
+}
+
+test crossings-table-config {the droop row of the configuration beside the included one} -setup reset -body {
+    configure
+    figure droop
+} -result {0 {| droop | 1.2 V | mV | ≤ 50, binding at ff, 85 °C (rbl_droop); sf, 27 °C, 85 °C (rbl_droop_sf) | higher | 51.8 at sf 27 °C | 24.842 at ss 27 °C to 51.8 at sf 27 °C | 10 of 10 |}}
+
+test crossings-table-config-past {droop 50.01 mV at sf 85 °C misses, 50.00 at sf 27 °C meets} -setup reset -body {
+    configure
+    set_values {droop.droop,sf,27 50.00 droop.droop,sf,85 50.01}
+    binding
+} -result {0 {{| droop | 1.2 V | sf 85 °C | 50.01 | ≤ 50, binding at ff, 85 °C (rbl_droop); sf, 27 °C, 85 °C (rbl_droop_sf) | rbl_droop, rbl_droop_sf |}}}
+
+test crossings-table-config-missing {an include that names no file} -setup reset -body {
+    configure none.toml
+    list [table] [file exists [file join $folder out.md]]
+} -result {{1 {crossings_table.tcl: none.toml: cannot read}} 0}
+
+test crossings-table-config-garbled {a garbled line in the included limits} -setup reset -body {
+    configure
+    edit included.toml {min = 150} {min == 150}
+    list [table] [file exists [file join $folder out.md]]
+} -result {{1 {crossings_table.tcl: included.toml:39: unreadable value}} 0}
+
 test crossings-table-usage {the wrong number of arguments} -setup reset -body {
     list [run table crossings.csv limits.toml] [run collect x]
 } -result {{1 {crossings_table.tcl: usage: tclsh runs/crossings_table.tcl collect RUN_FOLDER CSV | table CSV LIMITS MARKDOWN}} {1 {crossings_table.tcl: usage: tclsh runs/crossings_table.tcl collect RUN_FOLDER CSV | table CSV LIMITS MARKDOWN}}}
