@@ -129,6 +129,23 @@ test crossings-table-committed {the committed table is the one that the committe
     list $status [string equal [string map [list $out runs/ppn10t/studies/crossings/crossings-1.md] $made] $committed]
 } -result {0 1}
 
+test crossings-table-committed-2 {the table of run cr4 is the one that its figures and the project configuration give} -body {
+    set here [pwd]
+    cd $root
+    set in runs/ppn10t/studies/crossings/crossings-2.csv
+    set out [file join [temporaryDirectory] crossings-2.md]
+    set status [catch {exec [info nameofexecutable] $script table $in signoff/ppn10t.toml $out} message]
+    cd $here
+    set channel [open $out r]
+    set made [read $channel]
+    close $channel
+    file delete $out
+    set channel [open [file join $root runs ppn10t studies crossings crossings-2.md] r]
+    set committed [read $channel]
+    close $channel
+    list $status [string equal [string map [list $out runs/ppn10t/studies/crossings/crossings-2.md] $made] $committed]
+} -result {0 1}
+
 # a limit from below, just past and on it
 test crossings-table-min-past {hsnm 149.99 at tt 27 °C misses} -setup reset -body {
     set_values {snm.hsnm,tt,27 149.99}

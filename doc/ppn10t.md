@@ -523,52 +523,54 @@ Run a2 of `runs/array.md`, extracted array, nominal devices. A run of the bench 
 
 ## Crossings study
 
-The binding rows judge the cell at 1.2 V and 27 °C, with rbl_droop alone at ff and 85 °C. This study runs the nominal snm, write_trip, write_read, read and droop benches at every crossing of the specification's ranges instead: the five corners, 1.2 and 0.9 V, and 27 and 85 °C, twenty crossings on the extracted cell and column, with the picked sizes. Each bench prints its 0.9 V figures from the same run as its 1.2 V ones, so ten runs a bench cover the twenty crossings. write_read is the exception and prints 1.2 V figures only. It is the write-then-read transient that design review R2 put in this list, and it also carries the two rejected PX gate readings beside the cell (PX gate study above), which are derived from the schematic netlist.
+The binding rows judge the cell at 1.2 V and 27 °C, with rbl_droop at ff and 85 °C and rbl_droop_sf at sf and both 27 and 85 °C. This study runs the nominal snm, write_trip, write_read, read and droop benches at every crossing of the specification's ranges instead: the five corners, 1.2 and 0.9 V, and 27 and 85 °C, twenty crossings on the extracted cell and column. The sizes are those of `sizes/ppn10t.param` (PD 0.42/0.35, PX 1.65/0.35 and RD 0.42/0.50 um, PU and PG 0.42/0.35 and RA 0.42/0.15 um). Each bench prints its 0.9 V figures from the same run as its 1.2 V ones, so ten runs a bench cover the twenty crossings. write_read is the exception and prints 1.2 V figures only. It is the write-then-read transient that design review R2 put in this list, and it also carries the two rejected PX gate readings beside the cell (PX gate study above), which are derived from the schematic netlist.
 
 The figures are nominal. A binding row judges mean-3σ or every sample of 40 mismatch samples, so a nominal figure that meets its limit here is no claim that the row is met at that crossing, while a nominal figure that misses is a plain miss.
 
 | Figure | Limit | Worst crossing | Worst | Other end |
 |---|---|---|---|---|
-| hsnm, rsnm | ≥ 150 mV | ff, 85 °C | 447.91 mV | 508.61 mV at ss, 27 °C |
-| wsnm | ≥ 150 mV | sf, 85 °C | 462.97 mV | ≤ 518.15 mV at fs, 27 °C (rail line) |
-| tread | ≤ 1 ns | fs, 27 °C | 0.05913 ns | 0.02342 ns at sf, 27 °C |
-| droop | ≤ 50 mV (row at ff, 85 °C) | sf, 27 °C | 51.8 mV | 24.842 mV at ss, 27 °C |
-| vtrip | none, lower is the harder write | fs, 27 °C | 295.64 mV | 460.64 mV at sf, 27 °C |
-| hsnm_0v9, rsnm_0v9 | ≥ 150 mV, stretch | fs, 27 °C | 288.47 mV | 381.77 mV at ss, 27 °C |
-| wsnm_0v9 | ≥ 150 mV, stretch | sf, 85 °C | 391.88 mV | ≤ 445.64 mV at ff, 27 °C (rail line) |
-| tread_0v9 | ≤ 1 ns, stretch | fs, 27 °C | 0.79174 ns | 0.06882 ns at sf, 85 °C |
-| droop_0v9 | ≤ 50 mV, stretch | sf, 85 °C | 22.05 mV | 13.872 mV at ss, 27 °C |
-| vtrip_0v9 | none, lower is the harder write | fs, 27 °C | 133.64 mV | 301.61 mV at sf, 85 °C |
-| hsnm_0v6 | ≥ 0 mV, stretch | fs, 85 °C | 80 mV | 249.24 mV at sf, 27 °C |
-| Q at WL fall, write_read | none, lower is a weaker '1' | ss, 85 °C | 1166.5 mV | 1187.3 mV at ff, 27 °C |
-| XL at the read, write_read | none, higher opens RD | sf, 27 °C | 504.07 mV | 234.84 mV at fs, 85 °C |
-| droop after a write, write_read | none, higher is worse | sf, 27 °C | 38.454 mV | 12.145 mV at ff, 27 °C |
+| hsnm, rsnm | ≥ 150 mV | fs, 85 °C | 408.6 mV | 500.68 mV at ss, 27 °C |
+| wsnm | ≥ 150 mV | sf, 85 °C | 487.08 mV | ≤ 549.25 mV at fs, 27 °C (rail line) |
+| tread | ≤ 1 ns | fs, 85 °C | 0.08519 ns | 0.037 ns at sf, 27 °C |
+| droop | ≤ 50 mV (rows at ff, 85 °C and at sf, 27 and 85 °C) | fs, 85 °C | 32.658 mV | 26.053 mV at ff, 27 °C |
+| vtrip | none, lower is the harder write | fs, 27 °C | 319.67 mV | 500.64 mV at sf, 85 °C |
+| hsnm_0v9, rsnm_0v9 | ≥ 150 mV, stretch | fs, 85 °C | 238.36 mV | 377.49 mV at sf, 27 °C |
+| wsnm_0v9 | ≥ 150 mV, stretch | fs, 85 °C | ≤ 393.51 mV (rail line) | ≤ 453.77 mV at tt, 27 °C (rail line) |
+| tread_0v9 | ≤ 1 ns, stretch | fs, 27 °C | 0.65672 ns | 0.12724 ns at sf, 85 °C |
+| droop_0v9 | ≤ 50 mV, stretch | tt, 85 °C | 23.236 mV | 16.873 mV at ss, 27 °C |
+| vtrip_0v9 | none, lower is the harder write | fs, 27 °C | 140.63 mV | 318.61 mV at sf, 85 °C |
+| hsnm_0v6 | ≥ 0 mV, stretch | fs, 85 °C | 46.77 mV | 249.47 mV at sf, 27 °C |
+| Q at WL fall, write_read | none, lower is a weaker '1' | ss, 85 °C | 1175 mV | 1188.7 mV at ff, 27 °C |
+| XL at the read, write_read | none, higher opens RD | sf, 27 °C | 481.96 mV | 213.37 mV at fs, 85 °C |
+| droop after a write, write_read | none, higher is worse | fs, 85 °C | 24.308 mV | 16.685 mV at ss, 27 °C |
 
-Run cr1 of `runs/crossings.md`, nominal devices. Every bench measured every figure at every crossing, and none failed. A write figure marked ≤ is the square on the rail line, an upper bound. At 1.2 V that happens at fs and 27 °C alone, and at 0.9 V at every crossing but the two at sf. The RBL capacitance that the droop bench prints spans 14.22 fF (sf, 27 °C) to 16.194 fF (fs, 85 °C) and ranks nothing.
+Run cr4 of `runs/crossings.md`, nominal devices, with its table of worst crossings in `runs/ppn10t/studies/crossings/crossings-2.md`. Every bench measured every figure at every crossing, and none failed. A write figure marked ≤ is the square on the rail line, an upper bound. At 1.2 V that happens at fs at both temperatures, and at 0.9 V at every crossing but the two at sf, so the lowest wsnm_0v9 figure, at fs and 85 °C, is a bound and sf's 400.3 mV the lowest interior square. The RBL capacitance that the droop bench prints spans 15.234 fF (sf, 27 °C) to 17.209 fF (fs, 85 °C) and ranks nothing.
 
-One 1.2 V crossing misses a binding limit: droop is 51.8 mV at sf and 27 °C against the 50 mV of rbl_droop. The row is set at ff and 85 °C, where droop is 27.432 mV, so sign-off does not judge this crossing, but the read of '1' at it loses more than the row allows, and that is before mismatch. Every other 1.2 V crossing meets the binding limits with nominal devices, and no 0.9 V or 0.6 V figure passes the limit of its stretch row.
+No crossing misses a binding limit with nominal devices, and no 0.9 V or 0.6 V figure passes the limit of its stretch row. Droop at sf is 30.774 mV at 27 °C and 30.291 mV at 85 °C, the two crossings that rbl_droop_sf judges over 40 samples, and rbl_droop's own crossing, ff at 85 °C, reads 28.577 mV.
 
 ### What 85 °C and 0.9 V do
 
 | Figure | 27 to 85 °C at 1.2 V | 1.2 to 0.9 V |
 |---|---|---|
-| hsnm, rsnm | 20 to 26 mV lower at every corner | 89 to 189 mV lower, most at fs |
-| wsnm | 16 to 36 mV lower | 58 to 82 mV lower |
-| vtrip | -1 to +6 mV | 152 to 167 mV lower |
-| tread | within 0.0015 ns | 3 to 13 times slower |
-| droop | 2.6 to 3.0 mV higher, but 10.6 mV lower at sf | lower at every crossing, 13.9 to 22.1 mV |
-| droop after a write | 2.3 to 3.0 mV higher, but 10.9 mV lower at sf | not measured |
+| hsnm, rsnm | 22 to 31 mV lower at every corner | 91 to 185 mV lower, most at fs |
+| wsnm | 7 to 30 mV lower | 79 to 126 mV lower |
+| vtrip | 2 to 11 mV higher | 173 to 189 mV lower |
+| tread | 0.0019 to 0.0031 ns slower | 3.2 to 7.9 times slower |
+| droop | 2.5 to 3.7 mV higher, but 0.5 mV lower at sf | 5.3 to 11.4 mV lower at every crossing, 16.9 to 23.2 mV |
+| droop after a write | 2.6 to 4.1 mV higher, but 0.6 mV lower at sf | not measured |
 
-**Hold and read margins.** RSNM equals HSNM at every crossing, since RWL reaches only RA. At 1.2 V a higher threshold keeps each inverter's pull-down off over a wider input range and so widens the lobes, which is why ss has the largest margin and ff the smallest. Heat lowers every threshold and takes 20 to 26 mV off at each corner, so ff at 85 °C is the worst crossing, still 298 mV clear of the limit. At 0.9 V and 0.6 V the corner order changes. The PMOS (pfet_01v8_lvt) have far lower thresholds than the NMOS (nfet_01v8_lvt), so at a low supply the pull-down is the weak side of each inverter and the lobes are set by its overdrive. fs has the slow NMOS and the fast PMOS, which skews the inverters further, and gives the smallest margins (288 mV at 0.9 V, 80 mV at 0.6 V). sf has the fast NMOS and the slow PMOS, which balances them, and gives the largest at 0.6 V (249 mV). At fs the temperature hardly moves hsnm_0v9 (288.47 to 289.29 mV).
+**Hold and read margins.** RSNM equals HSNM at every crossing, since RWL reaches only RA. With PD as narrow as PU, fs gives the smallest margin at every supply. Its slow NMOS and fast PMOS put the switching point of each inverter high, as at the sizes of `habsize first` (Sizes above). ss has the largest margin at 1.2 V, since a higher threshold keeps each pull-down off over a wider input range. Heat lowers every threshold and takes 22 to 31 mV off at each corner, so fs at 85 °C is the worst crossing, still 259 mV clear of the limit. At 0.9 V and 0.6 V the PMOS (pfet_01v8_lvt), with far lower thresholds than the NMOS (nfet_01v8_lvt), make the pull-down the weak side of each inverter. fs skews the inverters further and gives 238 mV at 0.9 V and 47 mV at 0.6 V, while sf balances them and gives the largest margins at both (377 and 249 mV).
 
-**Write.** The write butterfly's square is set by how far the curve of the inverter that Q drives stays from the held-down Q, and the pull-ups lift that curve (Results above). So sf, with the slow PMOS, has the smallest square at both supplies, and fs, with the fast PMOS, the largest at 1.2 V, on the rail line at 27 °C. Heat takes 16 to 36 mV off. vtrip answers the other question, PGL against the pull-up of Q, and ranks the corners the other way: the write is hardest at fs (295.64 mV, 133.64 mV at 0.9 V), where PGL is a slow NMOS against fast PMOS, and easiest at sf. Temperature moves vtrip by a few mV only, and 0.9 V lowers it by 152 to 167 mV, so WBL must come within 134 mV of ground at fs to write.
+**Write.** The write butterfly's square is set by how far the curve of the inverter that Q drives stays from the held-down Q, and the pull-ups lift that curve (Results above). So sf, with the slow PMOS, has the smallest interior square at both supplies, and fs, with the fast PMOS, the largest at 1.2 V and 27 °C. Its square lies on the rail line at both temperatures. Heat takes 7 to 30 mV off. vtrip answers the other question, PGL against the pull-up of Q, and ranks the corners the other way. The write is hardest at fs (319.67 mV, 140.63 mV at 0.9 V), where PGL is a slow NMOS against fast PMOS, and easiest at sf. Heat raises vtrip by 2 to 11 mV, and 0.9 V lowers it by 173 to 189 mV, so WBL must come within 141 mV of ground at fs to write.
 
-**Read.** The read stack, RA and RD, is nfet_01v8 alone, so the read is slowest at fs and ss, the slow NMOS corners, and fastest at sf. At 1.2 V heat changes tread by less than 0.0015 ns, because the lower threshold and the lower mobility nearly cancel. At 0.9 V the stack runs near its threshold, the threshold wins, and the hot read is faster (0.79174 ns at fs and 27 °C, 0.49974 ns at 85 °C). The slowest nominal read, at fs and 0.9 V, is within 1 ns, but mismatch spreads tread_0v9 past 5 ns at 27 °C (Results of the 16-cell column), and this study adds no samples.
+**Read.** The read stack, RA and RD, is nfet_01v8 alone, so the read is slowest at fs and ss, the slow NMOS corners, and fastest at sf. At 1.2 V heat slows it by 0.0019 to 0.0031 ns, as the lower mobility outweighs the lower threshold. At 0.9 V the stack runs near its threshold, the threshold wins, and the hot read is faster (0.65672 ns at fs and 27 °C, 0.5206 ns at 85 °C). The slowest nominal read, at fs and 0.9 V, is within 1 ns. This study adds no samples, and the column's sampled read figures (Results of the 16-cell column) were not taken with RD at 0.50 um.
 
-**Droop.** At tt, ss, ff and fs, droop is the charge that RM takes from RBL when RA turns on, as the droop section above describes. Heat raises that charge by 44 to 52 aC in the stack bench, about 3 mV on 15 fF, and droop rises by 2.6 to 3.0 mV (run cr2). sf is different. The droop bench writes '1' into row 15 from 7 to 9.1 ns and reads it at 11 ns, and before the write the row held '0', so XL15 starts from VDD. Only PX, gated by VSS, pulls XL down after the write, and at sf it is a slow PMOS, so XL15 is still at 472 mV when RWL rises, against 252 mV at ff (run cr3). RD is a fast NMOS at sf and conducts with that gate voltage while XL decays. The stack bench, whose cells have held '1' for long, gives a hand droop of only 21.3 mV at sf and 27 °C. At 85 °C XL15 falls faster and is at 386 mV when RWL rises, so droop falls to 41.2 mV. ss has XL15 nearly as high (427 mV), but its RD is a slow NMOS and its droop stays at 24.8 mV. The write_read bench shows the same effect on the cell alone, 1 ns after the write: 38.454 mV at sf and 27 °C, 27.535 mV at 85 °C, and 12 to 17 mV elsewhere, with Q written to at least 1166 mV at every crossing. This is design review R2's slow recovery after a write, much weaker with PX gated by VSS than by its own output, but not gone. At 0.9 V the droop is 13.9 to 22.1 mV at every crossing, with sf still the highest.
+**Droop.** Droop is mostly the charge that RM15 takes from RBL when RA turns on, as the droop section above describes. In the stack bench heat raises that charge by 42 to 56 aC, about 3 mV on 16 fF, and droop rises by 2.5 to 3.7 mV at tt, ss, ff and fs. The hand check from the stack bench gives 19.0 to 23.4 mV, 5.7 to 10.8 mV below the bench at every crossing (run cr5). Its cells have held their '1' for long, while the droop bench writes '1' into row 15 from 7 to 9.1 ns and reads it at 11 ns. Row 15 held '0' before that write, so XL15 starts from VDD, and while RA and RD are both off, its fall pulls RM15 below ground through RD's gate. When RWL rises, RM15 is 73 to 173 mV below ground at tt, ss, ff and fs, and RA lifts it from there (run cr6).
 
-**Rejected PX gates.** In write_read the PX gate on its own output leaves Q at 727 mV when WL falls at sf and 27 °C and droops RBL by 88.5 mV, and by 65.9 mV at 85 °C. With PX on the inverter's input RBL is fully discharged at every crossing. The choice of the VSS gate stands at all twenty.
+At sf, PX is a slow PMOS and XL15 falls slowest, to 449 mV at 27 °C and 360 mV at 85 °C when RWL rises, against 197 to 407 mV at the other corners. RM15 is then only 12 and 22 mV below ground, but RD, a fast NMOS at sf, conducts with that gate while XL15 decays through the window (to 393 and 298 mV). Droop at sf is 30.774 mV at 27 °C, the highest of the five corners there, and 30.291 mV at 85 °C, within the other corners' 28.577 to 32.658 mV. Heat speeds the fall of XL15 at sf and lowers droop there by 0.5 mV, where it raises droop at every other corner. The write_read bench, which reads the cell alone 1 ns after its write, agrees. XL is at 481.96 mV at sf and 27 °C when RWL rises, yet RBL droops only 19.879 mV there and 16.7 to 24.3 mV over all ten crossings, with Q written to at least 1175 mV at every one. At 0.9 V the droop is 16.9 to 23.2 mV at every crossing, highest at tt and ff at 85 °C.
 
-The worst droop crossing, sf at 27 °C, lies outside both rows that bound a read of '1' in millivolts. rbl_droop is set at ff and 85 °C, and the sense margin row of the 16x16 release at ff and fs at 85 °C. The pattern rows do run sf at 27 °C, reading each row in the cycle after its write, but they count errors and give no margin. A wider PX would pull XL down faster after a write, and a later read after the write of its row would leave XL lower, and either change needs this study run again.
+**Rejected PX gates.** In write_read the PX gate on its own output leaves Q at 791 mV when WL falls at sf and 27 °C, against 1185 mV with the VSS gate, and droops RBL by 18.6 to 28.2 mV, 1.9 to 4.8 mV more than the VSS gate at every crossing. With PX on the inverter's input RBL is fully discharged at every crossing. The VSS gate gives the higher written '1' and the lower droop at all ten crossings of write_read.
 
-Not run: mismatch samples at any crossing, the leak, pattern and node_x benches, write_read at 0.9 V (its deck has no 0.9 V pass), the schematic netlist, and temperatures other than 27 and 85 °C.
+Both droop rows bound a read of '1' in millivolts over 40 samples, rbl_droop at ff and 85 °C and rbl_droop_sf at sf and 27 and 85 °C. The highest nominal droop, 32.658 mV at fs and 85 °C, is 17 mV inside the limit at a crossing that neither row judges. The sense margin row of the 16x16 release does run fs at 85 °C, on its own bench.
+
+Not run: mismatch samples at any crossing (rbl_droop_sf's own 40 samples among them), the leak, pattern and node_x benches, write_read at 0.9 V (its deck has no 0.9 V pass), the schematic netlist, and temperatures other than 27 and 85 °C.
