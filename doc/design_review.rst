@@ -1,7 +1,7 @@
 Design review faults
 ====================
 
-The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12 and R18 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. R24 and R27 came from a review that ran signoff's drc on the sweep's drawings, and R25 from one that ran the README's commands. We keep each here with its fix and with the test or run of this project that covers it.
+The faults R1 to R7 were found before design work began, R8 to R11 in the first snm runs on the extracted cell and a later review of the write definition, R12 in the device runs of ``habsize first``, and R18 in the first droop runs on the extracted column. R1 to R11 are described in full in "Design review of the architecture", and R12, R18 and R30 only here. R13 to R17 of that document concern the datasheet, the studies and the 16x16 release, and join this table with the parts that they cover, so far R15 with the weak write access study, R16 with ``habsize sheet`` and R17 with ``habsize pick`` and the studies. R24 and R27 came from a review that ran signoff's drc on the sweep's drawings, R25 from one that ran the README's commands, and R30 from the sign-off of a droop row at sf. We keep each here with its fix and with the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - high
      - With PX gated by its own output at sf, Q was 0.70 V when WL fell and 0.96 V after 50 ns. A read 1 ns after the write drooped RBL by 66 mV in 10 ns.
      - PX is gated by VSS, which keeps XL at 0.23 V in a held '1' and raises HSNM at sf from 308 to 482 mV. The pattern bench reads each row in the cycle after it is written.
-     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row reads each row of the extracted 8x8 array in the cycle after its write, with RWL rising 1.25 ns after that row's WL has fallen and while the next row is written, and ``signoff run`` finds 0 wrong bits at the five corners at 1.2 V (run a2 of ``runs/array.md``). The pattern bench is described in ``doc/ppn10t.md``. The crossings study runs write_read at the five corners and at 27 and 85 °C: a read 1 ns after the write droops RBL by 38.5 mV at sf and 27 °C and by 12 to 28 mV elsewhere. The droop bench, which reads row 15 1.9 ns after writing it, gives 51.8 mV at sf and 27 °C with nominal devices, past the 50 mV of rbl_droop at a crossing that the row does not judge, because XL is still at 472 mV there when the read starts (runs cr1 and cr3 of ``runs/crossings.md``).
+     - The PX gate study of ``doc/ppn10t.md`` on the node_x and write_read benches (runs p1 and p2 of ``runs/px_gate.md``). With PX gated by VSS, Q is 1.18 V when WL falls at sf and a read 1 ns after the write droops RBL by 30 mV in 10 ns, against 0.73 V and 81 mV with PX gated by its own output. The pattern row reads each row of the extracted 8x8 array in the cycle after its write, with RWL rising 1.25 ns after that row's WL has fallen and while the next row is written, and ``signoff run`` finds 0 wrong bits at the five corners at 1.2 V (run a2 of ``runs/array.md``). The pattern bench is described in ``doc/ppn10t.md``. The crossings study runs write_read at the five corners and at 27 and 85 °C, where a read 1 ns after the write droops RBL by 16.7 to 24.3 mV (run cr4 of ``runs/crossings.md``). The row rbl_droop_sf runs the droop bench, which reads row 15 1.9 ns after writing it, at sf, 27 and 85 °C, over 40 samples (R30).
    * - R3. The write butterfly has no flip point
      - high
      - At tt in write mode even 1.0 V of DC noise at both inverter inputs does not bring the old state back. A rotated square at the end of the forced curve reports about 513 mV that no gap supports.
@@ -66,7 +66,7 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - low
      - In three model shapes whose separation still narrows at the rail, noise sources flip the cell 8 to 10 mV below the rail square, because noise pushes the inputs past the rail where the curves keep closing.
      - The design notes call a marked figure an upper bound and give the count of marked samples. The snm_open comparison gets a rail-bounded case, a listed miss if the two methods are more than 10 mV apart.
-     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs at the sizes of ``habsize first``, and in 6 of 11 at the picked sizes (run pk5 of ``runs/pick.md``). No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``). The datasheet, ``doc/datasheet/ppn10t.md``, calls each marked figure an upper bound and counts the marked samples at each corner from the project row wsnm_at_rail: 36 of 40 at fs and none elsewhere at 1.2 V in the sign-off run that it names.
+     - ``snm-methods-wsnm-fs`` of ``tests/sim/snm_methods.test`` is the rail-bounded case: the square is on the rail line in 11 of 11 runs at fs at the sizes of ``habsize first``, in 6 of 11 at the picked sizes (run pk5 of ``runs/pick.md``), and in 11 of 11 at the committed ones. No noise up to 1.2 V brings the old state back there, so it stays a listed miss with its figures (run m2 of ``runs/snm.md``). On the model cell of ``doc/ppn10t.md`` a rail square can read far higher: at PG = 3.0 in 5 mV steps it gives 650.8 mV where a neck that falls between the sweep points holds 502 mV, a listed miss of the unit tests (``snm-write-model-step``). The datasheet, ``doc/datasheet/ppn10t.md``, calls each marked figure an upper bound and counts the marked samples at each corner from the project row wsnm_at_rail: 40 of 40 at fs and none elsewhere at 1.2 V in the sign-off run that it names.
    * - R12. The size reader took widths that the kit cannot simulate
      - medium
      - The reader allowed W down to 0.36 um for nfet_01v8 and pfet_01v8_lvt. Neither has a model bin below 0.42 um, and ngspice stops on such a device with "could not find a valid modelname", so a sweep or a hand sizing could have written a size file that no bench can run.
@@ -107,3 +107,8 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - ``habsize mc ppn10t -runs 40 -seed 11`` stopped on tt seed 110012, whose node_x output reading rose 139 uV at its second point against the 0.1 mV that the curve check allowed, while the curve decks kept ngspice's default reltol of 1e-3. sf seed 110003 rose 757 uV at its eighth point. Every plain ``habsize mc`` ran node_x and leak, which judge no row over samples.
      - The snm, snm_open and node_x decks set reltol 1e-5 and vntol 1e-6, and the curve check refuses a point more than 2·(reltol·|V| + vntol) above the lowest point before it (``doc/ppn10t.md``). ``habsize mc`` runs by default the benches of the rows judged over samples; node_x, leak and write_trip run under mismatch only when ``-benches`` names them.
      - Study c1 of ``runs/mc.md``: the rise is the solver's error, gone at reltol 1e-4 and below. The fixture tests ``node_x-fixture-*`` of ``tests/node_x.test`` on the kept curves, and ``snm-file-rising-*`` and ``snm-deck-tolerances`` of ``tests/snm.test``. ``tests/sim/mc_curves.test`` runs node_x on seed 110012 against the fixture and a two-sample extracted ``habsize mc`` on the default benches. Runs mc-5 (``habsize mc ppn10t -runs 40 -seed 11``, 200 runs), mc-6 (``-runs 200 -seed 11 -benches node_x``, 1,000 runs) and mc-7 (500 extracted samples of snm and node_x at five corners, 5,000 runs) of ``runs/mc.md`` ran with no failed run. Every kept folder of mc-6 and mc-7 passes the present check again, and the largest rise in them is 0.12 of what it allows.
+   * - R30. A read of '1' 2 ns after its write drooped RBL past 50 mV at sf
+     - high
+     - 361.87 mV, worst of 40 samples at 27 °C (run ds1 of ``runs/droop_sf.md``).
+     - RD 0.42/0.50, PX 1.65 and PD 0.42 um.
+     - rbl_droop_sf, 43.95 mV at worst (run ds12).

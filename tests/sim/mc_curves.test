@@ -12,7 +12,12 @@ set fixtures [file join $root tests fixtures node_x tt_110012]
 # exit status and output of habsize
 proc habsize {args} {
     global root
-    set channel [open |[list [info nameofexecutable] [file join $root bin habsize] {*}$args 2>@1] r]
+    habsize_in $root {*}$args
+}
+
+# the same, run from another copy of the project
+proc habsize_in {project args} {
+    set channel [open |[list [info nameofexecutable] [file join $project bin habsize] {*}$args 2>@1] r]
     set output [string trimright [read $channel]]
     set status [catch {close $channel} message options]
     if {$status} {
@@ -38,14 +43,31 @@ proc apart {filea fileb} {
     return $most
 }
 
+# a copy of the project, without its build, at the sizes of the fixture's run;
+# it lies in the build folder, which it does not copy
+proc fixture_project {} {
+    global root
+    set copy [file join $root build mc_curves_project]
+    file delete -force $copy
+    file mkdir $copy
+    foreach entry [glob -directory $root -tails *] {
+        if {$entry ne "build"} {
+            file copy [file join $root $entry] [file join $copy $entry]
+        }
+    }
+    file copy -force [file join $root tests fixtures node_x tt_110012.param] [file join $copy sizes ppn10t.param]
+    return $copy
+}
+
 # the figures and curves of the unit tests' fixture, within 10 uV a point
 test mc-curves-node-x-110012 {node_x at tt on seed 110012 through its post script} -body {
-    lassign [habsize mc ppn10t -runs 40 -seed 11 -sample 11 -corners tt -benches node_x -j 1] status output
+    set project [fixture_project]
+    lassign [habsize_in $project mc ppn10t -runs 40 -seed 11 -sample 11 -corners tt -benches node_x -j 1] status output
     set shown {}
     foreach {line name value} [regexp -all -inline -line {^tt sample 11 node_x\.(hsnm_\S+) = (\S+)$} $output] {
         lappend shown $name [expr {abs($value - [dict get {hsnm_vss 481.16 hsnm_input 495.87 hsnm_output 339.47} $name]) <= 0.05}]
     }
-    set folder [file join $root build runs mc tt_seed_110012 node_x]
+    set folder [file join $project build runs mc tt_seed_110012 node_x]
     set curves {}
     foreach reading {vss input output} {
         foreach forced {q qb} {
@@ -77,5 +99,5 @@ test mc-curves-extracted-default {habsize mc ppn10t -runs 2 -seed 0 -extracted} 
         [lsort -unique [lmap row $rows {lindex $row 2}]] $numbers
 } -result {0 {habsize mc: wrote mc-1.csv and mc-1.md} snm 10 {ff fs sf ss tt} 1}
 
-file delete -force [file join [temporaryDirectory] mc_curves]
+file delete -force [file join [temporaryDirectory] mc_curves] [file join $root build mc_curves_project]
 cleanupTests

@@ -62,7 +62,7 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
 `habsize help` lists the commands, and `habsize help COMMAND` gives a command's options.
 
-A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`. The sweep names the benches of the rows that the pick judges and the printed write trip. With every bench of the cell it stops at point 3 (wpd 0.42, lpu 0.50), where the leak bench's current at ss and 27 °C still moves 1.2% over the last 10 us of its hold, past the 1% that its check allows (run pk7 of `runs/pick.md`).
+A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`. The sweep names the benches of the rows that the pick judges and the printed write trip. With every bench of the cell it stops at point 3 (wpd 0.42, lpu 0.50), where the leak bench's current at ss and 27 °C still moves 1.2% over the last 10 us of its hold, past the 1% that its check allows (run pk7 of `runs/pick.md`). The pick judges the bitcell alone, so the sign-off of its sizes can still miss a row of the column. The sizes that this sequence gives (PD 1.26, PX 0.84, RD 0.42/0.15 um) miss rbl_droop_sf, and the committed ones set PD, PX and RD from the droop runs of `runs/droop_sf.md` instead (`git checkout sizes` brings them back).
 
     habsize first ppn10t -vdd 1.2
     habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10} -benches {snm write_trip}
@@ -75,7 +75,7 @@ A full sizing runs the four sizing commands in turn, then `make netlists layout`
 
 `make signoff` netlists the schematics and testbenches with xschem and draws the layout with Magic before it runs the sign-off. `make benches` writes the testbench decks alone, into `build/benches/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
-`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 120 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. A bench's post script is run through `habsize mc` on the node_x bench, and a failing one must stop the run pool with its folder named. The node_x bench runs again on seed 110012 at tt, the sample that once stopped a 40-sample Monte Carlo, against the curves kept in `tests/fixtures/node_x/`, and a two-sample `habsize mc -extracted` runs on its default benches. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
+`make test` builds the netlists, the layout and the benches, runs the tests of `tests/`, which need no build, and then those of `tests/sim/`, which run ngspice and `signoff sim`, mostly on the schematic (about 120 ngspice runs, three of them the pattern bench on the 8x8 array). The hand figures of `habsize first` are held there against the levels, snm and read_cell benches on the extracted cell, the hold leakage against the sum of the off currents of its device runs, and the droop against its hand calculation on the extracted column. A bench's post script is run through `habsize mc` on the node_x bench, and a failing one must stop the run pool with its folder named. The node_x bench runs again on seed 110012 at tt, the sample that once stopped a 40-sample Monte Carlo, in a copy of the project at the sizes kept with its curves in `tests/fixtures/node_x/`, against those curves, and a two-sample `habsize mc -extracted` runs on its default benches. Each set ends with a line `N passed, N failed`. Failing cases that we keep are named with their reason in the set's `misses.txt` and count as listed misses.
 
 A layout script can also be run alone.
 
@@ -103,7 +103,7 @@ The column's and the array's scripts, `layout/ppn10t_col16.tcl` and `layout/ppn1
 | File | Contents |
 |---|---|
 | bin/setup, packages.txt | the set-up of a fresh machine, which `.ci/run` shares, and its Debian packages |
-| sizes/ppn10t.param | sizes of the PPN10T cell, written by `habsize pick` |
+| sizes/ppn10t.param | sizes of the PPN10T cell, whose head names the runs that set them |
 | habsize/sizes.tcl | the size reader, which checks each size against the kit's and the project's smallest W and L, rounds new sizes to the grid and writes size files |
 | bin/habsize, habsize/first.tcl | `habsize` and its first command, hand sizing from one device run per type |
 | benches/ppn10t_*.spice | device constants of the three device types at the cell's sizes |

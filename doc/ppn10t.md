@@ -13,35 +13,40 @@ The cell is the one of "An improved read-assist energy efficient single ended P-
 | RA | read access | nfet_01v8 | RWL | RBL / RM | wra/lra |
 | RD | read driver | nfet_01v8 | XL | RM / VSS | wrd/lrd |
 
-The sizes are in `sizes/ppn10t.param`, written by `habsize pick` under the goal rsnm_3s and an area of at most 25 um² (run pk1 of `runs/pick.md`). `habsize first` had set every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD), from the hand equations of `doc/sizing.md`, and the pick widened PD to 1.26 um. The studies below began from earlier sizes still, with PD at 0.84/0.35 and PG at 0.63/0.35, and each names the sizes it ran at.
+The sizes are in `sizes/ppn10t.param`. `habsize first` set every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD), from the hand equations of `doc/sizing.md`. `habsize pick`, under the goal rsnm_3s and an area of at most 25 um², then widened PD to 1.26 um (run pk1 of `runs/pick.md`). Sign-off of those sizes found a read of '1' soon after its write drooping RBL far past 50 mV at sf (row rbl_droop_sf), so PX, RD and PD were set again on the extracted column (runs ds1 to ds11 of `runs/droop_sf.md`). The studies below began from earlier sizes still, with PD at 0.84/0.35 and PG at 0.63/0.35, and each names the sizes it ran at.
 
 ## Sizes
 
-| Device | First (W/L, um) | Picked (W/L, um) |
-|---|---|---|
-| PD | 0.42/0.35 | 1.26/0.35 |
-| PU | 0.42/0.35 | 0.42/0.35 |
-| PX | 0.84/0.35 | 0.84/0.35 |
-| PG | 0.42/0.35 | 0.42/0.35 |
-| RA, RD | 0.42/0.15 | 0.42/0.15 |
+| Device | First (W/L, um) | Picked (W/L, um) | Committed (W/L, um) |
+|---|---|---|---|
+| PD | 0.42/0.35 | 1.26/0.35 | 0.42/0.35 |
+| PU | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 |
+| PX | 0.84/0.35 | 0.84/0.35 | 1.65/0.35 |
+| PG | 0.42/0.35 | 0.42/0.35 | 0.42/0.35 |
+| RA | 0.42/0.15 | 0.42/0.15 | 0.42/0.15 |
+| RD | 0.42/0.15 | 0.42/0.15 | 0.42/0.50 |
 
-At the sizes of `habsize first` the hold and read margin is lowest at fs, where the slow NMOS and the fast PMOS put the switching point of each inverter high. A wider PD pulls it down, and the sweep of run pk1 found the best worst-corner mean-3σ at 1.26 um, where sf and ff become the limiting corners. The write margin loses 8 mV at sf, far above its limit, and the read stack is untouched.
+At the sizes of `habsize first` the hold and read margin is lowest at fs, where the slow NMOS and the fast PMOS put the switching point of each inverter high. A wider PD pulls it down, and the sweep of run pk1 found the best worst-corner mean-3σ at 1.26 um, where sf and ff become the limiting corners.
 
-| Row | Limit | First | Run | Picked | Run |
+The pick judges the bitcell alone, and the column's rows came to the sign-off. After a write of '1' over a '0', node XL starts at VDD and falls only through PXL, whose gate is on VSS, so the last part of its fall is in subthreshold. At sf PXL is a slow PMOS and XL15 is still near 0.5 V when the droop bench reads row 15 2 ns after its write, while RD, a fast NMOS there, conducts. At the picked sizes the worst of the 40 samples drooped 361.87 mV. XL15 at the read does not rank the samples, so the tail is RD's own mismatch (runs ds1 and ds2). A longer RD leaks less at that gate voltage and has less mismatch, and a wider PX pulls XL down faster. Both make the cell wider or taller, and PD gives its width back to keep the cell within 25 um². With RD at 0.42/0.50 um and PX at 1.65 um the worst sample droops 43.95 mV (run ds9). The hold margin is lowest at fs again, 48 mV below the picked sizes and 252 mV clear of its limit, and the read is 38% slower, at 15% of its limit.
+
+| Row | Limit | Picked | Run | Committed | Run |
 |---|---|---|---|---|---|
-| hsnm, rsnm (mean-3σ) | ≥ 150 mV | 403.9 mV at fs | s6 | 450.8 mV at sf | pk3 |
-| wsnm (mean-3σ) | ≥ 150 mV | 462.5 mV at sf | s6 | 454.4 mV at sf | pk3 |
-| wsnm_nominal | ≥ 150 mV | 496.37 mV at sf | s6 | 479.30 mV at sf | pk3 |
-| read_delay | ≤ 1 ns | 0.11685 ns at fs | c5 | 0.11134 ns at fs | pk3 |
-| read_delay_nominal | ≤ 1 ns | 0.0605 ns at fs | c5 | 0.0591 ns at fs | pk3 |
-| rbl_droop | ≤ 50 mV | 31.13 mV | c5 | 30.34 mV | pk3 |
-| area | ≤ 25 um² | 18.865 um² | c5 | 23.501 um² | pk3 |
-| retention_0v6 (stretch, mean-3σ) | ≥ 0 mV | 21.3 mV at fs | s6 | 53.4 mV at fs | pk3 |
-| hsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 210.3 mV at fs | s6 | 263.5 mV at fs | pk3 |
-| wsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 366.0 mV at sf | s6 | 368.2 mV at sf | pk3 |
-| read_delay_0v9 (stretch) | ≤ 1 ns | 4.878 ns, one fs sample with no fall | c5 | 4.846 ns, two fs samples with no fall | pk3 |
+| hsnm, rsnm (mean-3σ) | ≥ 150 mV | 450.8 mV at sf | pk3 | 402.48 mV at fs | ds12 |
+| wsnm (mean-3σ) | ≥ 150 mV | 454.4 mV at sf | pk3 | 462.35 mV at sf | ds12 |
+| wsnm_nominal | ≥ 150 mV | 479.30 mV at sf | pk3 | 493.99 mV at sf | ds12 |
+| read_delay | ≤ 1 ns | 0.11134 ns at fs | pk3 | 0.15353 ns at fs | ds12 |
+| read_delay_nominal | ≤ 1 ns | 0.0591 ns at fs | pk3 | 0.08325 ns at fs | ds12 |
+| rbl_droop (ff, 85 °C) | ≤ 50 mV | 30.34 mV | pk3 | 29.757 mV | ds12 |
+| rbl_droop_sf (sf, 27 and 85 °C) | ≤ 50 mV | 361.87 mV at 27 °C | ds1 | 43.945 mV at 27 °C | ds12 |
+| area | ≤ 25 um² | 23.501 um² | pk3 | 24.858 um² | ds12 |
+| retention_0v6 (stretch, mean-3σ) | ≥ 0 mV | 53.4 mV at fs | pk3 | 18.06 mV at fs | ds12 |
+| hsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 263.5 mV at fs | pk3 | 208.99 mV at fs | ds12 |
+| wsnm_0v9 (stretch, mean-3σ) | ≥ 150 mV | 368.2 mV at sf | pk3 | 365.45 mV at sf, 283.22 mV at fs on the rail line | ds12 |
+| read_delay_0v9 (stretch) | ≤ 1 ns | 4.846 ns, two fs samples with no fall | pk3 | 4.0894 ns at fs, every sample falls | ds12 |
+| rbl_droop_0v9 (stretch, ff, 85 °C) | ≤ 50 mV | 24.62 mV | pk3 | 25.277 mV | ds12 |
 
-Runs s6 in `runs/snm.md` (18.796 um² cell, before the column's top margin), c5 in `runs/column.md` and pk3 in `runs/pick.md`. The weak write access fault is still not caught at the picked sizes (run pk4).
+Run pk3 in `runs/pick.md` is the sign-off of the picked sizes, and ds1 and ds12 are in `runs/droop_sf.md`. At fs and 0.9 V every write square lies on the rail line, so that figure is an upper bound. The narrow PD costs most at the lowest supply: retention at 0.6 V keeps 18 mV at fs. The weak write access fault is still not caught (Weak write access study).
 
 ## Ports
 
@@ -195,7 +200,7 @@ RSNM equals HSNM in every run, as the paper expects of a read-decoupled cell (se
 
 The write access holds Q below 0.04 to 0.09 V over the whole sweep of QB, so curve B hardly leaves the QB axis. At tt, ss, ff and sf the separation turns up again before the end of B, and WSNM is an interior neck of 479 to 575 mV. At fs it still narrows where B ends, so every figure there is the square on the rail line and counts as an upper bound. The worst corner, sf, has no marked sample at 1.2 V, so the row's figure rests on interior necks alone. The weak write access fault (PG at 0.42/0.70) leaves 422 to 476 mV at the five corners (run s5), as R1 foresaw, so it is not caught.
 
-At the picked sizes the project rows wsnm_at_rail and wsnm_0v9_at_rail count the marked samples of the sign-off's own runs, and the datasheet, `doc/datasheet/ppn10t.md`, prints them beside each corner's write trip. In the sign-off run that the datasheet names, 36 of 40 samples at fs are on the rail line at 1.2 V and none at the other corners, so wsnm at fs is an upper bound and the row's worst corner, sf, again rests on interior necks. At 0.9 V every sample is marked at tt, ss, ff and fs, and none at sf.
+The project rows wsnm_at_rail and wsnm_0v9_at_rail count the marked samples of the sign-off's own runs, and the datasheet, `doc/datasheet/ppn10t.md`, prints them beside each corner's write trip. At the committed sizes, in the sign-off run that the datasheet names, every sample at fs is on the rail line at 1.2 V and none at the other corners, so wsnm at fs is an upper bound and the row's worst corner, sf, rests on interior necks. At 0.9 V every sample is marked at tt, ss, ff and fs, and none at sf.
 
 ### Second check of hsnm
 
@@ -301,15 +306,15 @@ The study is at tt and 27 °C on the schematic only, with mismatch at one point.
 
 The write_trip bench (`xschem/write_trip_tb.sch`) holds the cell at '1' with WL high, WBLB and RBL at VDD and RWL low, and sweeps WBL down from VDD in 1 mV steps. vtrip is the WBL voltage at which Q falls through QB, and vtrip_0v9 comes from the same run after `alterparam vdd=0.9`. A nodeset puts Q at '1' at every dc point, because with both bitlines at VDD the cell is bistable and ngspice in HSPICE mode solves each point afresh. The deck checks that Q is high at WBL = VDD and prints `failed` otherwise, and where Q never flips the measure finds no crossing and the figure has no value. A higher vtrip is an easier write. The specification bounds vtrip nowhere, so `signoff/ppn10t.toml` declares it in two stretch rows of its own, write_trip and write_trip_0v9, without a bound: `signoff run` measures and prints them on the extracted cell at the five corners and gates nothing on them.
 
-| Corner | vtrip (mV) | vtrip_0v9 (mV) |
-|---|---|---|
-| tt | 431.65 | 234.63 |
-| ss | 420.64 | 227.60 |
-| ff | 445.67 | 245.66 |
-| sf | 508.63 | 317.58 |
-| fs | 366.68 | 170.64 |
+| Corner | vtrip, starting sizes (mV) | vtrip_0v9, starting sizes (mV) | vtrip, committed sizes (mV) | vtrip_0v9, committed sizes (mV) |
+|---|---|---|---|---|
+| tt | 431.65 | 234.63 | 399.65 | 214.63 |
+| ss | 420.64 | 227.60 | 391.62 | 210.61 |
+| ff | 445.67 | 245.66 | 417.66 | 228.65 |
+| sf | 508.63 | 317.58 | 498.61 | 316.59 |
+| fs | 366.68 | 170.64 | 319.67 | 140.63 |
 
-Extracted cell, nominal devices, run t1 of `runs/write_trip.md`. Over samples 1 to 10, vtrip spans 404.65 to 442.66 mV at tt and 340.67 to 379.67 mV at fs (run t2). The write is hardest at fs and easiest at sf. In the kit's models of these devices fs has the slow NMOS and the fast PMOS (fitted Vt of PGL 540 mV and of PUR 99 mV, against 479 and 239 mV at tt, from the hand bench of run t3), so PGL pulls weakest against the strongest pull-up there. Even so, WBL trips the cell at 367 mV at fs. The butterfly ranks fs the other way, with the highest WSNM of the five, on the rail line (Results above). Its square is set by how far curve A, the inverter that Q drives with PGR pulling QB up, stays from the held-down Q, and the fast PMOS at fs lift curve A. vtrip instead sets PGL directly against the pull-up of Q, so the two figures answer different questions.
+Extracted cell, nominal devices, run t1 of `runs/write_trip.md` at the starting sizes and the sign-off run ds12 of `runs/droop_sf.md` at the committed ones, where PG is narrower and PX wider, and every trip is 1 to 47 mV lower. Over samples 1 to 10, vtrip spans 404.65 to 442.66 mV at tt and 340.67 to 379.67 mV at fs (run t2). The write is hardest at fs and easiest at sf. In the kit's models of these devices fs has the slow NMOS and the fast PMOS (fitted Vt of PGL 540 mV and of PUR 99 mV, against 479 and 239 mV at tt, from the hand bench of run t3), so PGL pulls weakest against the strongest pull-up there. Even so, WBL trips the cell at 367 mV at fs. The butterfly ranks fs the other way, with the highest WSNM of the five, on the rail line (Results above). Its square is set by how far curve A, the inverter that Q drives with PGR pulling QB up, stays from the held-down Q, and the fast PMOS at fs lift curve A. vtrip instead sets PGL directly against the pull-up of Q, so the two figures answer different questions.
 
 ### Hand estimate
 
@@ -326,7 +331,7 @@ The flip comes when PGL pulls Q down to the switching point VM of the inverter t
 2. With Q at VM and QB still low (0.2 V), PUR and PXR in series source about 12 uA into Q. Both are in the linear region, and the node XR between them settles where their currents match.
 3. PGL has its gate at VDD and its source on WBL. The WBL at which it sinks those 12 uA from Q at VM, in the linear region, is the trip estimate, 424.5 mV.
 
-The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it read 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` was a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less. At the picked sizes, with PD three times as wide as PG, it reads 347.3 against 373.6 mV, 7.0% low, and the test passes again (run pk5 of `runs/pick.md`).
+The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `hand` (`habsize/hand.tcl`) makes the single-device run and the estimate at any corner, and `tests/sim/hand.test` requires it to lie within 10% of the write_trip bench at tt (run t3). A figure off by a factor of 2 falls far outside that window. So does a factor of 2 in the strength of PGL (507 or 308 mV) or of the pull-up stack (320 mV for twice the strength), from `tclsh habsize/hand.tcl trip` with the constants above. The estimate is not sensitive enough to tell PGL from PDL, though: with PD's constants in place of PG's it gives 460 mV, 6% above the bench. The estimate holds at the other corners too, 421.2 against 422.63 mV at ss, 433.6 against 448.69 at ff, 476.5 against 510.62 at sf and 364.8 against 369.69 at fs. At the sizes of `habsize first` it read 365.4 against 411.7 mV at tt, 11.2% low, and `hand-against-bench` was a listed miss (run m3 of `runs/snm.md`). Step 2 holds QB at 0.2 V, but with PD no wider than PG, PGR lifts QB further before the flip and PUR sources less. At the picked sizes, with PD three times as wide as PG, it read 347.3 against 373.6 mV, 7.0% low, and the test passed (run pk5 of `runs/pick.md`). At the committed sizes PD is as narrow as PG again, and the estimate reads 341.8 against 402.6 mV, 15.1% low, so `hand-against-bench` is a listed miss of `tests/sim/misses.txt` once more.
 
 ## Weak write access study
 

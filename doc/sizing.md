@@ -136,11 +136,11 @@ The models of each corner come from a file that the tool cuts from the kit's `sk
 
 Sample k (from 0) of seed S runs at `.option seed=S*10000+k+1`, so `-seed 0` gives signoff's seeds 1 to 40, and `-sample K` runs one sample again and prints its figures. The Monte Carlo's statistics are those of signoff: the mean and the sample sigma (n-1) of each figure at each corner. The worst corner of a figure that a row bounds from below is the one with the lowest mean-3σ, and of one bounded from above the one with the highest mean+3σ. A figure that no row bounds (the write trip, the rail marks) has no worst corner. Run mc-1 of `runs/mc.md` gives signoff's own mean-3σ of every mismatch row of the snm bench at the five corners.
 
-A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the sizes of `habsize first` it is 18.8646 um², the same as the outline that the layout script prints from its own coordinates (18.7963 um² before the top edge margin of the column, in runs sweep-1 and mc-1), and at the picked sizes 23.5014 um². A point that the script cannot draw reads "not drawn" in the table. Each drawn point is also judged by `signoff run drc.toml --only drc` in its own folder, and its verdict follows the area: `clean`, or `not clean:` with the rules broken (run pk7 of `runs/pick.md`: 10 of the README grid's 30 points are clean). Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
+A sweep point gets a size file in its run folder, a schematic netlist from it and a layout from `layout/ppn10t.tcl` with that file, and its area is the bounding box of the point's GDS, measured by `layout/area.py`. At the sizes of `habsize first` it is 18.8646 um², the same as the outline that the layout script prints from its own coordinates (18.7963 um² before the top edge margin of the column, in runs sweep-1 and mc-1), at the picked sizes 23.5014 um², and at the committed ones 24.8577 um². A point that the script cannot draw reads "not drawn" in the table. Each drawn point is also judged by `signoff run drc.toml --only drc` in its own folder, and its verdict follows the area: `clean`, or `not clean:` with the rules broken (run pk7 of `runs/pick.md`: 10 of the README grid's 30 points are clean). Both tables end with a row `#end,N`, so a file cut short is refused when it is read back.
 
 ## Choice of sizes
 
-`habsize pick` turns the last sweep and the last Monte Carlo into the cell's sizes. It ranks only the points that are clean by the sweep's drc, and judges each on every binding row of the cell that the sweep measures (hsnm, rsnm and wsnm at mean-3σ, wsnm_nominal and the area), at every corner of the row, and drops the points outside `-max-area`. Of the rest it takes the point with the best worst-corner figure of the goal, and between equal goals the smaller area. The rows of the column and the array (read_delay, read_delay_nominal, rbl_droop, pattern) are not simulated by the sweep, so the pick names them as not judged, and the full sign-off of the chosen sizes judges them.
+`habsize pick` turns the last sweep and the last Monte Carlo into the cell's sizes. It ranks only the points that are clean by the sweep's drc, and judges each on every binding row of the cell that the sweep measures (hsnm, rsnm and wsnm at mean-3σ, wsnm_nominal and the area), at every corner of the row, and drops the points outside `-max-area`. Of the rest it takes the point with the best worst-corner figure of the goal, and between equal goals the smaller area. The rows of the column and the array (read_delay, read_delay_nominal, rbl_droop, rbl_droop_sf, pattern) are not simulated by the sweep, so the pick names them as not judged, and the full sign-off of the chosen sizes judges them. The sizes of run pk1 missed rbl_droop_sf there, a read of '1' 2 ns after its write at sf, and PD, PX and RD were set again on the extracted column (runs ds1 to ds11 of `runs/droop_sf.md`, and `doc/ppn10t.md`).
 
 Where two corners give exactly the same worst figure, the pick names the one that comes first in the row's list of corners. The goal, and a row without a list, take the corners in the order of the configuration (tt, ss, ff, sf, fs), whatever order the sweep's rows are in. So a point whose rsnm is lowest at both ss and sf is recorded at ss (the tests `pick-corner_tie` and `pick-corner_tie_reversed`).
 
