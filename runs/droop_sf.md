@@ -48,3 +48,18 @@ which draws, extracts and runs the 40 samples, 2026-12-26, about 40 s a run on 8
 No sample was over 50 mV at 85 °C except in run ds3. droop_0v9 stayed within 13.99 to 31.73 mV in every run but ds3, which reached 199.70 mV.
 
 A wider PX alone (ds3) lowers the mean but keeps RD's tail. A longer RD cuts the tail, since its mismatch shrinks with its area and its current at a gate near 0.5 V falls, but each 0.1 um of RD's length adds to the cell's height, and within 25 um² PX must then be narrower, so node X falls more slowly after the write. At 0.7 and 1.0 um (ds7, ds8) the mean rises again. Runs ds5, ds9 and ds11 meet the row at every sample. ds9 has the lowest mean at both temperatures and was chosen. Its worst sample, 43.95 mV, is 6 mV inside the limit, and the floor of about 25 mV is the charge that RM takes from RBL when RA turns on.
+
+## Run ds12: sign-off at the committed sizes
+
+`make signoff` at commit `b2fa6bc` (the sizes of run ds9), 2026-12-26, 8 min 47 s on 8 cores shared with other runs. DRC, LVS and extraction pass on the bitcell, the column and the array, and every binding row is met. The spec and faults checks stay open on their pending rows alone (the periphery's rows and the weak write access fault). The rows are tabled in `doc/ppn10t.md`, and the droop and read rows are:
+
+| Row | Corner | Range over 40 samples | Worst sample | Over the limit |
+|---|---|---|---|---|
+| rbl_droop_sf | sf, 27 °C | 25.05 to 43.945 mV | 16 | 0 |
+| rbl_droop_sf | sf, 85 °C | 26.924 to 36.304 mV | 16 | 0 |
+| rbl_droop | ff, 85 °C | 26.278 to 29.757 mV | 38 | 0 |
+| rbl_droop_0v9 (stretch) | ff, 85 °C | 19.294 to 25.277 mV | 38 | 0 |
+| read_delay | five corners | 0.03111 to 0.15353 ns | fs 31 | 0 |
+| read_delay_0v9 (stretch) | five corners | 0.10078 to 4.0894 ns | fs 31 | 3 at ss, 9 at fs |
+
+The droop figures at sf equal those of run ds9, as the layout and the seeds are the same. Every read at 0.9 V falls within 5 ns, where two fs samples of run pk3 did not.
