@@ -74,9 +74,9 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - ``sizes-reject-plvt-w-0p41`` and ``sizes-reject-kit-w-0p41`` of ``tests/sizes.test``, and ``first-snap-just-under`` of ``tests/first.test``, where a W of 0.4149 um is raised to 0.42 um.
    * - R15. No release can pass while the weak write access fault is not caught
      - high
-     - Under ``signoff run --release`` only a specification row recorded as out of reach may stand open, never a planted fault, and weak_write_access leaves wsnm_nominal at 399 to 460 mV. A binding nominal wsnm_0v9 row would not catch it either (294 to 418 mV).
+     - Under ``signoff run --release`` only a specification row recorded as out of reach may stand open, never a planted fault, and weak_write_access leaves wsnm_nominal at 399 to 475 mV. A binding nominal wsnm_0v9 row would not catch it either (201 to 401 mV).
      - No release is cut while the fault stands. A study finds the PG strength at which WSNM falls to 150 mV, by the square-law model and by a length sweep, as the third recorded attempt, and the pending row states the analysis. No size is changed to make the fault catchable.
-     - The weak write access study of ``doc/ppn10t.md`` (runs s8 to s10 of ``runs/snm.md``, with s5 and s7 the third recorded attempt). The length sweep on the schematic at sf and fs reaches 150 mV at PG 0.42/1.33 um at fs and 0.42/2.40 um at sf, and the extracted cell at 0.42/1.25 and 0.42/2.32 um, 3.6 times the committed length at fs where the fault only doubles it. The square-law model (``::habsize::hand::weakest``, tested in ``tests/sim/hand.test``) puts the length at 0.79 um at fs by W/L, 59% of the sweep's, because the device loses strength more slowly than W/L. The fault's pending row says that it is out of reach of this cell without weakening its write, with 398.56 mV at fs as its lowest figure.
+     - The weak write access study of ``doc/ppn10t.md`` (runs s8 to s13 of ``runs/snm.md``, with s5 and s7 the third recorded attempt). The length sweep on the schematic at sf and fs reaches 150 mV at PG 0.42/1.37 um at fs and 0.42/2.28 um at sf, and the extracted cell at 0.42/1.30 and 0.42/2.20 um, 3.7 times the committed length at fs where the fault only doubles it. The square-law model (``::habsize::hand::weakest``, tested in ``tests/sim/hand.test``) puts the length at 0.82 um at fs by W/L, 60% of the sweep's, because the device loses strength more slowly than W/L. The fault's pending row says that it is out of reach of this cell without weakening its write, with 399.13 mV at fs as its lowest figure.
    * - R16. The datasheet would report what signoff did not measure
      - medium
      - ``report.json`` holds the verdict, the figures and the sha256 of each input, but no commit and no date, so a sheet would stamp the current commit on another commit's figures. A ``--only`` report would be taken with its faults, DRC and LVS missing. ``values.csv`` holds row figures only, so the rail-bounded samples had no count, and the noise sources, which find no write flip at any corner, would have been offered as evidence for a marked figure.

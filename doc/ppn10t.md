@@ -335,58 +335,60 @@ The schematic gives 433.66 mV at tt, 2% above the estimate. The command bench `h
 
 ## Weak write access study
 
-The weak write access fault cuts PG to 0.42/0.70 um, half the committed W/L of 1.20, and must fail wsnm_nominal (at least 150 mV at the five corners, nominal devices). It does not, because PG still overpowers the PU and PX stack by far. With the fault, wsnm_nominal is 446.64 mV at sf and 398.56 mV at fs, the fs figure on the rail line (run pk4 of `runs/pick.md`, repeated in run s10 of `runs/snm.md`). This study asks at which PG strength the figure would fall to 150 mV, first by the square-law model and then by a length sweep, at sf and fs. With runs s5 and s7 it is the third recorded attempt at the fault (design review R15).
+The weak write access fault cuts PG to 0.42/0.70 um, half the committed W/L of 1.20, and must fail wsnm_nominal (at least 150 mV at the five corners, nominal devices). It does not, because PG still overpowers the PU and PX stack by far. With the fault, wsnm_nominal is 458.06 mV at sf and 399.13 mV at fs, the fs figure on the rail line, and at most 475.49 mV over the five corners (run s12 of `runs/snm.md`). This study asks at which PG strength the figure would fall to 150 mV, first by the square-law model and then by a length sweep, at sf and fs. With runs s5 and s7 it is the third recorded attempt at the fault (design review R15).
 
-We look at the two skewed corners. fs has the slow NMOS and the fast PMOS, so PG is weakest against the pull-up there and the write trip is lowest (see Write trip). sf is the reverse, and at the picked sizes it holds the lowest interior write figure, 479.30 mV (run pk3).
+We look at the two skewed corners. fs has the slow NMOS and the fast PMOS, so PG is weakest against the pull-up there and the write trip is lowest (see Write trip). sf is the reverse, and at the committed sizes it holds the lowest interior write figure, 493.99 mV (run s12).
 
 ### By the model
 
-The hand estimate's single-device run at the corner gives k and Vt of PG, PD, PU and PX at the picked sizes (see Hand estimate). We put these constants into the square-law cell of the Model cell section, solve its write butterfly in 1 mV steps with PG's k multiplied by a strength s, and take WSNM with the snm routine. `::habsize::hand::weakest` then finds the least strength whose WSNM is at least 150 mV. In square law k goes with W/L at a fixed Vt, so a strength s stands for PG 0.42 um wide and 0.35/s um long.
+The hand estimate's single-device run at the corner gives k and Vt of PG, PD, PU and PX at the committed sizes (see Hand estimate). We put these constants into the square-law cell of the Model cell section, solve its write butterfly in 1 mV steps with PG's k multiplied by a strength s, and take WSNM with the snm routine. `::habsize::hand::weakest` then finds the least strength whose WSNM is at least 150 mV. In square law k goes with W/L at a fixed Vt, so a strength s stands for PG 0.42 um wide and 0.35/s um long.
 
 | Corner | Model WSNM, PG 0.42/0.35 | Strength at 150 mV | Length by W/L | W/L | Length with PG's own constants | W/L |
 |---|---|---|---|---|---|---|
-| sf | 467.80 mV | 0.278 | 1.26 um | 0.334 | about 1.83 um | 0.23 |
-| fs | 475.25 mV | 0.442 | 0.79 um | 0.530 | just under 1.17 um | 0.36 |
+| sf | 478.68 mV | 0.266 | 1.32 um | 0.319 | 1.90 um | 0.221 |
+| fs | 501.94 mV | 0.425 | 0.82 um | 0.510 | 1.25 um | 0.336 |
 
-Run s8 of `runs/snm.md`. The real device does not lose strength as W/L. At 0.35 um it is held back by velocity saturation, so at 0.70 um it keeps 0.63 of its k at sf and 0.57 at fs rather than half, and its Vt moves by about 40 mV (up at sf, down at fs). With PG's constants taken from a device run at each length, the model reaches 150 mV at about 1.83 um at sf and just under 1.17 um at fs.
+Run s13 of `runs/snm.md`. The real device does not lose strength as W/L. At 0.35 um it is held back by velocity saturation, so at 0.70 um it keeps 0.63 of its k at sf and 0.57 at fs rather than half, and at the crossings its Vt has moved by about 40 mV (up at sf, down at fs). With PG's constants taken from a device run at each length, the model reaches 150 mV between 1.89 and 1.90 um at sf and between 1.24 and 1.25 um at fs.
 
-So the model gives a length, but not one to use. By W/L it puts the length at 52% (sf) and 59% (fs) of the schematic sweep's, and even with the device's own constants it stays 12% (fs) and 24% (sf) short. The model has no body effect and no conduction below threshold, which may account for the rest, but that was not traced. The model does get the order of the corners right, with fs reaching 150 mV at the shorter length.
+So the model gives a length, but not one to use. By W/L it puts the length at 58% (sf) and 60% (fs) of the schematic sweep's, and even with the device's own constants it stays 9% (fs) and 17% (sf) short. The model has no body effect and no conduction below threshold, which may account for the rest, but that was not traced. The model does get the order of the corners right, with fs reaching 150 mV at the shorter length.
 
 ### By the length sweep
 
-`habsize sweep` varied lpg with wpg at 0.42 um, on the schematic at sf and fs, from the committed 0.35 um in steps of 0.35 um and then in 0.01 um steps around each crossing (run s9). The study's sweeps are written under the study folder, so pick and the datasheet never read them. We then repeated the lengths around each crossing, and the fault's own length, on the extracted cell with `signoff sim` in a copy of the project whose size file held that length (run s10). A figure marked ≤ lies on the rail line and is an upper bound (design review R11).
+`habsize sweep` varied lpg with wpg at 0.42 um, on the schematic at sf and fs, from the committed 0.35 um in steps of 0.35 um and then in 0.01 um steps around each crossing (run s11). The study's sweeps are written under the study folder, so pick and the datasheet never read them. We then repeated the lengths around each crossing, the committed length and the fault's own length on the extracted cell with `signoff sim` in a copy of the project whose size file held that length (run s12). A figure marked ≤ lies on the rail line and is an upper bound (design review R11).
 
 | lpg (um) | W/L | sf, schematic (mV) | fs, schematic (mV) | sf, extracted (mV) | fs, extracted (mV) |
 |---|---|---|---|---|---|
-| 0.35 | 1.20 | 477.27 | ≤ 519.00 | | |
-| 0.70 (the fault) | 0.60 | 445.90 | ≤ 410.13 | 446.64 | ≤ 398.56 |
-| 1.05 | 0.40 | 410.01 | ≤ 271.60 | | |
-| 1.25 | 0.336 | | ≤ 183.15 | ≤ 378.61 | ≤ 149.87 |
-| 1.33 | 0.316 | | ≤ 149.92 | ≤ 364.97 | 121.20 |
-| 1.40 | 0.30 | ≤ 358.63 | 125.47 | ≤ 352.76 | 98.99 |
-| 1.75 | 0.24 | ≤ 296.75 | sweep stops | | |
-| 2.10 | 0.20 | ≤ 224.84 | | | |
-| 2.32 | 0.181 | ≤ 171.81 | | ≤ 150.06 | write fails |
-| 2.40 | 0.175 | ≤ 150.83 | | ≤ 127.48 | write fails |
-| 2.80 | 0.15 | 57.54 | | | |
+| 0.35 | 1.20 | 491.93 | ≤ 551.48 | 493.99 | ≤ 549.25 |
+| 0.70 (the fault) | 0.60 | 457.45 | ≤ 416.87 | 458.06 | ≤ 399.13 |
+| 1.05 | 0.40 | 418.71 | ≤ 253.20 | | |
+| 1.30 | 0.323 | | 170.13 | ≤ 375.91 | 147.51 |
+| 1.37 | 0.307 | | 149.60 | ≤ 361.93 | 127.86 |
+| 1.40 | 0.30 | ≤ 362.84 | 141.14 | ≤ 355.81 | 119.76 |
+| 1.75 | 0.24 | ≤ 289.13 | 56.59 | | |
+| 1.86 | 0.226 | | sweep stops | | |
+| 1.97 | 0.213 | | | ≤ 216.66 | write fails |
+| 2.10 | 0.20 | ≤ 198.70 | | | |
+| 2.20 | 0.191 | ≤ 170.67 | | ≤ 149.48 | write fails |
+| 2.28 | 0.184 | ≤ 149.33 | | ≤ 129.35 | write fails |
+| 2.80 | 0.15 | 49.65 | | | |
 | 3.15 | 0.133 | write fails | | | |
 
 The length at which wsnm falls to 150 mV:
 
-| Corner | Schematic (run s9) | Extracted (run s10) |
+| Corner | Schematic (run s11) | Extracted (run s12) |
 |---|---|---|
-| sf | 2.40 um, W/L 0.175 | 2.32 um, W/L 0.181 |
-| fs | 1.33 um, W/L 0.316 | 1.25 um, W/L 0.336 |
+| sf | 2.28 um, W/L 0.184 | 2.20 um, W/L 0.191 |
+| fs | 1.37 um, W/L 0.307 | 1.30 um, W/L 0.323 |
 
-fs gets there first, at 3.6 times the committed length on the extracted cell, where the cell is 30.31 um². Near the crossings the extracted cell reads 21 to 34 mV below the schematic, and at 0.70 um the two agree within 12 mV. The cause of that difference was not traced.
+fs gets there first, at 3.7 times the committed length on the extracted cell, where the cell is 31.20 um². At 1.29 um the extracted cell still meets the row at fs, by 0.40 mV. Near the crossings the extracted cell reads 20 to 24 mV below the schematic, while at 0.70 um it reads 0.61 mV above at sf and 17.74 mV below at fs. The cause of that difference was not traced.
 
-A write that the old state survives fails the routine and stops the sweep. At sf the figure runs down to 0.52 mV at 3.14 um, and the write fails from 3.15 um. At fs the write at 0.9 V fails first, from 1.70 um, where wsnm at 1.2 V is still 40.05 mV, so the sweep stops there. On the extracted cell the 1.2 V write at fs still gives 17.75 mV at 1.70 um and fails at every length run from 2.30 um on.
+A write that the old state survives fails the routine and stops the sweep. At sf the figure runs down to 1.18 mV at 3.14 um, and the write fails from 3.15 um. At fs the write at 0.9 V fails first, from 1.86 um, where wsnm at 1.2 V is still 34.70 mV, so the sweep stops there. On the extracted cell at fs the 0.9 V write fails from 1.81 um, and the 1.2 V write gives 0.21 mV at 1.96 um and fails from 1.97 um.
 
-The layout script draws every length up to 3.50 um. The cell grows in height by about the added length, 0.85 um² for each 0.1 um, from 23.50 um² at 0.35 um to 49.47 um² at 3.50 um. The fault's own layout is 25.63 um², past the 25 um² of the area row, though area is not the row that the fault's entry names. DRC and LVS were not run at these lengths, and tt, ss and ff were not run by the model, the sweep or the extracted repeat.
+The layout script draws every length up to 3.50 um. The cell grows in height by about the added length, 0.85 um² for each 0.1 um past 0.70 um, from 24.86 um² at 0.35 um to 49.80 um² at 3.50 um. The fault's own layout is 26.13 um², past the 25 um² of the area row, though area is not the row that the fault's entry names. Signoff's drc passes at every length drawn, but LVS was not run at these lengths. tt, ss and ff were not run by the model or the sweep, and by the extracted repeat only at 0.35 and 0.70 um.
 
 ### Conclusion
 
-The fault is out of reach of this cell without weakening its write. With PG at 0.42/0.70 um, wsnm_nominal stays at 398.56 mV or more at sf and fs, and the fs figure is on the rail line (runs pk4 and s10). It falls to 150 mV only with PG at 0.42/1.25 um at fs on the extracted cell, 3.6 times the committed length where the fault doubles it, and at 0.42/2.32 um at sf. A committed PG weak enough for a doubled length to reach that point would weaken the cell's own write, and no size is changed to make the fault catchable. The fault therefore stays on the pending list with these figures.
+The fault is out of reach of this cell without weakening its write. With PG at 0.42/0.70 um, wsnm_nominal stays at 399.13 mV or more over the five corners, and its lowest figure, at fs, is on the rail line (run s12). It falls to 150 mV only with PG at 0.42/1.30 um at fs on the extracted cell, 3.7 times the committed length where the fault doubles it, and at 0.42/2.20 um at sf. A committed PG weak enough for a doubled length to reach that point would weaken the cell's own write, and no size is changed to make the fault catchable. The fault therefore stays on the pending list with these figures.
 
 ## Hold leakage
 

@@ -317,3 +317,156 @@ Each extracted netlist carries PGL and PGR at the length set. The schematic figu
 "fails" is a write that the old state survives, at 1.2 V and at 0.9 V. The fault's own length gives the figures of run pk4 to the last digit. On the extracted cell wsnm_nominal falls to 150 mV at 1.25 um at fs (W/L 0.336, 3.6 times the committed length) and at 2.32 um at sf (W/L 0.181). Near the crossings the extracted cell reads 21 to 34 mV below the schematic, while at 0.70 um the two are within 12 mV. The cause was not traced. tt, ss and ff were not run.
 
 With the fault as specified (PG 0.42/0.70) wsnm_nominal stays at 398.56 mV or more at sf and fs, 249 mV above its limit, so the fault is still not caught.
+
+## Run s11: the weak write access fault in a length sweep on the schematic, at the sizes of b2fa6bc
+
+Runs s11 to s13 repeat the weak write access study of runs s8 to s10 at the sizes of commit b2fa6bc: PD 0.42/0.35, PX 1.65/0.35 and RD 0.42/0.50 um, with PU 0.42/0.35, PG 0.42/0.35 and RA 0.42/0.15 um as before. Every size but lpg is that of `sizes/ppn10t.param`. All three ran on at most 3 cores (`taskset -c 3,4,5` and `-j 3` for every simulation, one thread per ngspice run) on Sat Dec 26 2026 between 13:20 and 13:42 UTC (`date -u`), at commit b2fa6bc (`git rev-parse --short HEAD`) with nothing changed in the project.
+
+`make netlists layout benches` once, then from the project's root with `PATH=$PWD/bin:$PATH`, first the full range at each corner:
+
+    taskset -c 3,4,5 habsize sweep ppn10t -vary {wpg 0.42:0.42:0.42 lpg 0.35:3.50:0.35} -corners {sf} -benches snm -out runs/ppn10t/studies/weak_write -j 3
+    taskset -c 3,4,5 habsize sweep ppn10t -vary {wpg 0.42:0.42:0.42 lpg 0.35:3.50:0.35} -corners {fs} -benches snm -out runs/ppn10t/studies/weak_write -j 3
+
+Both stopped after 37 s and wrote no table. At sf the run of 3.15 um gave `wsnm = failed` (the curves cross again, so the old state survives the write), and at fs the run of 2.10 um gave `wsnm = failed` and `wsnm_0v9 = failed`. The edges were then found by one-point sweeps written outside the repository, halving the interval down to 0.01 um (58 s for both corners), and the kept sweeps below cover every length up to them. Each was run as the commands above with its own `-vary` and `-corners`, and all of them are written under the study's folder, so that `habsize pick` and `habsize sheet` never read them. The six kept sweeps and the two one-point stops below took 6 min 38 s.
+
+| Sweep | lpg (um) | Corner | Points |
+|---|---|---|---|
+| sweep-7 | 0.35 to 2.80 by 0.35 | sf | 8 |
+| sweep-8 | 0.35 to 1.75 by 0.35 | fs | 5 |
+| sweep-9 | 2.10 to 2.45 by 0.01 | sf | 36 |
+| sweep-10 | 1.05 to 1.40 by 0.01 | fs | 36 |
+| sweep-11 | 2.80 to 3.14 by 0.02 | sf | 18 |
+| sweep-12 | 1.75 to 1.85 by 0.01 | fs | 11 |
+
+The one-point sweeps `-vary {wpg 0.42:0.42:0.42 lpg 3.15:3.15:3.15} -corners {sf}` and `-vary {wpg 0.42:0.42:0.42 lpg 1.86:1.86:1.86} -corners {fs}` stop, at sf with `wsnm = failed` (its wsnm_0v9 printed 52.68 mV) and at fs with `wsnm_0v9 = failed` (its wsnm printed 34.70 mV).
+
+| lpg (um) | W/L | wsnm sf (mV) | wsnm fs (mV) | wsnm_0v9 sf (mV) | wsnm_0v9 fs (mV) | Area (um²) | Sweep |
+|---|---|---|---|---|---|---|---|
+| 0.35 | 1.200 | 491.93 | ≤ 551.48 | 400.24 | ≤ 445.51 | 24.858 | 7, 8 |
+| 0.70 | 0.600 | 457.45 | ≤ 416.87 | 379.83 | ≤ 215.33 | 26.126 | 7, 8 |
+| 1.05 | 0.400 | 418.71 | ≤ 253.20 | 357.05 | 118.12 | 29.085 | 7, 8 |
+| 1.40 | 0.300 | ≤ 362.84 | 141.14 | 331.45 | 56.26 | 32.044 | 7, 8 |
+| 1.75 | 0.240 | ≤ 289.13 | 56.59 | ≤ 301.15 | 11.43 | 35.004 | 7, 8 |
+| 1.85 | 0.227 | | 36.61 | | 0.97 | 35.849 | 12 |
+| 1.86 | 0.226 | | stops | | stops | 35.934 | stopped |
+| 2.10 | 0.200 | ≤ 198.70 | | ≤ 263.00 | | 37.963 | 7 |
+| 2.45 | 0.171 | 111.86 | | ≤ 209.53 | | 40.922 | 7 |
+| 2.80 | 0.150 | 49.65 | | ≤ 104.24 | | 43.882 | 7 |
+| 3.14 | 0.134 | 1.18 | | 53.59 | | 46.756 | 11 |
+| 3.15 | 0.133 | stops | | | | 46.841 | stopped |
+
+Around the crossings (sweeps 9 and 10):
+
+| Corner | lpg (um) | wsnm (mV) | lpg (um) | wsnm (mV) | Crossing (um) | W/L | Area (um²) |
+|---|---|---|---|---|---|---|---|
+| sf | 2.27 | ≤ 151.90 | 2.28 | ≤ 149.33 | 2.28 | 0.184 | 39.485 |
+| fs | 1.36 | 152.47 | 1.37 | 149.60 | 1.37 | 0.307 | 31.791 |
+
+Through the crossing the figure falls by about 2.6 mV for each 10 nm of length at sf, on the rail line (an upper bound, design review R11), and 2.9 mV at fs, off it. wsnm at sf falls on to 1.18 mV at 3.14 um and the write fails at 3.15 um. At fs the 0.9 V write fails first, at 1.86 um, while wsnm is still 35 to 37 mV, so the sweep cannot reach the length where the 1.2 V write fails there (it fails by 2.10 um, in the full range).
+
+`layout/ppn10t.tcl` drew every point, up to 3.50 um in the stopped full-range sweeps (49.800 um²). The cell grows in height by about the added length (2.940 um at 0.35 um, 5.890 um at 3.50 um), 0.85 um² for each 0.1 um past 0.70 um. Note that the fault's own length of 0.70 um gives 26.126 um², past the 25 um² of the area row. Signoff's drc passed at every drawn point, the ten of each stopped full-range sweep among them (read from their work folders). LVS was not run at these lengths.
+
+## Run s12: the crossings on the extracted cell, at the sizes of b2fa6bc
+
+A copy of the project (`rsync -a --exclude build ./ COPY/`, COPY a folder outside the project) at b2fa6bc, with lpg set in its size file for each length and then, in the copy with `PATH=COPY/bin:$PATH`:
+
+    taskset -c 3,4,5 make -j 3 netlists layout benches
+    taskset -c 3,4,5 signoff sim signoff/ppn10t.toml snm --corner sf,fs --samples 0 -j 3 --out build/ext/lpg-L
+
+with `--corner tt,ss,ff,sf,fs` at 0.35 and 0.70 um. The 27 lengths took 6 to 10 s each, about 4 min in all. Each extracted netlist carries PGL and PGR at the length set (w=0.42 l=0.7 in that of 0.70 um). At the committed length and at the fault's own length:
+
+| Corner | wsnm, PG 0.42/0.35 (mV) | wsnm, PG 0.42/0.70 (mV) | wsnm_0v9, PG 0.42/0.35 (mV) | wsnm_0v9, PG 0.42/0.70 (mV) |
+|---|---|---|---|---|
+| tt | 535.77 | 456.16 | ≤ 453.77 | ≤ 379.67 |
+| ss | 536.99 | 475.49 | ≤ 448.16 | ≤ 401.04 |
+| ff | 530.75 | 437.78 | ≤ 451.66 | ≤ 353.89 |
+| sf | 493.99 | 458.06 | 401.01 | 380.11 |
+| fs | ≤ 549.25 | ≤ 399.13 | ≤ 438.52 | ≤ 201.24 |
+
+With PG at 0.42/0.70 `signoff sim` printed wsnm_nominal met, 399.13 mV at fs and 399.13 to 475.49 mV over the five corners. Around the crossings, at sf and fs, the schematic figures are those of run s11, and the verdict is the one that `signoff sim` printed for wsnm_nominal over the two corners.
+
+| lpg (um) | W/L | sf extracted (mV) | sf schematic (mV) | fs extracted (mV) | fs schematic (mV) | wsnm_nominal at sf and fs |
+|---|---|---|---|---|---|---|
+| 0.70 | 0.600 | 458.06 | 457.45 | ≤ 399.13 | ≤ 416.87 | met |
+| 1.20 | 0.350 | 394.83 | | 177.31 | 201.30 | met |
+| 1.26 | 0.333 | ≤ 383.70 | | 159.20 | 182.35 | met |
+| 1.27 | 0.331 | ≤ 381.77 | | 156.24 | 179.27 | met |
+| 1.28 | 0.328 | ≤ 379.82 | | 153.31 | 176.20 | met |
+| 1.29 | 0.326 | ≤ 377.87 | | 150.40 | 173.16 | met |
+| 1.30 | 0.323 | ≤ 375.91 | | 147.51 | 170.13 | missed at fs |
+| 1.37 | 0.307 | ≤ 361.93 | | 127.86 | 149.60 | missed at fs |
+| 1.40 | 0.300 | ≤ 355.81 | ≤ 362.84 | 119.76 | 141.14 | missed at fs |
+| 1.70 | 0.247 | ≤ 288.88 | | 48.96 | | missed at fs |
+| 1.80 | 0.233 | ≤ 263.67 | | 29.00 | 46.40 | missed at fs |
+| 1.81 | 0.232 | ≤ 261.06 | | 27.10 | 44.41 | missed at fs |
+| 1.85 | 0.227 | ≤ 250.40 | | 19.61 | 36.61 | missed at fs |
+| 1.90 | 0.221 | ≤ 236.66 | | 10.59 | | missed at fs |
+| 1.95 | 0.215 | ≤ 222.46 | | 1.91 | | missed at fs |
+| 1.96 | 0.214 | ≤ 219.57 | | 0.21 | | missed at fs |
+| 1.97 | 0.213 | ≤ 216.66 | | fails | | not measured at fs |
+| 2.00 | 0.210 | ≤ 207.86 | | fails | | not measured at fs |
+| 2.17 | 0.194 | ≤ 157.79 | ≤ 179.01 | fails | | not measured at fs |
+| 2.18 | 0.193 | ≤ 154.98 | ≤ 176.21 | fails | | not measured at fs |
+| 2.19 | 0.192 | ≤ 152.21 | ≤ 173.43 | fails | | not measured at fs |
+| 2.20 | 0.191 | ≤ 149.48 | ≤ 170.67 | fails | | not measured at fs |
+| 2.21 | 0.190 | ≤ 146.79 | ≤ 167.92 | fails | | not measured at fs |
+| 2.22 | 0.189 | ≤ 144.14 | ≤ 165.19 | fails | | not measured at fs |
+| 2.28 | 0.184 | ≤ 129.35 | ≤ 149.33 | fails | | not measured at fs |
+| 2.40 | 0.175 | 104.35 | 121.96 | fails | | not measured at fs |
+
+"fails" is a write that the old state survives. At fs the 0.9 V write gives 0.01 mV at 1.80 um and fails from 1.81 um, and the 1.2 V write fails from 1.97 um. On the extracted cell wsnm_nominal first fails at 1.30 um at fs (W/L 0.323, 3.7 times the committed length), where 1.29 um still meets it by 0.40 mV, and wsnm falls below 150 mV at 2.20 um at sf (W/L 0.191). Near the crossings (1.20 to 1.40 um at fs, 2.17 to 2.28 um at sf) the extracted cell reads 20.0 to 24.0 mV below the schematic, and 17.0 to 17.6 mV below at 1.80 to 1.85 um at fs and at 2.40 um at sf. At 0.70 um it reads 0.61 mV above at sf and 17.74 mV below at fs. The cause was not traced. tt, ss and ff were run at 0.35 and 0.70 um only.
+
+With the fault as specified (PG 0.42/0.70) wsnm_nominal stays at 399.13 mV or more, 249 mV above its limit, so the fault is still not caught.
+
+## Run s13: the weak write access fault in the square-law model, at the sizes of b2fa6bc
+
+The method of run s8 at the sizes of run s11. The device constants are those of the hand bench's single-device run on the schematic at the committed sizes, from the project's root with `PATH=$PWD/bin:$PATH`:
+
+    taskset -c 3,4,5 signoff sim signoff/ppn10t.toml hand write_trip --corner tt,sf,fs --schematic --samples 0 -j 3 --out OUT
+
+| Device | sf k (uA/V2) | sf Vt (mV) | fs k (uA/V2) | fs Vt (mV) |
+|---|---|---|---|---|
+| PG, 0.42/0.35 | 155.3 | 367.0 | 173.6 | 525.1 |
+| PD, 0.42/0.35 | 155.3 | 367.0 | 173.6 | 525.1 |
+| PU, 0.42/0.35 | 57.1 | 400.4 | 53.9 | 99.0 |
+| PX, 1.65/0.35 | 236.6 | 392.6 | 227.8 | 138.1 |
+
+PG and PD are the same device at the same size, so they share their constants.
+
+    tclsh habsize/hand.tcl weakest 1.2 0.15 1.0 0.05 155.3e-6,0.367 155.3e-6,0.367 57.1e-6,0.4004 236.6e-6,0.3926
+    tclsh habsize/hand.tcl weakest 1.2 0.15 1.0 0.05 173.6e-6,0.5251 173.6e-6,0.5251 53.9e-6,0.099 227.8e-6,0.1381
+
+| Corner | Model WSNM, PG 0.42/0.35 (mV) | Strength 0.5 (mV) | Strength at 150 mV | WSNM there / just below (mV) | Length by W/L (um) | W/L |
+|---|---|---|---|---|---|---|
+| sf | 478.68 | 399.74 | 0.26570 | 150.18 / 149.81 | 1.32 | 0.319 |
+| fs | 501.94 | 232.30 | 0.42527 | 150.25 / 149.98 | 0.82 | 0.510 |
+
+The figures at strengths 1 and 0.5 are from `tclsh habsize/hand.tcl wsnm 1.2 STRENGTH` with the same constants, none of them on the rail line. At 0.35 um the model gives 478.68 mV at sf and 501.94 mV at fs, against 491.93 and ≤ 551.48 mV of the schematic (run s11). The two `weakest` runs and the four `wsnm` runs took 5 min 56 s, one at a time on one core.
+
+The same bench was then run on the copy of run s12, with lpg set in its size file, then `make netlists` and
+
+    taskset -c 3,4,5 signoff sim signoff/ppn10t.toml hand --corner sf,fs --schematic --samples 0 -j 3 --out OUT/L
+
+for each length L, about 3 s each. At fs from 1.75 um and at sf at 2.80 um the trip estimate finds no root and the bench fails after its device run, and there the constants were read from that run's log with `::habsize::hand::constants`. The model then took PG's own constants at each length with `tclsh habsize/hand.tcl wsnm 1.2 1 K,VT...`, three at a time, 20 to 60 s each.
+
+| lpg (um) | W/L | sf PG k (uA/V2), Vt (mV) | sf model WSNM (mV) | fs PG k (uA/V2), Vt (mV) | fs model WSNM (mV) |
+|---|---|---|---|---|---|
+| 0.35 | 1.200 | 155.3, 367.0 | 478.68 | 173.6, 525.1 | 501.94 |
+| 0.70 | 0.600 | 97.2, 382.5 | 431.37 | 99.1, 486.7 | ≤ 348.19 |
+| 1.05 | 0.400 | 75.6, 398.8 | 372.86 | 74.1, 483.8 | 213.52 |
+| 1.20 | 0.350 | 69.4, 404.7 | ≤ 338.40 | 67.2, 484.7 | 165.07 |
+| 1.24 | 0.339 | | | 65.4, 484.6 | 152.17 |
+| 1.25 | 0.336 | | | 65.0, 484.5 | 149.37 |
+| 1.26 | 0.333 | | | 64.5, 484.5 | 145.68 |
+| 1.40 | 0.300 | 60.9, 407.5 | ≤ 280.73 | 58.6, 483.6 | 102.08 |
+| 1.75 | 0.240 | 48.9, 407.7 | 185.14 | 47.0, 480.4 | 14.06 |
+| 1.80 | 0.233 | 47.5, 407.5 | 172.70 | 45.6, 480.0 | 3.00 |
+| 1.88 | 0.223 | 45.4, 407.2 | 153.38 | | |
+| 1.89 | 0.222 | 45.2, 407.2 | 151.47 | | |
+| 1.90 | 0.221 | 44.9, 407.2 | 148.59 | | |
+| 1.91 | 0.220 | 44.7, 407.1 | 146.76 | | |
+| 2.10 | 0.200 | 40.4, 406.2 | 104.35 | 38.8, 477.3 | fails |
+| 2.45 | 0.171 | 34.2, 404.5 | 36.87 | 32.9, 474.5 | fails |
+| 2.80 | 0.150 | 29.6, 402.8 | fails | 28.5, 472.2 | fails |
+
+"fails" is a model write that the old state survives. PG's constants at each length are those of run s8 where both ran the length, since PG's size is the same. With PG's own constants the model reaches 150 mV between 1.89 and 1.90 um at sf (W/L 0.22) and between 1.24 and 1.25 um at fs (W/L 0.34). Both model answers are shorter than the sweep's 2.28 and 1.37 um (run s11), by 17% at sf and 9% at fs, and by W/L the model puts them at 58% and 60% of the sweep's. tt was run by the bench but not by the model, and ss and ff by neither.
