@@ -570,7 +570,7 @@ No crossing misses a binding limit with nominal devices, and no 0.9 V or 0.6 V f
 
 **Write.** The write butterfly's square is set by how far the curve of the inverter that Q drives stays from the held-down Q, and the pull-ups lift that curve (Results above). So sf, with the slow PMOS, has the smallest interior square at both supplies, and fs, with the fast PMOS, the largest at 1.2 V and 27 °C. Its square lies on the rail line at both temperatures. Heat takes 7 to 30 mV off. vtrip answers the other question, PGL against the pull-up of Q, and ranks the corners the other way. The write is hardest at fs (319.67 mV, 140.63 mV at 0.9 V), where PGL is a slow NMOS against fast PMOS, and easiest at sf. Heat raises vtrip by 2 to 11 mV, and 0.9 V lowers it by 173 to 189 mV, so WBL must come within 141 mV of ground at fs to write.
 
-**Read.** The read stack, RA and RD, is nfet_01v8 alone, so the read is slowest at fs and ss, the slow NMOS corners, and fastest at sf. At 1.2 V heat slows it by 0.0019 to 0.0031 ns, as the lower mobility outweighs the lower threshold. At 0.9 V the stack runs near its threshold, the threshold wins, and the hot read is faster (0.65672 ns at fs and 27 °C, 0.5206 ns at 85 °C). The slowest nominal read, at fs and 0.9 V, is within 1 ns. This study adds no samples, and the column's sampled read figures (Results of the 16-cell column) were not taken with RD at 0.50 um.
+**Read.** The read stack, RA and RD, is nfet_01v8 alone, so the read is slowest at fs and ss, the slow NMOS corners, and fastest at sf. At 1.2 V heat slows it by 0.0019 to 0.0031 ns, as the lower mobility outweighs the lower threshold. At 0.9 V the stack runs near its threshold, the threshold wins, and the hot read is faster (0.65672 ns at fs and 27 °C, 0.5206 ns at 85 °C). The slowest nominal read, at fs and 0.9 V, is within 1 ns. This study adds no samples. Over 40 samples the sign-off spreads tread_0v9 from 0.38 to 4.09 ns at fs, with 9 samples over 1 ns, and every sample falls (run ds12 of `runs/droop_sf.md`).
 
 **Droop.** Droop is mostly the charge that RM15 takes from RBL when RA turns on, as the droop section above describes. In the stack bench heat raises that charge by 42 to 56 aC, about 3 mV on 16 fF, and droop rises by 2.5 to 3.7 mV at tt, ss, ff and fs. The hand check from the stack bench gives 19.0 to 23.4 mV, 5.7 to 10.8 mV below the bench at every crossing (run cr5). Its cells have held their '1' for long, while the droop bench writes '1' into row 15 from 7 to 9.1 ns and reads it at 11 ns. Row 15 held '0' before that write, so XL15 starts from VDD, and while RA and RD are both off, its fall pulls RM15 below ground through RD's gate. When RWL rises, RM15 is 73 to 173 mV below ground at tt, ss, ff and fs, and RA lifts it from there (run cr6).
 
