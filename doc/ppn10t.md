@@ -28,7 +28,7 @@ The sizes are in `sizes/ppn10t.param`. `habsize first` set every device at 0.42 
 
 At the sizes of `habsize first` the hold and read margin is lowest at fs, where the slow NMOS and the fast PMOS put the switching point of each inverter high. A wider PD pulls it down, and the sweep of run pk1 found the best worst-corner mean-3σ at 1.26 um, where sf and ff become the limiting corners.
 
-The pick judges the bitcell alone, and the column's rows came to the sign-off. After a write of '1' over a '0', node XL starts at VDD and falls only through PXL, whose gate is on VSS, so the last part of its fall is in subthreshold. At sf PXL is a slow PMOS and XL15 is still near 0.5 V when the droop bench reads row 15 2 ns after its write, while RD, a fast NMOS there, conducts. At the picked sizes the worst of the 40 samples drooped 361.87 mV. XL15 at the read does not rank the samples, so the tail is RD's own mismatch (runs ds1 and ds2). A longer RD leaks less at that gate voltage and has less mismatch, and a wider PX pulls XL down faster. Both make the cell wider or taller, and PD gives its width back to keep the cell within 25 um². With RD at 0.42/0.50 um and PX at 1.65 um the worst sample droops 43.95 mV (run ds9). The hold margin is lowest at fs again, 48 mV below the picked sizes and 252 mV clear of its limit, and the read is 38% slower, at 15% of its limit.
+The pick judges the bitcell alone, and the column's rows came to the sign-off. After a write of '1' over a '0', node XL starts at VDD and falls only through PXL, whose gate is on VSS, so the last part of its fall is in subthreshold. At sf PXL is a slow PMOS and XL15 is still near 0.5 V when the droop bench reads row 15 2 ns after its write, while RD, a fast NMOS there, conducts. At the picked sizes the worst of the 40 samples drooped 361.87 mV. XL15 at the read does not rank the samples, so the tail is RD's own mismatch (runs ds1 and ds2). A longer RD leaks less at that gate voltage and has less mismatch, and a wider PX pulls XL down faster. Both make the cell wider or taller, and PD gives its width back to keep the cell within 25 um². With RD at 0.42/0.50 um and PX at 1.65 um the worst sample droops 43.95 mV (run ds9), and the worst of 300 samples 47.85 mV, 2.1 mV inside the limit (run ds13). The hold margin is lowest at fs again, 48 mV below the picked sizes and 252 mV clear of its limit, and the read is 38% slower, at 15% of its limit.
 
 | Row | Limit | Picked | Run | Committed | Run |
 |---|---|---|---|---|---|

@@ -63,3 +63,16 @@ A wider PX alone (ds3) lowers the mean but keeps RD's tail. A longer RD cuts the
 | read_delay_0v9 (stretch) | five corners | 0.10078 to 4.0894 ns | fs 31 | 3 at ss, 9 at fs |
 
 The droop figures at sf equal those of run ds9, as the layout and the seeds are the same. Every read at 0.9 V falls within 5 ns, where two fs samples of run pk3 did not.
+
+## Run ds13: 300 samples at the committed sizes
+
+    taskset -c 6,7 signoff sim signoff/ppn10t.toml droop --corner sf --at temp=27,85 --samples 300 -j 2 --out build/studies/droop_sf_300
+
+at commit `15377fd` (the sizes and layout of run ds12), 2026-12-26, 18 min 45 s on 2 cores. Samples 1 to 300, of which 1 to 40 are the row's own.
+
+| Temperature | droop (mV) | Mean (mV) | Sigma (mV) | Over 45 mV | Over 50 mV |
+|---|---|---|---|---|---|
+| 27 °C | 24.07 to 47.85 (sample 257) | 31.10 | 4.15 | 2 | 0 |
+| 85 °C | 25.82 to 38.28 | 30.50 | 2.04 | 0 | 0 |
+
+The tail at 27 °C is longer than a normal spread would give, 4.0 sigma above the mean in 300 samples, since RD's current grows exponentially with its threshold shift. The row's limit is 4.5 sigma above the mean at 27 °C. droop_0v9 stayed within 12.73 to 26.73 mV.
