@@ -64,15 +64,15 @@ Arrays leave the probe ports unconnected.
 
 ## Layout
 
-`layout/ppn10t.tcl` draws the cell in Magic, 8.515 by 2.760 um, 23.501 um² at the picked sizes (area row, at most 25 um²), and 6.835 um wide at those of `habsize first`. The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the sizes of `habsize first` and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, Q carried 16.7% more wiring capacitance than QB. A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS and brings the two within 1%. It also carries the QB probe label, so every port and probe is labelled on metal. The script is clean in DRC and LVS over the sweep's grid (PG 0.42 to 1.26 um, PU 0.42 to 0.84 um, PD 0.42 and 0.84 um, PX from 0.84 to 1.26 um). With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the sizes of `habsize first` Q and QB both carried 1.608 fF of wiring, and at the picked ones they carry 1.638 and 1.641 fF (the extracted netlist of run pk3). Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2), and so it is at PU 0.50 with PX 0.64. With lpu at 0.50 um or more the left input's poly contact leaves its li stub (li.5). The script draws these sizes all the same, and `habsize sweep` marks such points not clean (R24 and R27 of `doc/design_review.rst`).
+`layout/ppn10t.tcl` draws the cell in Magic, 8.455 by 2.940 um, 24.858 um² at the present sizes (area row, at most 25 um²), and 6.835 by 2.760 um at those of `habsize first` (run l4 of `runs/layout.md`). RD's length adds to the height, and the widths of the PD and PX strips each add twice to the width. The n diffusion of the write access and read access devices ends 0.135 um below the top edge, half the 0.27 um diffusion spacing (difftap.3), so that two rows mirrored top to top abut. Before the column was drawn the margin was the implant's 0.125 um, and the cell was 2.750 um high, 18.796 um² at the sizes of `habsize first` and 21.106 um² at the starting ones. The storage core is mirrored about a vertical axis, with the n strips outside and the p strips in a shared n-well in the middle, and the read stack stands to the right. The devices of the two halves are mirror images, but the cross-coupling is not: Q drops down the left gap to a via stack and crosses to the right input contact on met2, while QB drops down the right gap and runs back on li along the gate row of PU inside the n-well. As first drawn, at the starting sizes, Q carried 16.7% more wiring capacitance than QB (run l1). A met1 strap over QB's li run, from the left input contact to midway between the p strip and the axis, adds capacitance to VDD and VSS, and at those sizes it brought the two within 1% (run l2). At the present sizes the strap overshoots. QB carries 6.6% more than Q, within the 10% that the cell allows, where without the strap Q would carry 11.1% more (run l3), and the strap's length has not been varied again. The strap also carries the QB probe label, so every port and probe is labelled on metal. With RD at 0.42/0.50 um and the other lengths as committed, the script is clean in DRC and LVS over a grid of 150 points: PG 0.42 to 1.26 um, PU 0.42 to 0.84 um and PD 0.42 and 0.84 um in steps of 0.21 um, and PX at 0.84, 1.05, 1.26, 1.47 and 1.65 um (run l4). The earlier grid, with RD at 0.15 um long, was not drawn again. With a narrow PG the WBLB column comes within met2 spacing of Q's via over the right input contact, so that via moves toward the axis, and the centre column widens when PU is nearly as wide as PX, to leave room for the n-well tap. At the sizes of `habsize first` Q and QB both carried 1.608 fF of wiring, at the sizes before the present ones (PD 1.26, PX 0.84 and RD 0.42/0.15 um) 1.638 and 1.641 fF (the extracted netlist of run pk3), and at the present sizes they carry 1.827 and 1.948 fF. Outside the grid, with PU at 0.42 um and PX narrower than 0.70 um, the second contact of the QB strap no longer fits between the two VDD met1 pads (met1.2), and so it is at PU 0.50 with PX 0.64. With lpu at 0.50 um or more the left input's poly contact leaves its li stub (li.5). The script draws these sizes all the same, and `habsize sweep` marks such points not clean (R24 and R27 of `doc/design_review.rst`).
 
-| Node | Wiring C as drawn (fF) | With the QB strap (fF) |
+| Node | Wiring C without the QB strap (fF) | With the QB strap, as drawn (fF) |
 |---|---|---|
-| Q | 1.565 | 1.605 |
-| QB | 1.342 | 1.620 |
-| Q against QB | +16.7% | -0.9% |
+| Q | 1.782 | 1.827 |
+| QB | 1.603 | 1.948 |
+| Q against QB | +11.1% | -6.2% |
 
-Runs l1 and l2 of `runs/layout.md`, from signoff's extracted netlist. Junction and gate capacitance are the same on both nodes and are not in the table.
+Run l3 of `runs/layout.md` at the present sizes, from signoff's extracted netlist, which is the one of the sign-off run of commit b2fa6bc (run ds12 of `runs/droop_sf.md`). At the starting sizes of runs l1 and l2 the same figures were +16.7% and -0.9%. Junction and gate capacitance are the same on both nodes and are not in the table.
 
 ## Static noise margins
 
@@ -394,17 +394,17 @@ The fault is out of reach of this cell without weakening its write. With PG at 0
 
 The leak bench (`xschem/leak_tb.sch`) holds the extracted cell with WL and RWL low and WBL, WBLB and RBL at VDD. It writes '0' with a 2 ns WL pulse and holds it for 60 us, then writes '1' and holds it for 60 us more. At the end of each hold it takes Q and QB and the current drawn from VDD and the three bitline sources, and writes them to `leak.txt`. Its post script `habsize/leak.tcl` fails the run when a state is not held (Q and QB on the wrong sides of 10% and 90% of VDD) or when the current moved by more than 1% over the last 10 us of the hold, and prints ileak_0, ileak_1 and their larger, ileak, in pA.
 
-Two settings of the deck matter at this level. The trapezoidal rule left the source currents ringing by about 20 nA through the hold, against 1.8 nA held, so the deck integrates with Gear. ngspice's default gmin of 1 pS across each junction added about 9 pA at tt and 25 °C, so the deck sets it to 1 fS. The holds are long because a node X settles in subthreshold after a write. At sf and 25 °C the C dV/dt that XL draws from VDD took 50 us to fall within 0.1% of the held current.
+Two settings of the deck matter at this level. The trapezoidal rule left the source currents ringing by about 20 nA through the hold, against 1.8 nA held, so the deck integrates with Gear. ngspice's default gmin of 1 pS across each junction added about 9 pA at tt and 25 °C, so the deck sets it to 1 fS. Both figures are from run lk1, at the sizes before the present ones. The holds are long because a node X settles in subthreshold after a write. At sf and 25 °C the C dV/dt that XL draws from VDD after the write of '1' takes 60 us to fall within 0.1% of the held current, so the bench reads that state 0.1% high (run lk4).
 
 | Corner | 25 °C | 50 °C | 75 °C | 100 °C | 125 °C |
 |---|---|---|---|---|---|
-| tt | 1,821 | 6,656 | 18,915 | 44,138 | 88,427 |
-| ss | 48.9 | 262.0 | 1,067 | 3,457 | 9,275 |
-| ff | 36,040 | 84,876 | 167,451 | 288,882 | 450,041 |
-| sf | 10.54 | 60.22 | 276.6 | 1,043 | 3,302 |
-| fs | 112,814 | 208,656 | 340,581 | 506,318 | 702,096 |
+| tt | 1,856 | 6,791 | 19,328 | 45,146 | 90,466 |
+| ss | 49.9 | 267.7 | 1,090 | 3,534 | 9,480 |
+| ff | 36,664 | 86,513 | 170,874 | 294,952 | 459,578 |
+| sf | 9.736 | 57.28 | 268.8 | 1,028 | 3,282 |
+| fs | 114,380 | 211,732 | 345,802 | 514,292 | 713,340 |
 
-ileak in pA per cell, extracted cell, nominal devices (run lk1 of `runs/leak.md`). The two states differ by less than 0.1%, because the cell is mirror-symmetric and the read stack leaks well under 1 pA either way. The corners rank by the PMOS. fs, with the fast PMOS, leaks most, and sf, with the slow PMOS, least, four decades apart at 25 °C. The upper pull-up of the inverter whose input is high (PUL over a '1', PUR over a '0') is a pfet_01v8_lvt with its gate at VDD, and it carries nearly all of the current, through PX and the on pull-down to VSS. The low-threshold NMOS devices that are off (one PG and one PD) leak under 1 pA at tt and 25 °C.
+ileak in pA per cell, extracted cell, nominal devices, from the sign-off run of commit b2fa6bc (run ds12 of `runs/droop_sf.md`), which runs the leak bench as run lk1 of `runs/leak.md` did. The two states differ by at most 0.11% (sf, 125 °C), because the cell is mirror-symmetric and the read stack leaks well under 1 pA either way. The corners rank by the PMOS. fs, with the fast PMOS, leaks most, and sf, with the slow PMOS, least, four decades apart at 25 °C. The upper pull-up of the inverter whose input is high (PUL over a '1', PUR over a '0') is a pfet_01v8_lvt with its gate at VDD, and it carries nearly all of the current, through PX and the on pull-down to VSS. The low-threshold NMOS devices that are off (one PG and one PD) leak under 1 pA at tt and 25 °C.
 
 ### Hand check
 
@@ -413,12 +413,12 @@ The device decks of `habsize first` also print ioff, the drain current at Vgs = 
 | Device | Size (um) | ioff (pA) |
 |---|---|---|
 | PG, nfet_01v8_lvt | 0.42/0.35 | 0.248 |
-| PD, nfet_01v8_lvt | 1.26/0.35 | 0.729 |
+| PD, nfet_01v8_lvt | 0.42/0.35 | 0.248 |
 | PU, pfet_01v8_lvt | 0.42/0.35 | 2,178.3 |
 | RA, nfet_01v8 | 0.42/0.15 | 0.028 |
-| **sum** | | **2,179.3** |
+| **sum** | | **2,178.8** |
 
-against 1,821.3 pA from the bench, 1.20 times as much (run lk2). The difference is PU's drain voltage. In the cell PU sees VDD less node X, 0.97 V, and the same device gives 1,820.1 pA at that Vds. `tests/sim/leak.test` requires the hand sum and the bench within a factor of 1.5 of each other, both ways, so a bench that reads twice or half as much fails.
+against 1,855.8 pA from the bench, 1.17 times as much (run lk3). The difference is PU's drain voltage. In the cell PU sees VDD less node X, 0.99 V, and the same device gives 1,855.3 pA at that Vds. `tests/sim/leak.test` requires the hand sum and the bench within a factor of 1.5 of each other, both ways, so a bench that reads twice or half as much fails.
 
 ## 16-cell column
 
