@@ -422,7 +422,7 @@ against 1,855.8 pA from the bench, 1.17 times as much (run lk3). The difference 
 
 ## 16-cell column
 
-`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline diffusions of the two rows end 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 8.035 by 49.680 um. Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 146.35 fF of wiring (runs c1 and c5 of `runs/column.md`).
+`layout/ppn10t_col16.tcl` places the bitcell's GDS 18 times: rows 0 to 15 from the bottom up, between a dummy row below and one above, whose WL and RWL are tied to VSS. Every other place is flipped, so rows meet top to top, where the bitline diffusions of the two rows end 0.27 um apart, and VDD to VDD, where the rails merge. WBL, WBLB and RBL run through on met2 by abutment. The script draws only wiring, ties and labels: port stubs at the ends of the word line tracks, a 0.4 um met2 VSS strap right of the cells reached by via1 from each row's VSS track, a 0.5 um met1 VDD strap beyond it reached by the rails under the met2 strap, and in each dummy a met1 block joining its WL, RWL and VSS tracks. It reads where the bitcell's outline, rails, tracks, bitlines and probes lie from `build/layout/ppn10t.abstract`, which `layout/ppn10t.tcl` writes beside its GDS, so it holds no coordinate of the cell. The column is 9.655 by 52.920 um (510.94 um²). Its schematic, `xschem/ppn10t_col16.spice`, and its symbol are typed out by `xschem/ppn10t_col16.tcl`. It is clean in DRC and LVS, and its extraction carries 173.51 fF of wiring (run a3 of `runs/array.md`, and the same in the sign-off run of commit b2fa6bc, run ds12 of `runs/droop_sf.md`).
 
 | Port | Direction | Where | Function |
 |---|---|---|---|
@@ -435,7 +435,7 @@ against 1,855.8 pA from the bench, 1.17 times as much (run lk3). The difference 
 
 Each row's Q and QB are also named in the top cell, as q0 to q15 and qb0 to qb15, without being ports. The benches check them, and a name in the top cell survives in the extraction of a layout that fails LVS, as the opened RBL contact does, so that fault is judged by its read and not by a probe that no longer resolves.
 
-The column is extracted with `parasitics = "c"`. The RBL wire is 191 squares of met2, 24 to 28 Ω, about 0.2 ps on its 15.2 fF. An extraction with `"rc"` reads 4 to 8% slower (2.0 to 2.4 ps) at the five corners, through the contacts of the read stack rather than the wire, and costs ten times the run time, which the CI budget cannot carry for 205 read runs (run c4).
+The column is extracted with `parasitics = "c"`. The RBL wire is 204 squares of met2, 25 to 30 Ω, about 0.2 ps on its 15.6 fF. An extraction with `"rc"` reads 2 to 4% slower (1.4 to 2.0 ps) at the five corners, through the contacts of the read stack rather than the wire, and costs twelve times the run time, which the CI budget cannot carry for 205 read runs (run c8, and run c4 at the earlier sizes).
 
 ### Read and droop benches
 
@@ -457,31 +457,32 @@ Each row's last write flips it, so a write that does not happen leaves a state t
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| read_delay | every sample at most 1 ns | 0.11685 ns | fs, sample 36 | met |
-| read_delay_nominal | at most 1 ns | 0.0605 ns | fs | met |
-| rbl_droop | every sample at most 50 mV | 31.13 mV | ff, 85 °C, sample 12 | met |
-| read_delay_0v9 (stretch) | every sample at most 1 ns | past 5 ns | fs, sample 29 | not met: 8 samples at ss and 20 at fs over 1 ns |
-| rbl_droop_0v9 (stretch) | every sample at most 50 mV | 22.70 mV | ff, 85 °C, sample 19 | met |
+| read_delay | every sample at most 1 ns | 0.15353 ns | fs, sample 31 | met |
+| read_delay_nominal | at most 1 ns | 0.08325 ns | fs | met |
+| rbl_droop | every sample at most 50 mV | 29.757 mV | ff, 85 °C, sample 38 | met |
+| rbl_droop_sf | every sample at most 50 mV | 43.945 mV | sf, 27 °C, sample 16 | met |
+| read_delay_0v9 (stretch) | every sample at most 1 ns | 4.0894 ns | fs, sample 31 | not met: 3 samples at ss and 9 at fs over 1 ns |
+| rbl_droop_0v9 (stretch) | every sample at most 50 mV | 25.277 mV | ff, 85 °C, sample 38 | met |
 
-Run c5 of `runs/column.md`, extracted column, 40 samples at each corner; run c1, with one write phase fewer, gave figures within 0.005 ns. The read is slowest at fs and ss, the two corners with the slow NMOS, since RA and RD alone carry it. At 1.2 V the worst sample reads in 12% of the limit. At 0.9 V the read stack, nfet_01v8 at 0.42/0.15 um, runs near its threshold, and mismatch spreads tread_0v9 from 0.23 to past 5 ns at fs; sample 29 is the slowest at tt, ss, ff and fs. With "rc" extraction the nominal reads were 4 to 8% slower (run c4), which would move none of the binding rows.
+From the sign-off run of commit b2fa6bc (run ds12 of `runs/droop_sf.md`), extracted column, 40 samples at each corner. rbl_droop_sf reads row 15 at sf, 27 and 85 °C, 2 ns after its write, and its worst sample at 85 °C is 36.30 mV. The read is slowest at fs and ss, the two corners with the slow NMOS, since RA and RD alone carry it. At 1.2 V the worst sample reads in 15% of the limit. At 0.9 V the read stack, nfet_01v8 with RA at 0.42/0.15 um and RD at 0.42/0.50 um, runs near its threshold, and mismatch spreads tread_0v9 from 0.38 to 4.09 ns at fs. Sample 31 is the slowest at every corner and at both supplies, and no sample fails to fall within 5 ns. Against RD at 0.42/0.15 um (run c5), the nominal read at fs is 38% slower at 1.2 V and 19% faster at 0.9 V. At tt and 25 °C the longer RD has a threshold 50 mV below RA's (598 against 648 mV) but less than half its current at full drive (28.0 against 61.4 uA, run lk3 of `runs/leak.md`). With "rc" extraction the nominal reads are 2 to 4% slower (run c8), which would move none of the binding rows.
 
 ### Droop: charge sharing with the accessed stack
 
-The droop is not leakage. RBL falls 26.6 mV in 10 ns at ff and 85 °C with nominal devices, while the 15 unaccessed stacks leak 8.1 pA each, which is 0.08 mV in 10 ns on 15.2 fF. In a cell holding '1', RD has XL at 0.23 V and keeps the node RM between RA and RD near ground while RWL is low. When RA turns on, RM climbs toward VDD less RA's threshold, to 0.75 V at the end of the window, and its charge comes from RBL: 14 mV of the droop goes in the first 40 ps (run c2).
+The droop is not leakage. RBL falls 28.6 mV in 10 ns at ff and 85 °C with nominal devices, while the 15 unaccessed stacks leak 8.1 pA each, which is 0.08 mV in 10 ns on 15.6 fF. In a cell holding '1', RD has XL at 0.21 V and keeps the node RM between RA and RD near ground while RWL is low. When RA turns on, RM climbs toward VDD less RA's threshold, to 0.75 V at the end of the window, and its charge comes from RBL: 16 mV of the droop goes in the first 40 ps (run c7).
 
 The hand check takes that charge from a single cell. The stack bench (`xschem/stack_tb.sch`) holds three extracted cells at DC: one holding '0' with RWL low, whose RBL current is one unaccessed stack's leakage, istack_off, and two holding '1' with RWL low and high, which give RM's levels and the accessed stack's DC current. In a transient it raises RWL of the second with the droop bench's edge while RBL is held at VDD, and integrates the charge that RBL gives over the droop bench's window, qacc. Then
 
     droop = (qacc + 15 × istack_off × 10 ns) / crbl
 
-with crbl from the droop bench. At ff and 85 °C this is (351.3 aC + 1.2 aC) / 15.18 fF = 23.2 mV against 26.6 mV of the bench, 0.87 of it (run c3). `tests/sim/droop.test` requires the two within 35%, so that a factor of 2 in either fails, and also that leakage alone stays under a tenth of the bench.
+with crbl from the droop bench. At ff and 85 °C this is (357.0 aC + 1.2 aC) / 15.63 fF = 22.9 mV against 28.6 mV of the bench, 0.80 of it (run c6). `tests/sim/droop.test` requires the two within 35%, so that a factor of 2 in either fails, and also that leakage alone stays under a tenth of the bench. The gap is wider than at the earlier sizes (0.87 in run c3). The bench reads row 15 about 2 ns after writing it '1', and its RM then starts 121 mV below ground, while the stack bench's cell holds '1' at DC with RM at 0.8 mV. With the read 30 ns later the bench droops 26.0 mV and the hand is 0.88 of it (run c7).
 
-The design review's estimate (R13: 0.4 mV in 10 ns, 0.74 nA on 17 fF) counted the accessed stack's DC current (0.66 nA here) and the leakage, but not the charge that RM takes. The worst sample, 31.1 mV, is still 19 mV inside the 50 mV of rbl_droop. A sense stage judged on its read-'1' margin over a cycle has to count this drop, not the 0.4 mV of leakage (design review R18 in `doc/design_review.rst`).
+The design review's estimate (R13: 0.4 mV in 10 ns, 0.74 nA on 17 fF) counted the accessed stack's DC current (0.30 nA here) and the leakage, but not the charge that RM takes. The worst sample, 29.8 mV, is still 20 mV inside the 50 mV of rbl_droop, and the worst of rbl_droop_sf, 43.9 mV, is 6 mV inside. A sense stage judged on its read-'1' margin over a cycle has to count this drop, not the 0.4 mV of leakage (design review R18 in `doc/design_review.rst`).
 
 ## 8x8 array
 
 `layout/ppn10t_array8x8.tcl` places the bitcell's GDS 100 times, in ten rows of ten: rows 0 to 7 and columns 0 to 7 inside a ring of dummies whose WL and RWL are tied to VSS. Rows are flipped every other place as in the column, so they meet top to top and VDD to VDD, and each column's WBL, WBLB and RBL run through on met2 by abutment, the dummy rows included. Columns sit side by side without mirroring. The substrate tap at a cell's left edge then faces the RWL poly contact at its neighbour's right edge, and the two are far enough apart for every rule, so the word line, VDD and VSS tracks run through the row by abutment and no cell is drawn again for the array.
 
-The dummy columns cannot share the rows' tracks, because their word lines must sit on VSS. They stand apart, 1.1 um on the left and 0.3 um on the right, and the gaps cut WL and RWL while met1 bridges VDD and VSS across. On the left, each row's WL and RWL drop in the gap from met1 through via1 and via2 to two met3 lines that run over the left dummy column to the array's edge. The two met3 lines of a row lie 1.86 and 1.20 um from its VDD edge, 0.66 um apart, because met3 needs 0.3 um of width and 0.3 um of space while WL and RWL are only 0.37 um apart on met1. A met1 block at each dummy's outer edge joins its WL, RWL and VSS tracks. The dummy columns' bitlines are tied to the top VDD rail by via1. VSS and VDD reach the same straps on the right as in the column. The script reads the bitcell's outline, rails, tracks and bitlines from `build/layout/ppn10t.abstract`, as the column does.
+The dummy columns cannot share the rows' tracks, because their word lines must sit on VSS. They stand apart, 1.1 um on the left and 0.3 um on the right, and the gaps cut WL and RWL while met1 bridges VDD and VSS across. On the left, each row's WL and RWL drop in the gap from met1 through via1 and via2 to two met3 lines that run over the left dummy column to the array's edge. The two met3 lines of a row lie 2.04 and 1.38 um from its VDD edge, 0.66 um apart, because met3 needs 0.3 um of width and 0.3 um of space while WL and RWL are only 0.37 um apart on met1. A met1 block at each dummy's outer edge joins its WL, RWL and VSS tracks. The dummy columns' bitlines are tied to the top VDD rail by via1. VSS and VDD reach the same straps on the right as in the column. The script reads the bitcell's outline, rails, tracks and bitlines from `build/layout/ppn10t.abstract`, as the column does.
 
 | Port | Direction | Where | Function |
 |---|---|---|---|
@@ -492,7 +493,7 @@ The dummy columns cannot share the rows' tracks, because their word lines must s
 | VDD | supply | met1 strap, right edge | 1.2 V |
 | VSS | supply | met2 strap, bottom edge | ground |
 
-Each cell's Q and QB are named in the top cell as qR_C and qbR_C (row R, column C), as in the column. The schematic, `xschem/ppn10t_array8x8.spice`, and its symbol are typed out by `xschem/ppn10t_array8x8.tcl`. The array is 88.19 by 27.60 um (2434 um²), of which the 64 cells take 1504 um². It is clean in DRC and LVS (1000 devices, 42 ports) and its extraction carries 785.9 fF of wiring (run a1 of `runs/array.md`).
+Each cell's Q and QB are named in the top cell as qR_C and qbR_C (row R, column C), as in the column. The schematic, `xschem/ppn10t_array8x8.spice`, and its symbol are typed out by `xschem/ppn10t_array8x8.tcl`. The array is 87.59 by 29.40 um (2575 um²), of which the 64 cells take 1591 um². It is clean in DRC and LVS (1000 devices, 42 ports) and its extraction carries 863.1 fF of wiring (run a3 of `runs/array.md`).
 
 ### Pattern bench
 
@@ -500,20 +501,20 @@ The pattern bench (`xschem/pattern_tb.sch`, typed out by `xschem/pattern_tb.tcl`
 
 Each cycle has two halves. In the first the precharge switches are on, every WL and RWL is low, and the write data changes. In the second the WL of the row being written and the RWL of the row being read are high. Cycle k (0 to 15) writes row k mod 8, with the checkerboard (bit (r,c) = (r+c) mod 2) up to cycle 7 and with its inverse after it, and cycle k (1 to 16) reads row k-1 mod 8. So each row is read in the cycle after its write, while the next row is written, and 17 cycles hold the 16 writes and 16 reads of 8 bits that the pattern row asks for. Each comparator is sampled as its RWL starts to fall, 50 ps before the end of the cycle, and compared with the bit written. The bench prints errors, the number of wrong bits at 1.2 V, then runs again after `alterparam vdd=0.9` and prints errors_0v9 from the same sample, and it names each wrong bit in its log by row, column, cycle and supply. Every sample starts from an out-of-range value, and a sample that cannot be taken (a run that ends early) makes the bench print the figure as failed with the number of bits it missed, never a count.
 
-The operating point leaves every cell near its metastable point (Q at 0.59 V at tt), so the checkerboard pass writes each cell from no state, and only the inverse pass is sure to flip every cell. A write that did not happen in the first pass would leave the cell to fall either way and would be counted only where it fell wrong.
+The operating point leaves every cell near its metastable point (Q at 0.64 V at tt, run pt16 of `runs/pattern.md`), so the checkerboard pass writes each cell from no state, and only the inverse pass is sure to flip every cell. A write that did not happen in the first pass would leave the cell to fall either way and would be counted only where it fell wrong.
 
-The cycle is 2.5 ns with 50 ps edges, which leaves 1.175 ns from WL or RWL crossing VDD/2 to the sample. We chose it from the slowest read of '0' (RWL at VDD/2 to RBL at VDD/2) and the slowest write (WL at VDD/2 to the flipping Q at VDD/2) among the 64 of each at the five corners (runs pt2 to pt4 of `runs/pattern.md`).
+The cycle is 2.5 ns with 50 ps edges, which leaves 1.175 ns from WL or RWL crossing VDD/2 to the sample. We chose it from the slowest read of '0' (RWL at VDD/2 to RBL at VDD/2) and the slowest write (WL at VDD/2 to the flipping Q at VDD/2) among the 64 of each at the five corners, at the sizes before the present ones (runs pt2 to pt4 of `runs/pattern.md`). At the present sizes, with RD 0.50 um long, the same figures are these (runs pt11 to pt13).
 
 | Slowest | Schematic | Extracted |
 |---|---|---|
-| read at 1.2 V | 0.160 ns (fs) | 0.337 ns (fs) |
-| write at 1.2 V | 0.472 ns (ss) | 0.566 ns (ss) |
-| read at 0.9 V | 1.589 ns (fs) | 3.617 ns (fs) |
-| write at 0.9 V | 0.970 ns (ss) | 1.207 ns (ss) |
+| read at 1.2 V | 0.212 ns (fs) | 0.518 ns (fs) |
+| write at 1.2 V | 0.409 ns (ss) | 0.518 ns (ss) |
+| read at 0.9 V | 1.288 ns (fs) | 3.159 ns (fs) |
+| write at 0.9 V | 0.814 ns (fs) | 1.067 ns (ss) |
 
-At 1.2 V the slowest write takes 48% of the access phase and the slowest read 29%, so the cycle keeps a factor of two on the write, as the release's write_time row does (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.6 times. At 0.9 V the read stack alone needs 3.6 ns at fs, and a cycle with the same margin there would be about 15 ns and cost three times the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls. The read time agrees with a hand figure: ten read stacks on an array column's RBL give 8.33 fF, which the stack's 29.87 uA takes to VDD/2 in 0.167 ns at tt, against 0.195 ns measured (run pt10).
+At 1.2 V the slowest write and the slowest read each take 44% of the access phase, so the cycle keeps a factor of two on both, as the release's write_time row does on the write (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.8 times. The read is 1.5 times as slow as with RD at 0.15 um long, where it took 29% of the phase. At 0.9 V the read stack alone needs 3.2 ns at fs, and a cycle with the same margin there would be about 14 ns, while the 10 ns cycle of run pt13 already takes twice the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls. At tt the slowest read at 0.9 V now takes 1.217 ns, just past the 1.175 ns that the cycle leaves, so pattern_0v9 misses at tt as well as at ss and fs. The read time agrees with a hand figure: ten read stacks on an array column's RBL give 8.86 fF, which the stack's 17.30 uA takes to VDD/2 in 0.307 ns at tt, against 0.339 ns measured (run pt19).
 
-The transient's 100 ps step limit gives the same figures as 20 ps at every corner and supply in half the time (runs pt2 and pt7), and the comparators add no time point (run pt8). `doc/pattern_cycle.svg` shows cycle 11 of a tt run on the extracted array, drawn by `doc/pattern_cycle.tcl` from the waveforms that the bench writes into its run folder: row 3 is written while row 2 is read, and column 5 of row 2 reads '0'.
+The transient's 100 ps step limit gives the same errors as 20 ps at every corner and supply, and times within 6 ps, in about half the run time (runs pt14 and pt17, as runs pt2 and pt7 found at the earlier sizes), and the comparators add no time point (run pt8). `doc/pattern_cycle.svg` shows cycle 11 of a tt run on the extracted array (run pt16), drawn by `doc/pattern_cycle.tcl` from the waveforms that the bench writes into its run folder: row 3 is written while row 2 is read, and column 5 of row 2 reads '0'.
 
 ![Cycle 11 of the pattern bench](pattern_cycle.svg)
 
@@ -524,9 +525,9 @@ The transient's 100 ps step limit gives the same figures as 20 ps at every corne
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | pattern | 0 bits | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_0v9 (stretch) | 0 bits | 0 | 64 | 0 | 0 | 64 | not met at ss and fs, every read of '0' still above VDD/2 at the sample |
+| pattern_0v9 (stretch) | 0 bits | 64 | 64 | 0 | 0 | 64 | not met at tt, ss and fs, every read of '0' still above VDD/2 at the sample |
 
-Run a2 of `runs/array.md`, extracted array, nominal devices. A run of the bench on the extracted array takes about 40 s of one core for both supplies (run pt6 of `runs/pattern.md`).
+From the sign-off run of commit b2fa6bc (run ds12 of `runs/droop_sf.md`), extracted array, nominal devices, and the same in run pt16 of `runs/pattern.md`. On the schematic pattern_0v9 misses at fs alone (run pt15). A run of the bench on the extracted array takes 41 to 47 s of one core for both supplies on a shared machine (run pt16).
 
 ## Crossings study
 

@@ -97,3 +97,57 @@ The read and droop benches now write every row twice before the read (all rows o
 | rbl_droop | every sample at most 50 mV | 31.134 mV | ff, 85 °C, sample 12 | met |
 | read_delay_0v9 (stretch) | every sample at most 1 ns | 4.878 ns, and sample 29 at fs with no fall in 5 ns | fs | not met |
 | rbl_droop_0v9 (stretch) | every sample at most 50 mV | 22.70 mV | ff, 85 °C, sample 19 | met |
+
+## Run c6: the droop hand check at PD 0.42, PX 1.65 and RD 0.42/0.50 um
+
+`tclsh tests/sim/droop.test` (the stack, droop and levels benches by `signoff sim` at ff, 85 °C, nominal, extracted) at commit `b2fa6bc`, 2026-12-26, on 3 of the machine's 8 cores, 14.7 s. All 16 tests pass.
+
+| Figure | Value |
+|---|---|
+| istack_off, one unaccessed stack holding '0', RWL low | 0.008078 nA |
+| iacc, the accessed stack holding '1', RWL high, DC | 0.3024 nA |
+| RM holding '1', RWL low / high, DC | 0.79 / 828.3 mV |
+| qacc, charge from RBL held at VDD into one accessed cell, from RWL at VDD to 10 ns after RWL at VDD/2 | 356.96 aC |
+| crbl, the column's RBL at 1 MHz | 15.627 fF |
+| crbl of one extracted cell, levels bench, times 18 rows | 18 × 0.8527 = 15.348 fF |
+| leakage only, 15 × istack_off × 10 ns / crbl | 0.078 mV |
+| hand droop, leakage and qacc over crbl | 22.92 mV |
+| droop bench | 28.58 mV |
+| hand / bench | 0.802 |
+
+The column's RBL capacitance is 1.8% above 18 lone cells' (`droop-crbl-cells`, within 10%). The leakage of the 15 unaccessed stacks is 0.3% of the droop. The bench droops 25% more than the hand, against 13% in run c3, and the hand stays inside the test's 35%. Run c7 puts 2.6 mV of the difference on the read 2 ns after the write, whose RM starts further below ground than at the earlier sizes. With the read 30 ns later the hand is 0.882 of the bench. The rest, about 3 mV, was not separated, as in run c3.
+
+## Run c7: where the droop comes from
+
+At commit `b2fa6bc`, 2026-12-26, on 3 of the machine's 8 cores. The droop bench's run at ff and 85 °C of run c6 (nominal devices, extracted column, the three-phase write of run c5, RWL15 rising at 11 ns) gave crbl 15.627 fF, droop 28.58 mV and droop_0v9 23.23 mV. Its deck was run again in a copy of its folder with its control section replaced by `meas ... find ... at=` of RBL, of the accessed row's inner node `x15_rm` and of its `xl15` at fixed times (1.2 V only, 1.9 s).
+
+| Time (ns) | 10.99 | 11.01 | 11.05 | 11.5 | 13 | 15 | 21 |
+|---|---|---|---|---|---|---|---|
+| RBL (V) | 1.19999 | 1.20806 | 1.19194 | 1.18538 | 1.18246 | 1.18115 | 1.17951 |
+| RM of row 15 (V) | -0.121 | 0.231 | 0.507 | 0.631 | 0.689 | 0.716 | 0.751 |
+| XL of row 15 (V) | 0.207 | 0.241 | 0.247 | 0.224 | 0.207 | 0.205 | 0.205 |
+
+RWL15 rises from 11.00 to 11.01 ns and lifts RBL by 8.1 mV. From there RBL loses 28.6 mV in 10 ns, 16.1 mV of it in the first 40 ps. XL15 is 216 mV when WL15 falls at 9.1 ns. RM starts the read 121 mV below ground, against 69 mV in run c2.
+
+A second copy moved the read 30 ns later (precharge released at 40.5 ns, RWL15 rising at 41 ns, the transient to 51.5 ns, 3.1 s). RM was then 57 mV below ground when RWL15 rose, XL15 was 205 mV, and RBL drooped 25.98 mV. So 2.6 mV of the 28.6 mV comes from reading 2 ns after the write, while RM is still further below ground. Why RM recovers this slowly was not looked into.
+
+## Run c8: wire resistance
+
+The RBL wire is met2, 0.26 um wide and 52.92 um long (18 rows of 2.940 um), 204 squares: 25.4 Ω at 125 mΩ/sq and 29.5 Ω at 145 mΩ/sq. Spread over its 15.6 fF that adds about RC/2 = 0.23 ps to a read, under 1% of the fastest tread of the sign-off run of commit b2fa6bc (31.1 ps, run ds12 of `runs/droop_sf.md`).
+
+The read bench on both extractions, nominal devices, at commit `b2fa6bc`, 2026-12-26, on 3 of the machine's 8 cores:
+
+    signoff sim signoff/ppn10t.toml read --samples 0 -j 3
+    signoff sim build/column_explore/rc.toml read --samples 0 -j 3
+
+where `rc.toml` is a copy of `signoff/ppn10t.toml` with `parasitics = "rc"` in the column's `[[cell]]`. Magic then gives 1161 resistors.
+
+| Corner | tread "c" (ns) | tread "rc" (ns) | "rc" / "c" | tread_0v9 "c" (ns) | tread_0v9 "rc" (ns) |
+|---|---|---|---|---|---|
+| tt | 0.05354 | 0.05510 | 1.029 | 0.25857 | 0.26236 |
+| ss | 0.07836 | 0.08012 | 1.022 | 0.49333 | 0.49907 |
+| ff | 0.03847 | 0.03999 | 1.040 | 0.15640 | 0.15937 |
+| sf | 0.03700 | 0.03843 | 1.039 | 0.13211 | 0.13469 |
+| fs | 0.08325 | 0.08525 | 1.024 | 0.65672 | 0.66294 |
+
+"c" reads 2 to 4% fast, 1.4 to 2.0 ps. The "c" figures equal the nominal ones of the sign-off run. The five "c" runs took 6.4 s wall and 13.5 s of user time, the five "rc" runs 68.5 s wall and 165.3 s, about 33 s a run against 2.7 s, twelve times as much.
