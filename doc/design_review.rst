@@ -90,8 +90,8 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
    * - R18. The read-'1' droop is charge sharing, not leakage
      - medium
      - At ff and 85 °C with nominal devices, RBL of the extracted column falls 26.6 mV in the 10 ns after RWL15 reaches VDD, where R4 and R13 expected about 0.4 mV from leakage (0.74 nA on 17 fF). The 15 unaccessed stacks leak 8.1 pA each, 0.08 mV in all. In the accessed cell holding '1', RD keeps RM near ground while RA is off; when RA turns on, RM climbs to 0.75 V and takes its charge from RBL.
-     - None to the cell: the worst of 40 samples is 31.1 mV against 50 mV. The droop's hand calculation counts the charge that one accessed cell draws from an RBL held at VDD (351 aC) with the leakage, over the column's RBL capacitance. A sense stage judged on its read-'1' margin over a cycle has to count this drop rather than the leakage.
-     - ``droop-hand-charge`` and ``droop-hand-leakage`` of ``tests/sim/droop.test`` (run c3 of ``runs/column.md``), the stack bench ``xschem/stack_tb.sch``, and RM's waveform in run c2.
+     - None to the cell: the worst of 40 samples is 29.76 mV against 50 mV at the committed sizes (run ds12 of ``runs/droop_sf.md``). The droop's hand calculation counts the charge that one accessed cell draws from an RBL held at VDD (357 aC at the committed sizes) with the leakage, over the column's RBL capacitance. A sense stage judged on its read-'1' margin over a cycle has to count this drop rather than the leakage.
+     - ``droop-hand-charge`` and ``droop-hand-leakage`` of ``tests/sim/droop.test`` (runs c3 and c6 of ``runs/column.md``), the stack bench ``xschem/stack_tb.sch``, and RM's waveform in run c2.
    * - R24. The sweep took areas from layouts that break the design rules, and the pick ranked them
      - high
      - Of the 30 points of the README's grid, the 20 with lpu at 0.50 or 0.65 fail li.5 at the left input's poly contact, 18 of them under 25 um², and six of the ten best points of ``runs/ppn10t/pick-1.txt`` are among them. PU 0.42 with PX 0.42 or 0.63 fails met1.2 at the QB strap.

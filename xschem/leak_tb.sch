@@ -83,8 +83,8 @@ let ileak = -1e12 * (i(vsupply) + i(vwbl) + i(vwblb) + i(vrbl))
 
 * States and currents for the post script, 10 us apart at the end of each
 * hold. After a write the node X of the inverter whose input rose settles in
-* subthreshold, and the C dV/dt that it draws from VDD took 50 us to fall
-* within 0.1% of the held current at sf and 25 C.
+* subthreshold, and the C dV/dt that it draws from VDD takes about 60 us to
+* fall within 0.1% of the held current at sf and 25 C.
 meas tran q_0 find v(q) at=60u > leak.txt
 meas tran qb_0 find v(qb) at=60u >> leak.txt
 meas tran early_0 find ileak at=50u >> leak.txt

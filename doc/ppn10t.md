@@ -512,7 +512,7 @@ The cycle is 2.5 ns with 50 ps edges, which leaves 1.175 ns from WL or RWL cross
 | read at 0.9 V | 1.288 ns (fs) | 3.159 ns (fs) |
 | write at 0.9 V | 0.814 ns (fs) | 1.067 ns (ss) |
 
-At 1.2 V the slowest write and the slowest read each take 44% of the access phase, so the cycle keeps a factor of two on both, as the release's write_time row does on the write (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.8 times. The read is 1.5 times as slow as with RD at 0.15 um long, where it took 29% of the phase. At 0.9 V the read stack alone needs 3.2 ns at fs, and a cycle with the same margin there would be about 14 ns, while the 10 ns cycle of run pt13 already takes twice the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls. At tt the slowest read at 0.9 V now takes 1.217 ns, just past the 1.175 ns that the cycle leaves, so pattern_0v9 misses at tt as well as at ss and fs. The read time agrees with a hand figure: ten read stacks on an array column's RBL give 8.86 fF, which the stack's 17.30 uA takes to VDD/2 in 0.307 ns at tt, against 0.339 ns measured (run pt19).
+At 1.2 V the slowest write and the slowest read each take 44% of the access phase, so the cycle keeps a factor of two on both, as the release's write_time row does on the write (1.25 ns of a 2.5 ns phase). A 2 ns cycle would leave only 1.8 times. The read is 1.5 times as slow as with RD at 0.15 um long, where it took 29% of the phase. At 0.9 V the read stack alone needs 3.2 ns at fs, and a cycle with the same margin there would be about 14 ns, while the 10 ns cycle of run pt13 already takes twice the run time. pattern_0v9 is a stretch row, so the cycle is set at 1.2 V and the 0.9 V figure is printed as it falls. At tt the slowest read at 0.9 V now takes 1.217 ns, just past the 1.175 ns that the cycle leaves, so pattern_0v9 misses at tt as well as at ss and fs. RD 0.46 um wide or 0.45 um long would meet it there, but leaves less of rbl_droop_sf's limit over 300 samples, or none (runs ds14 to ds17 of `runs/droop_sf.md`). The read time agrees with a hand figure: ten read stacks on an array column's RBL give 8.86 fF, which the stack's 17.30 uA takes to VDD/2 in 0.307 ns at tt, against 0.339 ns measured (run pt19).
 
 The transient's 100 ps step limit gives the same errors as 20 ps at every corner and supply, and times within 6 ps, in about half the run time (runs pt14 and pt17, as runs pt2 and pt7 found at the earlier sizes), and the comparators add no time point (run pt8). `doc/pattern_cycle.svg` shows cycle 11 of a tt run on the extracted array (run pt16), drawn by `doc/pattern_cycle.tcl` from the waveforms that the bench writes into its run folder: row 3 is written while row 2 is read, and column 5 of row 2 reads '0'.
 

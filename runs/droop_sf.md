@@ -76,3 +76,22 @@ at commit `15377fd` (the sizes and layout of run ds12), 2026-12-26, 18 min 45 s 
 | 85 °C | 25.82 to 38.28 | 30.50 | 2.04 | 0 | 0 |
 
 The tail at 27 °C is longer than a normal spread would give, 4.0 sigma above the mean in 300 samples, since RD's current grows exponentially with its threshold shift. The row's limit is 4.5 sigma above the mean at 27 °C. droop_0v9 stayed within 12.73 to 26.73 mV.
+
+## Runs ds14 to ds17: the read at 0.9 V against the droop
+
+With RD at 0.42/0.50 um the slowest read of '0' at 0.9 V on the extracted 8x8 array at tt takes 1.217 ns, past the 1.175 ns that the pattern bench's cycle leaves, and the stretch row pattern_0v9 misses at tt as it already did at ss and fs (run pt16 of `runs/pattern.md`). Each run below is a clone at commit `c6ecd36` with the read stack's sizes edited, then `make all`, the pattern bench at tt and the droop bench at sf over samples 1 to 40, 2026-12-26, on 8 cores:
+
+    signoff sim signoff/ppn10t.toml pattern --corner tt --out build/p
+    signoff sim signoff/ppn10t.toml droop --corner sf --at temp=27,85 --out build/d
+
+and for ds16 and ds17 also the same droop command with `--samples 300 -j 8 --out build/d300`, 4 min 14 s and 4 min 11 s.
+
+| Run | RA W/L (um) | RD W/L (um) | Area (um²) | errors_0v9 at tt | droop at 27 °C, 40 samples (mV) | droop at 85 °C, 40 samples (mV) | droop at 27 °C, 300 samples (mV) | Over 50 mV of 300 |
+|---|---|---|---|---|---|---|---|---|
+| ds12, ds13 | 0.42/0.15 | 0.42/0.50 | 24.858 | 64 | 25.05 to 43.95 | 26.92 to 36.30 | 24.07 to 47.85 | 0 |
+| ds14 | 0.47/0.15 | 0.42/0.50 | 25.005 | 64 | 25.85 to 43.71 | 27.70 to 36.69 | | |
+| ds15 | 0.52/0.15 | 0.42/0.50 | 25.152 | 64 | 26.44 to 43.46 | 28.36 to 36.98 | | |
+| ds16 | 0.42/0.15 | 0.46/0.50 | 24.975 | 0 | 27.00 to 45.97 | 28.79 to 38.18 | 25.89 to 49.32 | 0 |
+| ds17 | 0.42/0.15 | 0.42/0.45 | 24.604 | 0 | 25.27 to 43.89 | 27.21 to 36.41 | 22.58 to 54.62 | 2 |
+
+A wider RA does not speed the read, and it makes the cell too large. A wider or shorter RD meets pattern_0v9 at tt, but the first leaves 0.7 mV of rbl_droop_sf's limit over 300 samples and the second misses it twice, against 2.1 mV at the committed sizes. The binding row keeps RD at 0.42/0.50 um, and pattern_0v9, a stretch row, misses at tt.
