@@ -13,7 +13,7 @@ The cell is the one of "An improved read-assist energy efficient single ended P-
 | RA | read access | nfet_01v8 | RWL | RBL / RM | wra/lra |
 | RD | read driver | nfet_01v8 | XL | RM / VSS | wrd/lrd |
 
-The sizes are in `sizes/ppn10t.param`. `habsize first` set every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD), from the hand equations of `doc/sizing.md`. `habsize pick`, under the goal rsnm_3s and an area of at most 25 um², then widened PD to 1.26 um (run pk1 of `runs/pick.md`). Sign-off of those sizes found a read of '1' soon after its write drooping RBL far past 50 mV at sf (row rbl_droop_sf), so PX, RD and PD were set again on the extracted column (runs ds1 to ds11 of `runs/droop_sf.md`). The studies below began from earlier sizes still, with PD at 0.84/0.35 and PG at 0.63/0.35, and each names the sizes it ran at.
+The sizes are in `sizes/ppn10t.param`. `habsize first` set every device at 0.42 um wide but PX at 0.84 um, with lengths of 0.35 um (low-threshold) and 0.15 um (RA and RD), from the hand equations of `doc/sizing.md`. `habsize pick`, under the goal rsnm_3s and an area of at most 25 um², widened PD to 1.26 um (run pk1 of `runs/pick.md`). PX, RD and PD are set for the column's row rbl_droop_sf, a read of '1' 2 ns after its write at sf (runs ds1 to ds11 of `runs/droop_sf.md`). The studies below began from earlier sizes still, with PD at 0.84/0.35 and PG at 0.63/0.35, and each names the sizes it ran at.
 
 ## Sizes
 
@@ -28,7 +28,7 @@ The sizes are in `sizes/ppn10t.param`. `habsize first` set every device at 0.42 
 
 At the sizes of `habsize first` the hold and read margin is lowest at fs, where the slow NMOS and the fast PMOS put the switching point of each inverter high. A wider PD pulls it down, and the sweep of run pk1 found the best worst-corner mean-3σ at 1.26 um, where sf and ff become the limiting corners.
 
-The pick judges the bitcell alone, and the column's rows came to the sign-off. After a write of '1' over a '0', node XL starts at VDD and falls only through PXL, whose gate is on VSS, so the last part of its fall is in subthreshold. At sf PXL is a slow PMOS and XL15 is still near 0.5 V when the droop bench reads row 15 2 ns after its write, while RD, a fast NMOS there, conducts. At the picked sizes the worst of the 40 samples drooped 361.87 mV. XL15 at the read does not rank the samples, so the tail is RD's own mismatch (runs ds1 and ds2). A longer RD leaks less at that gate voltage and has less mismatch, and a wider PX pulls XL down faster. Both make the cell wider or taller, and PD gives its width back to keep the cell within 25 um². With RD at 0.42/0.50 um and PX at 1.65 um the worst sample droops 43.95 mV (run ds9), and the worst of 300 samples 47.85 mV, 2.1 mV inside the limit (run ds13). The hold margin is lowest at fs again, 48 mV below the picked sizes and 252 mV clear of its limit, and the read is 38% slower, at 15% of its limit.
+The pick judges the bitcell alone. After a write of '1' over a '0', node XL starts at VDD and falls only through PXL, whose gate is on VSS, so the last part of its fall is in subthreshold. At sf PXL is a slow PMOS and XL15 is still near 0.5 V when the droop bench reads row 15 2 ns after its write, while RD, a fast NMOS there, conducts. At the picked sizes the worst of the 40 samples drooped 361.87 mV. XL15 at the read does not rank the samples, so the tail is RD's own mismatch (runs ds1 and ds2). A longer RD leaks less at that gate voltage and has less mismatch, and a wider PX pulls XL down faster. Both make the cell wider or taller, and PD gives its width back to keep the cell within 25 um². With RD at 0.42/0.50 um and PX at 1.65 um the worst sample droops 43.95 mV (run ds9), and the worst of 300 samples 47.85 mV, 2.1 mV inside the limit (run ds13). The hold margin is lowest at fs again, 48 mV below the picked sizes and 252 mV clear of its limit, and the read is 38% slower, at 15% of its limit.
 
 | Row | Limit | Picked | Run | Committed | Run |
 |---|---|---|---|---|---|
