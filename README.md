@@ -39,7 +39,7 @@ Two commands take a fresh clone to its tests and its first sizes, from the proje
 
 `habsize` is run from `bin/`, which goes on `PATH` from the project's root. It needs tclsh with tcllib, ngspice on `PATH` and `PDK_ROOT`. `habsize sweep` also needs xschem, Magic and `signoff`, and `PYTHON_EXE` naming a Python with the klayout module, and `habsize mc -extracted` needs `signoff`.
 
-    export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk
+    export PATH=$PWD/bin:$PATH PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
     habsize first ppn10t -vdd 1.2
 
 `habsize first` measures the device constants at tt and 27 °C (one ngspice run per device type, decks in `benches/`, which also print each device's off current), solves the hand equations of `doc/sizing.md` for the cell ratio, the pull-up ratio and the read current, and writes `sizes/ppn10t.param` and `runs/ppn10t/first.txt`. `-vdd` takes a supply from 0.6 to 1.2 V, and 1.2 V is the default. A bad input, a missing tool or a failed run writes nothing. The new sizes then go through `make netlists layout` and `make signoff` like any other.
