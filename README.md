@@ -62,7 +62,7 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
 `habsize help` lists the commands, and `habsize help COMMAND` gives a command's options.
 
-A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`. The sweep names the benches of the rows that the pick judges and the printed write trip. With every bench of the cell it stops at point 3 (wpd 0.42, lpu 0.50), where the leak bench's current at ss and 27 °C still moves 1.2% over the last 10 us of its hold, past the 1% that its check allows (run pk7 of `runs/pick.md`). The pick judges the bitcell alone, so the sign-off of its sizes can still miss a row of the column. The sizes that this sequence gives (PD 1.26, PX 0.84, RD 0.42/0.15 um) miss rbl_droop_sf, so its `make signoff` ends in `SIGNOFF FAIL` and exits with 1. The committed sizes set PD, PX and RD from the droop runs of `runs/droop_sf.md` instead (`git checkout sizes` brings them back).
+A full sizing runs the four sizing commands in turn, then `make netlists layout` and `make signoff` on the new sizes, and `make sheet`. The sweep names the benches of the rows that the pick judges and the printed write trip. With every bench of the cell it stops at point 3 (wpd 0.42, lpu 0.50), where the leak bench's current at ss and 27 °C still moves 1.2% over the last 10 us of its hold, past the 1% that its check allows (run pk7 of `runs/pick.md`). The pick judges the bitcell alone, so the sign-off of its sizes can still miss a row of the column. The sizes that this sequence gives (PD 1.26, PX 0.84, RD 0.42/0.15 um) miss rbl_droop_sf, so its `make signoff` ends in `SIGNOFF FAIL`, on that row alone, and `make` stops with an error. The committed sizes set PD, PX and RD from the droop runs of `runs/droop_sf.md` instead (`git checkout sizes` brings them back).
 
     habsize first ppn10t -vdd 1.2
     habsize sweep ppn10t -vary {wpd 0.42:1.26:0.21 lpu 0.35:0.65:0.15 lpd 0.35:0.45:0.10} -benches {snm write_trip}
