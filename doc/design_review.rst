@@ -107,8 +107,8 @@ The faults R1 to R7 were found before design work began, R8 to R11 in the first 
      - ``habsize mc ppn10t -runs 40 -seed 11`` stopped on tt seed 110012, whose node_x output reading rose 139 uV at its second point against the 0.1 mV that the curve check allowed, while the curve decks kept ngspice's default reltol of 1e-3. sf seed 110003 rose 757 uV at its eighth point. Every plain ``habsize mc`` ran node_x and leak, which judge no row over samples.
      - The snm, snm_open and node_x decks set reltol 1e-5 and vntol 1e-6, and the curve check refuses a point more than 2·(reltol·|V| + vntol) above the lowest point before it (``doc/ppn10t.md``). ``habsize mc`` runs by default the benches of the rows judged over samples; node_x, leak and write_trip run under mismatch only when ``-benches`` names them.
      - Study c1 of ``runs/mc.md``: the rise is the solver's error, gone at reltol 1e-4 and below. The fixture tests ``node_x-fixture-*`` of ``tests/node_x.test`` on the kept curves, and ``snm-file-rising-*`` and ``snm-deck-tolerances`` of ``tests/snm.test``. ``tests/sim/mc_curves.test`` runs node_x on seed 110012 against the fixture and a two-sample extracted ``habsize mc`` on the default benches. Runs mc-5 (``habsize mc ppn10t -runs 40 -seed 11``, 200 runs), mc-6 (``-runs 200 -seed 11 -benches node_x``, 1,000 runs) and mc-7 (500 extracted samples of snm and node_x at five corners, 5,000 runs) of ``runs/mc.md`` ran with no failed run. Every kept folder of mc-6 and mc-7 passes the present check again, and the largest rise in them is 0.12 of what it allows.
-   * - R30. A read of '1' 2 ns after its write drooped RBL past 50 mV at sf
+   * - R30. A read of '1' just after its write drooped past 50 mV at sf
      - high
-     - 361.87 mV, worst of 40 samples at 27 °C (run ds1 of ``runs/droop_sf.md``).
-     - RD 0.42/0.50, PX 1.65 and PD 0.42 um.
-     - rbl_droop_sf, 43.95 mV at worst (run ds12).
+     - 361.87 mV, worst of 40 samples (run ds1 of ``runs/droop_sf.md``).
+     - RD 0.42/0.50, PX 1.65, PD 0.42 um.
+     - rbl_droop_sf, 43.95 mV (run ds12).
