@@ -112,38 +112,28 @@ test crossings-table-whole {the table of run cr1} -setup reset -body {
     table
 } -result [list 0 [string map {table.md out.md} [string trimright [::tcltest::viewFile table.md $cases]]]]
 
-test crossings-table-committed {the committed table is the one that the committed figures give} -body {
+# status, and whether the committed table of run N is the one that its
+# committed figures and LIMITS give
+proc committed {number limits} {
+    global root script
+    set name crossings-$number.md
     set here [pwd]
     cd $root
-    set in runs/ppn10t/studies/crossings/crossings-1.csv
-    set out [file join [temporaryDirectory] crossings-1.md]
-    set status [catch {exec [info nameofexecutable] $script table $in signoff/ppn10t.limits.toml $out} message]
+    set out [file join [temporaryDirectory] $name]
+    set status [catch {exec [info nameofexecutable] $script table runs/ppn10t/studies/crossings/crossings-$number.csv $limits $out} message]
     cd $here
-    set channel [open $out r]
-    set made [read $channel]
-    close $channel
+    set made [::tcltest::viewFile $out]
     file delete $out
-    set channel [open [file join $root runs ppn10t studies crossings crossings-1.md] r]
-    set committed [read $channel]
-    close $channel
-    list $status [string equal [string map [list $out runs/ppn10t/studies/crossings/crossings-1.md] $made] $committed]
+    set committed [::tcltest::viewFile [file join $root runs ppn10t studies crossings $name]]
+    list $status [string equal [string map [list $out runs/ppn10t/studies/crossings/$name] $made] $committed]
+}
+
+test crossings-table-committed {the committed table is the one that the committed figures give} -body {
+    committed 1 signoff/ppn10t.limits.toml
 } -result {0 1}
 
 test crossings-table-committed-2 {the table of run cr4 is the one that its figures and the project configuration give} -body {
-    set here [pwd]
-    cd $root
-    set in runs/ppn10t/studies/crossings/crossings-2.csv
-    set out [file join [temporaryDirectory] crossings-2.md]
-    set status [catch {exec [info nameofexecutable] $script table $in signoff/ppn10t.toml $out} message]
-    cd $here
-    set channel [open $out r]
-    set made [read $channel]
-    close $channel
-    file delete $out
-    set channel [open [file join $root runs ppn10t studies crossings crossings-2.md] r]
-    set committed [read $channel]
-    close $channel
-    list $status [string equal [string map [list $out runs/ppn10t/studies/crossings/crossings-2.md] $made] $committed]
+    committed 2 signoff/ppn10t.toml
 } -result {0 1}
 
 # a limit from below, just past and on it

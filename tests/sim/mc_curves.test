@@ -43,17 +43,15 @@ proc apart {filea fileb} {
     return $most
 }
 
-# a copy of the project, without its build, at the sizes of the fixture's run;
-# it lies in the build folder, which it does not copy
+# the parts of the project that habsize mc builds from, at the sizes of the
+# fixture's run
 proc fixture_project {} {
     global root
     set copy [file join $root build mc_curves_project]
     file delete -force $copy
     file mkdir $copy
-    foreach entry [glob -directory $root -tails *] {
-        if {$entry ne "build"} {
-            file copy [file join $root $entry] [file join $copy $entry]
-        }
+    foreach part {bin habsize signoff sizes xschem layout Makefile} {
+        file copy [file join $root $part] [file join $copy $part]
     }
     file copy -force [file join $root tests fixtures node_x tt_110012.param] [file join $copy sizes ppn10t.param]
     return $copy
