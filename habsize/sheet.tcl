@@ -339,9 +339,151 @@ proc ::habsize::sheet::entry {report name} {
     return {}
 }
 
+# signoff's points of a row, as it names them: each corner, each
+# combination of the row's conditions, each sample
+proc ::habsize::sheet::points {row corners} {
+    if {[dict exists $row corners]} {
+        set names [dict get $row corners]
+    } elseif {[dict exists $row samples]} {
+        set names [lrange [dict keys [dict filter $corners script {name entry} {
+            expr {[dict get $entry process] eq "tt"}
+        }]] 0 0]
+        if {![llength $names]} {
+            fail "row [dict get $row name]: samples and no typical corner"
+        }
+    } else {
+        set names [dict keys $corners]
+    }
+    set combinations {{}}
+    if {[dict exists $row at]} {
+        set at [dict get $row at]
+        foreach key [lsort [dict keys $at]] {
+            set next {}
+            foreach combination $combinations {
+                foreach value [dict get $at $key] {
+                    lappend next [concat $combination [list [string tolower $key]=$value]]
+                }
+            }
+            set combinations $next
+        }
+    }
+    set samples {{}}
+    if {[dict exists $row samples]} {
+        set samples {}
+        for {set sample 1} {$sample <= [dict get $row samples]} {incr sample} {
+            lappend samples [list sample $sample]
+        }
+    }
+    set points {}
+    foreach name $names {
+        foreach combination $combinations {
+            foreach sample $samples {
+                lappend points [join [concat [list $name] $combination $sample]]
+            }
+        }
+    }
+    return $points
+}
+
+# figure NAME of one run folder: a number, or "failed" where the bench
+# printed it so; a failed measure is allowed only when the bench lists it
+proc ::habsize::sheet::run_figure {run name allowed} {
+    set log [file join $run run.log]
+    if {![file isfile $log]} {
+        fail "$run: no run.log"
+    }
+    set text [slurp $log]
+    if {[file exists [file join $run post.log]]} {
+        append text \n [slurp [file join $run post.log]]
+    }
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase $::habsize::run::measure $line -> one two]} {
+            if {"$one$two" ni $allowed} {
+                fail "$run: measure $one$two failed"
+            }
+            continue
+        }
+        foreach pattern $::habsize::run::errors {
+            if {[regexp $pattern $line]} {
+                fail "$run: [string trim [string range $line 0 199]]"
+            }
+        }
+        if {[regexp -nocase "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
+            lappend found $value
+        }
+    }
+    set found [lsort -unique $found]
+    if {![llength $found]} {
+        fail "$run: no line '$name = ...'"
+    }
+    if {[llength $found] > 1} {
+        fail "$run: $name printed as [join $found { and }]"
+    }
+    if {$found eq "failed"} {
+        return failed
+    }
+    if {![regexp "^$::habsize::run::number\$" $found]} {
+        fail "$run: unreadable figure line: $name = $found"
+    }
+    return [expr {double($found)}]
+}
+
+# a row some of whose runs printed the figure as failed, as a read whose
+# RBL never falls does: unmet, with the worst of the other runs and the
+# count of the failed ones, both read from the run folders
+proc ::habsize::sheet::partial {result row folder config none total} {
+    set name [dict get $row name]
+    lassign [split [dict get $row figure] .] bench figure
+    set points [points $row [dict get $config corners]]
+    if {[llength $points] != $total} {
+        fail "row $name: report.json counts $total runs, the row has [llength $points]"
+    }
+    set allowed {}
+    if {[dict exists $config benches $bench may_fail]} {
+        set allowed [dict get $config benches $bench may_fail]
+    }
+    set entries {}
+    set failed {}
+    foreach point $points {
+        set value [run_figure [file join $folder $bench [regsub -all {[^\w.+-]} $point _]] $figure $allowed]
+        if {$value eq "failed"} {
+            lappend failed $point
+        } else {
+            lappend entries [list $point $value]
+        }
+    }
+    if {[llength $failed] != $none} {
+        fail "row $name: report.json counts $none runs with no value, the run folders [llength $failed] printed as failed"
+    }
+    set sense [sense $row]
+    if {[llength $entries]} {
+        if {$sense eq {}} {
+            lassign [worst $entries min] low lowwhere
+            lassign [worst $entries max] high highwhere
+            dict set result range [list $low $lowwhere $high $highwhere]
+            dict set result value $high
+        } else {
+            lassign [worst $entries $sense] value where
+            lassign [place $where] corner condition
+            dict set result value $value
+            dict set result corner $corner
+            dict set result condition $condition
+        }
+    }
+    set runs [expr {[dict exists $row samples] ? "samples" : "runs"}]
+    set shown [lmap point [lrange $failed 0 5] {spot $point}]
+    if {[llength $failed] > 6} {
+        lappend shown "[expr {[llength $failed] - 6}] more"
+    }
+    set words "$none of $total $runs printed $figure as failed ([join $shown {; }]), so the worst is of the other [llength $entries]"
+    return [list $result $words]
+}
+
 # one row of the table: dict of name stretch limit value corner condition
-# statistic status reason, and the range for a row without a bound
-proc ::habsize::sheet::row {row report values pending cell} {
+# statistic status reason, and the range for a row without a bound; the
+# run folders are read only for a row whose runs printed its figure as failed
+proc ::habsize::sheet::row {row report values pending cell {folder {}} {config {}}} {
     set name [dict get $row name]
     set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
     set result [dict create name $name stretch $stretch limit [limit $row] \
@@ -358,6 +500,24 @@ proc ::habsize::sheet::row {row report values pending cell} {
     if {![llength $entries]} {
         if {[dict exists $figures $key]} {
             fail "row $name: report.json has a figure and values.csv none"
+        }
+        if {$folder ne {} && [regexp {^([0-9]+) of ([0-9]+) runs gave no value:} [dict get $entry text] -> none total]} {
+            lassign [partial $result $row $folder $config $none $total] result words
+            if {[sense $row] eq {}} {
+                dict set result status measured
+                dict set result reason $words
+                return $result
+            }
+            if {[dict get $entry kind] eq "item" && [dict get $entry status] eq "pass"} {
+                fail "row $name: report.json says pass, and $words"
+            }
+            dict set result status unmet
+            set text [reason $pending $cell spec $name]
+            if {$text eq {} && $stretch} {
+                set text "a stretch row, printed only"
+            }
+            dict set result reason [join [lsearch -all -inline -not -exact [list $text $words] {}] {; }]
+            return $result
         }
         dict set result status "not measured"
         set text [reason $pending $cell spec $name]
@@ -514,7 +674,7 @@ proc ::habsize::sheet::spec_lines {results} {
     foreach result $results {
         dict with result {}
         set kind [expr {$stretch ? "stretch" : "binding"}]
-        set shown "not measured"
+        set shown [expr {$status eq "not measured" ? "not measured" : "none"}]
         if {$value ne {}} {
             set shown "[number $value] $unit"
             if {[dict exists $result range]} {
@@ -627,7 +787,7 @@ proc ::habsize::sheet::document {root cell reportfile report values config rows 
     # specification
     set stale [expr {[llength $differ] ? " (stale)" : ""}]
     lappend lines {} "## Specification$stale" {} \
-        "Every row of the locked limits, `signoff/$cell.limits.toml`. A binding row gates the sign-off and a stretch row is printed only. The worst figure is the least under a lower bound and the greatest under an upper bound, and a row without a bound gives its range. An unmet or unmeasured row carries its reason from `signoff/pending` word for word, or else the report's own note." {}
+        "Every row of the locked limits, `signoff/$cell.limits.toml`. A binding row gates the sign-off and a stretch row is printed only. The worst figure is the least under a lower bound and the greatest under an upper bound, and a row without a bound gives its range. An unmet or unmeasured row carries its reason from `signoff/pending` word for word, or else the report's own note. A run that prints its figure as failed, as a read whose RBL never falls does, fails its row: the row is unmet, with the worst of its other runs and the count of the failed ones, read from the run folders." {}
     lappend lines {*}[spec_lines $results]
     set summary {}
     foreach kind {binding stretch} {
@@ -938,11 +1098,12 @@ proc ::habsize::sheet::main {root arguments} {
 
     # specification, then the project's own rows
     set locked [lmap row $limits {dict get $row name}]
-    set results [lmap row $limits {row $row $report $values $pending $cell}]
+    set runs [file join $folder spec]
+    set results [lmap row $limits {row $row $report $values $pending $cell $runs $config}]
     set own {}
     foreach row [dict get $config specs] {
         if {[dict get $row name] ni $locked} {
-            lappend own [row $row $report $values $pending $cell]
+            lappend own [row $row $report $values $pending $cell $runs $config]
         }
     }
     set byname [dict create]

@@ -91,3 +91,14 @@ unit = "bits"
 about = "pattern at 0.9 V"
 corners = ["tt", "fs"]
 stretch = true
+
+[[spec]]
+name = "read_delay_0v9"
+figure = "read.tread_0v9"
+cell = "ppn10t"
+max = 1.0
+unit = "ns"
+about = "read delay at 0.9 V"
+corners = ["tt", "fs"]
+samples = 4
+stretch = true

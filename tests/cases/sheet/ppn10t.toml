@@ -10,6 +10,11 @@ schematic = "xschem/input.spice"
 name = "snm"
 deck = "build/benches/snm.spice"
 
+[[bench]]
+name = "read"
+deck = "build/benches/read.spice"
+may_fail = ["t_fall"]
+
 [[fault]]
 name = "larger_lobe"
 patch = "tests/faults/larger_lobe.patch"
