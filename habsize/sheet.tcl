@@ -516,7 +516,7 @@ proc ::habsize::sheet::row {row report values pending cell {folder {}} {config {
             if {$text eq {} && $stretch} {
                 set text "a stretch row, printed only"
             }
-            dict set result reason [join [lsearch -all -inline -not -exact [list $text $words] {}] {; }]
+            dict set result reason [join [lsearch -all -inline -not -exact [list $text $words] {}] {. }]
             return $result
         }
         dict set result status "not measured"
