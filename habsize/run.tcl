@@ -134,8 +134,9 @@ proc ::habsize::run::shell {text} {
 }
 
 # figures of a finished run, name -> value; any error, failed measure or
-# unreadable figure fails, naming the folder
-proc ::habsize::run::figures {folder} {
+# unreadable figure fails, naming the folder. A measure that MAY_FAIL names
+# may fail, and with FAILED keep a figure printed as failed is kept so.
+proc ::habsize::run::figures {folder {may_fail {}} {failed fail}} {
     variable errors
     variable measure
     variable number
@@ -147,7 +148,10 @@ proc ::habsize::run::figures {folder} {
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase $measure $line -> one two]} {
-            fail "$folder: measure $one$two failed"
+            if {"$one$two" ni $may_fail} {
+                fail "$folder: measure $one$two failed"
+            }
+            continue
         }
         foreach pattern $errors {
             if {[regexp $pattern $line]} {
@@ -158,14 +162,17 @@ proc ::habsize::run::figures {folder} {
             continue
         }
         set name [string tolower $name]
-        if {$value eq "failed"} {
+        if {$value eq "failed" && $failed ne "keep"} {
             fail "$folder: $name = failed"
         }
-        if {![regexp "^$number\$" $value] || [string trim $rest] ne {}} {
+        if {![regexp "^(?:$number|failed)\$" $value] || [string trim $rest] ne {}} {
             fail "$folder: unreadable figure line: [string trim $line]"
         }
-        set value [expr {double($value)}]
-        if {[dict exists $values $name] && [dict get $values $name] != $value} {
+        if {$value ne "failed"} {
+            set value [expr {double($value)}]
+        }
+        if {[dict exists $values $name] && [dict get $values $name] ne $value
+                && ("failed" in [list $value [dict get $values $name]] || [dict get $values $name] != $value)} {
             fail "$folder: $name printed twice, as [dict get $values $name] and $value"
         }
         dict set values $name $value

@@ -386,47 +386,15 @@ proc ::habsize::sheet::points {row corners} {
 }
 
 # figure NAME of one run folder: a number, or "failed" where the bench
-# printed it so; a failed measure is allowed only when the bench lists it
+# printed it so
 proc ::habsize::sheet::run_figure {run name allowed} {
-    set log [file join $run run.log]
-    if {![file isfile $log]} {
-        fail "$run: no run.log"
+    if {[catch {::habsize::run::figures $run $allowed keep} figures]} {
+        fail $figures
     }
-    set text [slurp $log]
-    if {[file exists [file join $run post.log]]} {
-        append text \n [slurp [file join $run post.log]]
-    }
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase $::habsize::run::measure $line -> one two]} {
-            if {"$one$two" ni $allowed} {
-                fail "$run: measure $one$two failed"
-            }
-            continue
-        }
-        foreach pattern $::habsize::run::errors {
-            if {[regexp $pattern $line]} {
-                fail "$run: [string trim [string range $line 0 199]]"
-            }
-        }
-        if {[regexp -nocase "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-            lappend found $value
-        }
-    }
-    set found [lsort -unique $found]
-    if {![llength $found]} {
+    if {![dict exists $figures $name]} {
         fail "$run: no line '$name = ...'"
     }
-    if {[llength $found] > 1} {
-        fail "$run: $name printed as [join $found { and }]"
-    }
-    if {$found eq "failed"} {
-        return failed
-    }
-    if {![regexp "^$::habsize::run::number\$" $found]} {
-        fail "$run: unreadable figure line: $name = $found"
-    }
-    return [expr {double($found)}]
+    return [dict get $figures $name]
 }
 
 # a row some of whose runs printed the figure as failed, as a read whose

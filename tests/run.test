@@ -18,8 +18,8 @@ proc failure {script} {
 # a case folder as a run folder; .log is ignored by git, so cases keep .out
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] habsize-run-[pid]]
 file delete -force $scratch
-proc laid {name} {
-    set folder [file join $::scratch $name]
+proc laid {name {as {}}} {
+    set folder [file join $::scratch [expr {$as eq {} ? $name : $as}]]
     file mkdir $folder
     foreach file [glob -nocomplain -directory [file join $::cases $name] *.out] {
         file copy $file [file join $folder [file rootname [file tail $file]].log]
@@ -57,6 +57,31 @@ test run-figures-timestep {a transient that gave up} -body {
 test run-figures-failed {a figure the bench marked failed} -body {
     figures figure_failed
 } -result {{HABSIZE RUN} {figure_failed: vtrip = failed}}
+
+test run-figures-may-fail {a measure that the bench lets fail, and one that it does not} -body {
+    set folder [laid measure_failed may_fail]
+    list [::habsize::run::figures $folder vtrip] \
+        [string map [list $::scratch/ {}] [failure [list ::habsize::run::figures $folder vtrip_0v9]]]
+} -result {{vtrip_0v9 401.0} {{HABSIZE RUN} {may_fail: measure vtrip failed}}}
+
+test run-figures-failed-kept {a figure marked failed is kept only when asked} -body {
+    set folder [laid figure_failed failed_kept]
+    list [::habsize::run::figures $folder {} keep] \
+        [string map [list $::scratch/ {}] [failure [list ::habsize::run::figures $folder {} fail]]]
+} -result {{vtrip failed vtrip_0v9 401.0} {{HABSIZE RUN} {failed_kept: vtrip = failed}}}
+
+test run-figures-failed-twice {a figure printed as failed and as a number, in both orders} -body {
+    set folder [laid figure_failed failed_twice]
+    set run [file join $folder run.log]
+    set text [read [set channel [open $run]]][close $channel]
+    foreach {name body} [list first "vtrip = 0.5\n$text" last "${text}vtrip = 0.5\n"] {
+        set channel [open $run w]
+        puts -nonewline $channel $body
+        close $channel
+        lappend found [lindex [failure [list ::habsize::run::figures $folder {} keep]] 1]
+    }
+    string map [list $::scratch/ {}] $found
+} -result {{failed_twice: vtrip printed twice, as 0.5 and failed} {failed_twice: vtrip printed twice, as failed and 0.5}}
 
 test run-figures-post-failed {a figure that the post script marked failed} -body {
     figures post_failed
