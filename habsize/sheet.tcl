@@ -398,8 +398,8 @@ proc ::habsize::sheet::run_figure {run name allowed} {
 }
 
 # a row some of whose runs printed the figure as failed, as a read whose
-# RBL never falls does: unmet, with the worst of the other runs and the
-# count of the failed ones, both read from the run folders
+# RBL never falls does: RESULT with the worst of the other runs, and the
+# words that count the failed ones, both read from the run folders
 proc ::habsize::sheet::partial {result row folder config none total} {
     set name [dict get $row name]
     lassign [split [dict get $row figure] .] bench figure
