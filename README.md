@@ -56,8 +56,10 @@ Both build the views with `make` first, run one ngspice process a run in its own
 
     habsize pick ppn10t -goal rsnm_3s -max-area 25
 
-`habsize sheet` writes the datasheet, [`doc/datasheet/ppn10t.md`](doc/datasheet/ppn10t.md), and its plots in `doc/datasheet/ppn10t/` from the last sign-off run, and simulates nothing. It reads `build/signoff/ppn10t/report.json` with the `spec/values.csv` and run folders beside it, the locked limits, `signoff/pending` and the sweep and Monte Carlo that the last pick named. The sheet begins with every row of the locked limits, met, unmet or not measured, with an unmet row's pending reason word for word. A row some of whose runs printed the figure as failed, as a read whose RBL never falls does, is unmet, with the worst of the other runs and the count of the failed ones from the run folders. It then gives the corners with their device speeds, the write figures on the rail line, the sizes with the pick record, the devices, the area with a picture of the layout, the faults and the plots: the butterflies and histograms at the worst corner, the read delay and droop against corner, the hold leakage against temperature, and the sweep's map of the goal where the size file names a pick record. The report holds the sha256 of each input that signoff read, and the sheet names the commit only when every one matches the checked-out file. Otherwise its first line names each input that differs and the table is marked stale. A report of a partial run (`--only`, `--early`), a missing or garbled report, one without a verdict, a row that the report does not know, an unparsed pending line and failed runs that the run folders do not bear out each stop the command, and the old datasheet stays. The plots are drawn by gnuplot and the layout by KLayout through `$PYTHON_EXE`.
+`habsize sheet` writes the datasheet, [`doc/datasheet/ppn10t.md`](doc/datasheet/ppn10t.md), and its plots in `doc/datasheet/ppn10t/` from the last sign-off run, and simulates nothing. It reads `build/signoff/ppn10t/report.json` with the `spec/values.csv` and run folders beside it, the locked limits, `signoff/pending` and the sweep and Monte Carlo that the last pick named. The sheet begins with every row of the locked limits, met, unmet or not measured, with an unmet row's pending reason word for word. A row some of whose runs printed the figure as failed, as a read whose RBL never falls does, is unmet, with the worst of the other runs and the count of the failed ones from the run folders. It then gives the corners with their device speeds, the write figures on the rail line, the sizes with the pick record, the devices, the area with a picture of the layout, the faults and the plots: the butterflies and histograms at the worst corner, the read delay and droop against corner, the hold leakage against temperature, and the sweep's map of the goal where the size file names a pick record. The report holds the sha256 of each input that signoff read, and the sheet names the commit only when every one matches the checked-out file. Otherwise its first line names each input that differs and the table is marked stale. A report of a partial run (`--only`, `--early`), a missing or garbled report, one without a verdict, a row that the report does not know, an unparsed pending line and failed runs that the run folders do not bear out each stop the command, and the old datasheet stays. The plots are drawn by gnuplot and the layout by KLayout through `$PYTHON_EXE`. A fresh clone has no sign-off run, and the sheet then stops with `report.json: cannot read`, so the lines below first sign off the committed sizes, as CI does.
 
+    git checkout sizes
+    make signoff
     habsize sheet ppn10t
 
 `habsize help` lists the commands, and `habsize help COMMAND` gives a command's options.
