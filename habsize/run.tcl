@@ -171,8 +171,7 @@ proc ::habsize::run::figures {folder {may_fail {}} {failed fail}} {
         if {$value ne "failed"} {
             set value [expr {double($value)}]
         }
-        if {[dict exists $values $name] && [dict get $values $name] ne $value
-                && ("failed" in [list $value [dict get $values $name]] || [dict get $values $name] != $value)} {
+        if {[dict exists $values $name] && [dict get $values $name] ne $value} {
             fail "$folder: $name printed twice, as [dict get $values $name] and $value"
         }
         dict set values $name $value

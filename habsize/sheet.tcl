@@ -398,9 +398,9 @@ proc ::habsize::sheet::run_figure {run name allowed} {
 }
 
 # a row some of whose runs printed the figure as failed, as a read whose
-# RBL never falls does: RESULT with the worst of the other runs, and the
-# words that count the failed ones, both read from the run folders
-proc ::habsize::sheet::partial {result row folder config none total} {
+# RBL never falls does: {where value} of the other runs, and the words that
+# count the failed ones, both read from the run folders
+proc ::habsize::sheet::partial {row folder config none total} {
     set name [dict get $row name]
     lassign [split [dict get $row figure] .] bench figure
     set points [points $row [dict get $config corners]]
@@ -424,28 +424,16 @@ proc ::habsize::sheet::partial {result row folder config none total} {
     if {[llength $failed] != $none} {
         fail "row $name: report.json counts $none runs with no value, the run folders [llength $failed] printed as failed"
     }
-    set sense [sense $row]
-    if {[llength $entries]} {
-        if {$sense eq {}} {
-            lassign [worst $entries min] low lowwhere
-            lassign [worst $entries max] high highwhere
-            dict set result range [list $low $lowwhere $high $highwhere]
-            dict set result value $high
-        } else {
-            lassign [worst $entries $sense] value where
-            lassign [place $where] corner condition
-            dict set result value $value
-            dict set result corner $corner
-            dict set result condition $condition
-        }
-    }
     set runs [expr {[dict exists $row samples] ? "samples" : "runs"}]
     set shown [lmap point [lrange $failed 0 5] {spot $point}]
     if {[llength $failed] > 6} {
         lappend shown "[expr {[llength $failed] - 6}] more"
     }
-    set words "$none of $total $runs printed $figure as failed ([join $shown {; }]), so the worst is of the other [llength $entries]"
-    return [list $result $words]
+    set words "$none of $total $runs printed $figure as failed ([join $shown {; }])"
+    if {[llength $entries]} {
+        append words ", so the worst is of the other [llength $entries]"
+    }
+    return [list $entries $words]
 }
 
 # one row of the table: dict of name stretch limit value corner condition
@@ -465,71 +453,69 @@ proc ::habsize::sheet::row {row report values pending cell {folder {}} {config {
     set key spec.$name
     set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
     set figures [dict get $report figures]
+    set words {}
     if {![llength $entries]} {
         if {[dict exists $figures $key]} {
             fail "row $name: report.json has a figure and values.csv none"
         }
-        if {$folder ne {} && [regexp {^([0-9]+) of ([0-9]+) runs gave no value:} [dict get $entry text] -> none total]} {
-            lassign [partial $result $row $folder $config $none $total] result words
-            if {[sense $row] eq {}} {
-                dict set result status measured
-                dict set result reason $words
-                return $result
-            }
-            if {[dict get $entry kind] eq "item" && [dict get $entry status] eq "pass"} {
-                fail "row $name: report.json says pass, and $words"
-            }
-            dict set result status unmet
+        if {$folder eq {} || ![regexp {^([0-9]+) of ([0-9]+) runs gave no value:} [dict get $entry text] -> none total]} {
+            dict set result status "not measured"
             set text [reason $pending $cell spec $name]
-            if {$text eq {} && $stretch} {
-                set text "a stretch row, printed only"
+            if {$text eq {} && [dict get $entry kind] eq "note"} {
+                set text [dict get $entry text]
             }
-            dict set result reason [join [lsearch -all -inline -not -exact [list $text $words] {}] {. }]
+            dict set result reason $text
             return $result
         }
-        dict set result status "not measured"
-        set text [reason $pending $cell spec $name]
-        if {$text eq {} && [dict get $entry kind] eq "note"} {
-            set text [dict get $entry text]
-        }
-        dict set result reason $text
-        return $result
+        lassign [partial $row $folder $config $none $total] entries words
     }
 
     set sense [sense $row]
     if {$sense eq {}} {
-        lassign [worst $entries min] low lowwhere
-        lassign [worst $entries max] high highwhere
-        dict set result range [list $low $lowwhere $high $highwhere]
-        dict set result value $high
+        if {[llength $entries]} {
+            lassign [worst $entries min] low lowwhere
+            lassign [worst $entries max] high highwhere
+            dict set result range [list $low $lowwhere $high $highwhere]
+            dict set result value $high
+        }
         dict set result status measured
+        dict set result reason $words
         return $result
     }
-    lassign [worst $entries $sense] value where
-    if {[dict exists $figures $key]} {
-        set reported [dict get $figures $key]
-        if {abs($reported - $value) > 1e-9 * max(1.0, abs($value))} {
-            fail "row $name: the worst of values.csv, $value, is not report.json's $reported"
+
+    # a failed run fails the row, whatever the others give
+    set status unmet
+    if {[llength $entries]} {
+        lassign [worst $entries $sense] value where
+        if {[dict exists $figures $key]} {
+            set reported [dict get $figures $key]
+            if {abs($reported - $value) > 1e-9 * max(1.0, abs($value))} {
+                fail "row $name: the worst of values.csv, $value, is not report.json's $reported"
+            }
+        }
+        lassign [place $where] corner condition
+        if {$corner eq {}} {
+            set condition {}
+        }
+        dict set result value $value
+        dict set result corner $corner
+        dict set result condition $condition
+        if {$words eq {}} {
+            set status [judge $row $value]
         }
     }
-    lassign [place $where] corner condition
-    if {$corner eq {}} {
-        set condition {}
-    }
-    dict set result value $value
-    dict set result corner $corner
-    dict set result condition $condition
-    dict set result status [judge $row $value]
+    dict set result status $status
     if {[dict get $entry kind] eq "item" && [dict get $entry status] in {pass fail}
-            && ([dict get $entry status] eq "pass") != ([dict get $result status] eq "met")} {
-        fail "row $name: report.json says [dict get $entry status], the sheet finds it [dict get $result status] at [number $value]"
+            && ([dict get $entry status] eq "pass") != ($status eq "met")} {
+        set at [expr {[dict get $result value] eq {} ? "with no run's figure" : "at [number [dict get $result value]]"}]
+        fail "row $name: report.json says [dict get $entry status], the sheet finds it $status $at"
     }
-    if {[dict get $result status] eq "unmet"} {
+    if {$status eq "unmet"} {
         set text [reason $pending $cell spec $name]
         if {$text eq {} && $stretch} {
             set text "a stretch row, printed only"
         }
-        dict set result reason $text
+        dict set result reason [join [lsearch -all -inline -not -exact [list $text $words] {}] {. }]
     }
     return $result
 }
